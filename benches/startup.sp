@@ -28,12 +28,12 @@ Xw_vcn     vcn     vss  cparasitic c=120f
 Xw_vcn_sw  vcn_sw  vss  cparasitic c=120f
 .ends metered_bias
 
-* one device with its loads; lp through 1 kOhm from lp_drive
-.subckt loaded_bias rail lp_drive
+* one device with its loads; lp through rlp from lp_drive
+.subckt loaded_bias rail lp_drive rlp=1k
 .include loads.inc
 Vip     rail     vdd_ip       0
 Vshift  rail     load_supply  0
-Rlp     lp_drive lp           1k
+Rlp     lp_drive lp           {rlp}
 Xip     vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 metered_bias
 .ends loaded_bias
 
@@ -47,6 +47,11 @@ Rramp       ramp_source  ramp_rail  1
 Xramp_full  ramp_rail    0          loaded_bias
 Xramp_low   ramp_rail    ramp_rail  loaded_bias
 
+* The held copies and the copy with lp open do not depend on the ramp
+* length, so they ride the 10 us ramp only and keep the 1 ms run short.
+.if (ramp < 1e-4)
+Xramp_open  ramp_rail    0          loaded_bias rlp=1e12
+
 Vheld       held_source  0          {vdd}
 Rheld       held_source  held_rail  1
 Xheld_full  held_rail    0          loaded_bias
@@ -59,6 +64,8 @@ Xheld_low   held_rail    held_rail  loaded_bias
 +   v(xheld_low.vdd_ip)={vdd}  v(xheld_low.load_supply)={vdd}
 +   v(xheld_full.xip.pg)={vdd} v(xheld_full.xip.pc)={vdd}
 +   v(xheld_low.xip.pg)={vdd}  v(xheld_low.xip.pc)={vdd}
+.endif
+.csparam ramp={ramp}
 
 * crossing of 3.0 V, computed from the ramp itself
 Vcrossing  crossing  0  {ramp * 3.0 / vdd}
@@ -74,11 +81,25 @@ let stop = time[length(time) - 1]
 let settled_from = stop - 5u
 let crossing_at = v(crossing)
 
+if ramp < 1e-4
+  set copies = ( ramp_full ramp_low ramp_open held_full held_low )
+else
+  set copies = ( ramp_full ramp_low )
+end
+
 * A copy whose core never started would sit inside a band taken from its own
 * final value, so the final state must first be a running one. A copy that
 * is not running prints the run length after the crossing, a lower bound on
 * its start-up time, which fails the row.
-foreach copy ramp_full ramp_low held_full held_low
+* An open lp must settle at full rate, so that copy is held to the final
+* currents of the copy driven low.
+foreach copy $copies
+  strcmp open $copy ramp_open
+  if $open = 0
+    set reference = ramp_full
+  else
+    set reference = $copy
+  end
   let rail = v(x{$copy}.vdd_ip)
   let range = v(x{$copy}.lp)
   if rail[0] lt 1
@@ -97,8 +118,10 @@ foreach copy ramp_full ramp_low held_full held_low
   let last = 0
   foreach k 0 1 2 3 4 5 6 7
     let current = i(v.x{$copy}.vmeter$k)
-    let final = current[length(current) - 1]
-    if final lt least
+    let reached = current[length(current) - 1]
+    let target = i(v.x{$reference}.vmeter$k)
+    let final = target[length(target) - 1]
+    if reached lt least
       let running = 0
     end
     let outside = abs(current / final - 1) gt 0.1
