@@ -123,3 +123,95 @@ none, and the bench or run that covers it.
        symmetrically about the centre, away from the edges, and check both
        centroids.
      - pending list, key layout_bank.
+
+2 Review of the layout step
+===========================
+
+After the whole circuit met its transistor rows on the schematic, the landed
+netlists, benches and notes were reviewed again, and the plan of the layout
+and model steps was reviewed by a reader with no part in it. The repairs
+R4 to R7 come from the first reading, and L1 to L5 from the second.
+
+The table gives each case with its severity, its fix and the run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R4
+     - Sign-off took 27 min 17 s, most of it in the start-up row and its
+       planted fault, which reran all twelve start-up runs with four copies
+       of the IP on the 1 ms ramp.
+     - M
+     - The held copies ride the 10 us ramp only (an ``.if`` on the ramp
+       length), so the 1 ms runs carry two copies. The start-up fault is
+       aimed at the short held-state row of the drawn start-up's own
+       configuration.
+     - the startup bench at every corner; the fault no_cascode_gate_injector
+       in the start-up's configuration; CI times in the README.
+   * - R5
+     - The pull-down on lp has its gate on vcn and conducts only once the
+       core runs, so an open lp at power-up was never simulated.
+     - M
+     - None needed. A copy with lp open through 1 TOhm settles at full rate
+       within 5.54 us of the 3.0 V crossing at slow_cold and fast_hot, both
+       temperature ends (schematic).
+     - startup bench, the open-lp copy on the 10 us ramp at every corner;
+       the design note on the lp node.
+   * - R6
+     - The startup bench wires its own copy of the top cell to meter the
+       start-up's ground, so a change to the top cell would not reach the
+       start-up rows.
+     - M
+     - A unit test compares the instances and nets of the bench's copy with
+       the top cell, the metered ground aside.
+     - tests/test_startup_bench.py.
+   * - R7, L1
+     - Once a block is drawn, benches simulate its extracted netlist, and a
+       planted fault that patches only its SPICE file no longer reaches the
+       simulation.
+     - S
+     - Each circuit fault in a drawn block patches its SPICE file and its
+       layout script together and is rebuilt by ``make layout``, so LVS
+       still matches and the extracted netlist carries the slip.
+     - the three circuit faults, run with the layouts in CI.
+   * - L2
+     - A rule script that checks LU.b as the kit's deck does passes a wide
+       N+ area that merely touches the 20 um zone of a tie at one end.
+     - M
+     - tie_um is the distance from every part of N+ outside NWell to the
+       nearest contacted tie, found by growing the ties until nothing is
+       left.
+     - tests/test_rules.py (a 45 um strip tied at one end, a 36 um strip
+       tied at both, an L shape, an uncontacted p+ area); the rules bench.
+   * - L3
+     - At 1 uA each output is its one always-on unit, which cannot share
+       the reference's centroid, and a check of the script's own placement
+       list cannot see a slip in the script.
+     - M
+     - The always-on units sit next to the array's centre, symmetric about
+       it. The centroids are checked from Magic's extraction of the built
+       layout, and the build stops when they fail.
+     - the bank's centroid check in ``make layout``; the layout fault.
+   * - L4
+     - Within one corner the output current moves by well under 2 %, so a
+       model with a missing or wrong-signed term still meets the 2 %
+       agreement.
+     - M
+     - Not built yet. The model bench will print the model's own box TC,
+       supply change and compliance beside the transistors', held by own
+       rows, and its full-rate current at tt.
+     - pending list, key model_agreement.
+   * - L5
+     - The layouts add DRC, LVS, extraction and slower extracted runs to a
+       sign-off that was already near 30 minutes.
+     - M
+     - As R4, and the small configurations of the drawn blocks run beside
+       the main one.
+     - CI times in the README.
