@@ -7,10 +7,10 @@ BENCHES  := iout line tc compliance mismatch iq startup loop
 TYPICAL  := build/typical
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := sb_core sb_startup
+LAYOUTS  := sb_core sb_startup sb_bank
 PYTHON_EXE ?= python3
 
-.PHONY: characterise test unit layout signoff pending clean
+.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings mismatch-300
 
 # ----------------------------------------------------------------------------
 # Typical corner
@@ -26,10 +26,22 @@ characterise:
 	done
 
 # ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+# shortest benches at the crossings of the process, passive, supply and
+# temperature ranges that the locked corners leave out
+crossings:
+	signoff run crossings/crossings.toml
+
+mismatch-300:
+	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 --out build/mismatch-300
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit layout signoff pending
+test: unit layout-check signoff pending
 
 unit:
 	python3 -m pytest -q tests
@@ -57,20 +69,29 @@ spice/sb_bank.spice: spice/sb_bank_netlist.py
 
 # Magic in batch mode exits 0 after a Tcl error, so each rule checks that the
 # script wrote its GDS.
+define magic_build
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< </dev/null >$(@:.gds=.magic.log) 2>&1 || true
+	@test -s $@ || { tail -20 $(@:.gds=.magic.log); echo "no layout written: $@" >&2; exit 1; }
+endef
+
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	$(MAGIC) $< </dev/null >build/layout/$*.magic.log 2>&1 || true
-	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "no layout written: $@" >&2; exit 1; }
+	$(magic_build)
 
-# The resistors get the layers that Magic leaves out, and the matching of the
-# mirror row and the resistor is checked on the extracted layout.
-build/layout/sb_core.gds: layout/sb_core.tcl layout/resistor_layers.py layout/core_check.py
-	@mkdir -p build/layout
-	@rm -f $@
-	$(MAGIC) $< </dev/null >build/layout/sb_core.magic.log 2>&1 || true
-	@test -s $@ || { tail -20 build/layout/sb_core.magic.log; echo "no layout written: $@" >&2; exit 1; }
+# Magic writes rppd and rhigh without the layers that mark them.
+build/layout/sb_core.gds: layout/sb_core.tcl layout/resistor_layers.py
+	$(magic_build)
 	$(PYTHON_EXE) layout/resistor_layers.py $@
+
+# Matching is checked on Magic's extraction of the built layouts. It runs
+# apart from the build, so a planted circuit fault that also breaks the
+# matching still reaches its row.
+layout-check: layout
 	python3 layout/core_check.py build/layout/sb_core_flat.ext
+	python3 layout/bank_centroid.py build/layout/sb_bank.ext
+
+pictures: layout
+	for cell in $(LAYOUTS); do python3 layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done

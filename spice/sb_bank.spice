@@ -5,22 +5,6 @@
 .subckt sb_bank vss iref vcn vcn_sw out0 out1 out2 out3
 
 * ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* Estimated for a common-centroid array of 64 sites (fifty units and 14
-* dummies) of about 30 um by 14 um, with a trunk of every line along each
-* of the eight rows. Each line is about 2 mm of Metal2 at 0.12 fF/um.
-
-Xwire_iref    iref    vss cparasitic c=240f
-Xwire_vcn     vcn     vss cparasitic c=240f
-Xwire_vcn_sw  vcn_sw  vss cparasitic c=240f
-Xwire_out0    out0    vss cparasitic c=240f
-Xwire_out1    out1    vss cparasitic c=240f
-Xwire_out2    out2    vss cparasitic c=240f
-Xwire_out3    out3    vss cparasitic c=240f
-
-* ----------------------------------------------------------------------------
 * Reference diode, ten units
 * ----------------------------------------------------------------------------
 

@@ -9,7 +9,6 @@ RULE = "* " + "-" * 76
 
 SINK_W, SINK_L = 8, 8
 CASCODE_W, CASCODE_L = 4, 2
-WIRE_C = "240f"
 COMMENT_COLUMN = 118
 
 NOTES = {
@@ -50,17 +49,6 @@ def section(title):
 def netlist():
     lines = [RULE, "* sb_bank.spice   sink bank, typed out by sb_bank_netlist.py", RULE, ""]
     lines += [".subckt sb_bank vss iref vcn vcn_sw out0 out1 out2 out3", ""]
-
-    lines += section("Wire loads")
-    lines += [
-        "* Estimated for a common-centroid array of 64 sites (fifty units and 14",
-        "* dummies) of about 30 um by 14 um, with a trunk of every line along each",
-        "* of the eight rows. Each line is about 2 mm of Metal2 at 0.12 fF/um.",
-        "",
-    ]
-    for net in ("iref", "vcn", "vcn_sw", "out0", "out1", "out2", "out3"):
-        lines.append(f"Xwire_{net:<7} {net:<7} vss cparasitic c={WIRE_C}")
-    lines.append("")
 
     lines += section("Reference diode, ten units")
     lines += [

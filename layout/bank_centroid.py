@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bank_centroid.py   centroids of the sink bank from its extraction
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import shlex
+import sys
+
+OUTPUTS   = ("out0", "out1", "out2", "out3")
+REFERENCE = "iref"
+STACK     = 3
+
+# keywords of a flat Magic extraction that carry nothing for this check
+IGNORED = {"timestamp", "version", "tech", "style", "resistclasses", "parameters",
+           "node", "substrate", "cap", "attr", "port", "equiv", "killnode", "subcap",
+           "distance", "abstract"}
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Extraction reader
+# ----------------------------------------------------------------------------
+
+class Nets:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, name):
+        while self.parent.get(name, name) != name:
+            name = self.parent[name]
+        return name
+
+    def merge(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            self.parent[second] = first
+
+
+def read_extraction(path):
+    """Return the devices of a flat .ext file as dicts in um."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}")
+
+    unit = None
+    nets = Nets()
+    devices = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            fields = shlex.split(line)
+        except ValueError:
+            raise CheckError(f"{path}:{number}: unparsed line")
+        keyword = fields[0]
+        if keyword == "scale":
+            if len(fields) != 4:
+                raise CheckError(f"{path}:{number}: unparsed scale")
+            unit = float(fields[3]) * 0.01
+        elif keyword == "merge":
+            if len(fields) < 3:
+                raise CheckError(f"{path}:{number}: unparsed merge")
+            nets.merge(fields[1], fields[2])
+        elif keyword == "device":
+            devices.append(parse_device(fields, path, number))
+        elif keyword == "use":
+            raise CheckError(f"{path}:{number}: the cell is not flat")
+        elif keyword not in IGNORED:
+            raise CheckError(f"{path}:{number}: unknown keyword {keyword}")
+
+    if unit is None:
+        raise CheckError(f"{path}: no scale line")
+    if not devices:
+        raise CheckError(f"{path}: no devices")
+
+    for device in devices:
+        device["x"] *= unit
+        device["y"] *= unit
+        device["w"] *= unit
+        device["l"] *= unit
+        for key in ("gate", "first", "second"):
+            device[key] = nets.find(device[key])
+    return devices
+
+
+def parse_device(fields, path, number):
+    # device msubckt MODEL x1 y1 x2 y2 PARAMS... substrate (net length attrs)...
+    try:
+        if fields[1] != "msubckt":
+            raise ValueError
+        model = fields[2]
+        x, y = int(fields[3]), int(fields[4])
+        rest = fields[7:]
+        parameters = {}
+        while rest and "=" in rest[0]:
+            key, value = rest.pop(0).split("=", 1)
+            parameters[key] = float(value)
+        terminals = rest[1:]
+        if len(terminals) != 9:
+            raise ValueError
+        gate, first, second = terminals[0], terminals[3], terminals[6]
+        return {"model": model, "x": float(x), "y": float(y),
+                "w": parameters["w"], "l": parameters["l"],
+                "gate": gate, "first": first, "second": second}
+    except (ValueError, IndexError, KeyError):
+        raise CheckError(f"{path}:{number}: unparsed device")
+
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+
+def is_dummy(device, ground):
+    return {device["gate"], device["first"], device["second"]} == {ground}
+
+
+def units(devices, ground):
+    """Group every live device into a cascode and its sink stack."""
+    live = [device for device in devices if not is_dummy(device, ground)]
+    ends = {REFERENCE, *OUTPUTS}
+    cascodes = [d for d in live if d["gate"] in ("vcn", "vcn_sw")]
+    sinks = [d for d in live if d["gate"] == REFERENCE]
+    if len(cascodes) + len(sinks) != len(live):
+        strays = [d for d in live if d not in cascodes and d not in sinks]
+        raise CheckError(f"{len(strays)} devices with their gate on no bank line, "
+                         f"first at ({strays[0]['x']:.2f}, {strays[0]['y']:.2f}) um")
+
+    by_net = {}
+    for sink in sinks:
+        for key in ("first", "second"):
+            by_net.setdefault(sink[key], []).append(sink)
+
+    found = []
+    used = set()
+    for cascode in cascodes:
+        terminals = {cascode["first"], cascode["second"]}
+        drain = terminals & ends
+        if len(drain) != 1:
+            raise CheckError(f"cascode at ({cascode['x']:.2f}, {cascode['y']:.2f}) um "
+                             f"feeds no single bank line")
+        drain = drain.pop()
+        if len(terminals) != 2:
+            raise CheckError(f"cascode at ({cascode['x']:.2f}, {cascode['y']:.2f}) um "
+                             f"has its drain and source shorted")
+        (node,) = terminals - {drain}
+
+        stack = []
+        while node != ground:
+            chain = [s for s in by_net.get(node, []) if id(s) not in used]
+            if len(chain) != 1 or len(stack) == STACK:
+                raise CheckError(f"the sink stack of the cascode at ({cascode['x']:.2f}, "
+                                 f"{cascode['y']:.2f}) um does not reach {ground} "
+                                 f"through {STACK} sinks")
+            sink = chain[0]
+            used.add(id(sink))
+            stack.append(sink)
+            node = sink["second"] if sink["first"] == node else sink["first"]
+        if len(stack) != STACK:
+            raise CheckError(f"the cascode at ({cascode['x']:.2f}, {cascode['y']:.2f}) um "
+                             f"has {len(stack)} sinks, not {STACK}")
+
+        members = [cascode, *stack]
+        found.append({"line": drain,
+                      "always_on": cascode["gate"] == "vcn",
+                      "x": sum(d["x"] for d in members) / len(members),
+                      "y": sum(d["y"] for d in members) / len(members)})
+
+    if len(used) != len(sinks):
+        raise CheckError(f"{len(sinks) - len(used)} sinks belong to no unit")
+    return found
+
+
+def centroid(points):
+    return (sum(p["x"] for p in points) / len(points), sum(p["y"] for p in points) / len(points))
+
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+
+def check(devices, count, centroid_bound, symmetry_bound, ground="vss"):
+    """Return the report lines, or raise CheckError with the first failure."""
+    found = units(devices, ground)
+    groups = {line: [u for u in found if u["line"] == line] for line in (REFERENCE, *OUTPUTS)}
+    for line, members in groups.items():
+        if len(members) != count:
+            raise CheckError(f"{line} has {len(members)} units, not {count}")
+    if not all(u["always_on"] for u in groups[REFERENCE]):
+        raise CheckError("a reference unit has its cascode gate on vcn_sw")
+
+    report = []
+    reference = centroid(groups[REFERENCE])
+    report.append(f"reference centroid      ({reference[0]:9.3f}, {reference[1]:8.3f}) um")
+    for line in OUTPUTS:
+        centre = centroid(groups[line])
+        offset = math.dist(centre, reference)
+        report.append(f"{line} centroid offset   {offset:9.3f} um")
+        if offset > centroid_bound:
+            raise CheckError(f"{line} centroid is {offset:.3f} um from the reference's, "
+                             f"over {centroid_bound} um")
+
+    # sites of the array
+    columns = sorted({round(u["x"], 3) for u in found})
+    rows = sorted({round(u["y"], 3) for u in found})
+    middle = ((columns[0] + columns[-1]) / 2, (rows[0] + rows[-1]) / 2)
+    centre_column = (len(columns) - 1) / 2
+    centre_row = (len(rows) - 1) / 2
+
+    always_on = []
+    for line in OUTPUTS:
+        members = [u for u in groups[line] if u["always_on"]]
+        if len(members) != 1:
+            raise CheckError(f"{line} has {len(members)} always-on units, not one")
+        always_on.append((line, members[0]))
+
+    for line, member in always_on:
+        column = columns.index(round(member["x"], 3))
+        row = rows.index(round(member["y"], 3))
+        if abs(column - centre_column) > 1 or abs(row - centre_row) > 1:
+            raise CheckError(f"the always-on unit of {line} is on site ({row}, {column}), "
+                             f"not next to the centre")
+        if column in (0, len(columns) - 1) or row in (0, len(rows) - 1):
+            raise CheckError(f"the always-on unit of {line} is on an edge of the array")
+        mirror = (2 * middle[0] - member["x"], 2 * middle[1] - member["y"])
+        nearest = min(math.dist(mirror, (u["x"], u["y"])) for _, u in always_on)
+        if nearest > symmetry_bound:
+            raise CheckError(f"the always-on unit of {line} has no partner mirrored about "
+                             f"the centre within {symmetry_bound} um")
+        distance = math.dist((member["x"], member["y"]), reference)
+        report.append(f"{line} always-on unit    {distance:9.3f} um from the reference centroid")
+
+    together = centroid([member for _, member in always_on])
+    offset = math.dist(together, middle)
+    report.append(f"always-on centroid      {offset:9.3f} um from the array centre")
+    if offset > symmetry_bound:
+        raise CheckError(f"the always-on units have their centroid {offset:.3f} um from the "
+                         f"array centre, over {symmetry_bound} um")
+    return report
+
+
+def main():
+    parser = argparse.ArgumentParser(description="centroids of the sink bank from its extraction")
+    parser.add_argument("extraction", help="flat .ext file of sb_bank")
+    parser.add_argument("--units", type=int, default=10, help="units of the reference and of each output")
+    parser.add_argument("--centroid-bound", type=float, default=0.1, help="um")
+    parser.add_argument("--symmetry-bound", type=float, default=0.1, help="um")
+    arguments = parser.parse_args()
+    try:
+        devices = read_extraction(arguments.extraction)
+        report = check(devices, arguments.units, arguments.centroid_bound, arguments.symmetry_bound)
+    except CheckError as error:
+        print(f"bank_centroid: FAIL: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report))
+    print("bank_centroid: pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

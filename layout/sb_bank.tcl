@@ -1,0 +1,281 @@
+# ----------------------------------------------------------------------------
+# sb_bank.tcl   layout of the common-centroid sink bank
+# ----------------------------------------------------------------------------
+
+file mkdir build/layout
+cd build/layout
+file delete -force sb_bank.ext sb_bank.gds
+drc off
+snap internal
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# Site rows from the bottom. ref is a reference unit, outK a switched unit
+# of output K and onK the always-on unit of output K. The four always-on
+# units take the sites diagonal to the centre, which lies on row 2 between
+# columns 4 and 5, and every group has two units in each row.
+set placement {
+    {out0 out2 ref  out1 out3 out3 out1 ref  out2 out0}
+    {out2 out1 out3 ref  on0  on1  out2 out0 ref  out3}
+    {out1 out3 out2 out0 ref  ref  out0 out2 out3 out1}
+    {out0 ref  out3 out1 on2  on3  ref  out0 out2 out1}
+    {ref  out3 out2 out0 out1 out1 out0 out2 out3 ref }
+}
+
+set columns      10
+set rows         5
+set site_width   33.0
+set site_height  11.0
+set unit_width   31.72
+
+# spines left of the array, nearest first
+set spines       {out3 out2 out1 out0 vcn_sw vcn iref}
+set spine_pitch  0.8
+set spine_width  0.36
+
+set array_x      9.0
+set array_y      0.0
+set ring_x       7.0
+set rail_height  1.0
+
+# ----------------------------------------------------------------------------
+# Row cross-section
+# ----------------------------------------------------------------------------
+
+# Heights above the sink centre of a row. The output trunks cross the
+# cascode drain strip, iref runs over the sink gate contacts, and the
+# cascode gate lines run below the cascode.
+set sink_centre  5.8
+set trunk {
+    out0    0.45
+    out1    1.35
+    out2    2.25
+    out3    3.15
+    iref    4.65
+    vcn    -1.35
+    vcn_sw -2.25
+}
+set trunk_width  0.3
+set bridge_y     1.8
+
+# ----------------------------------------------------------------------------
+# Unit cross-section
+# ----------------------------------------------------------------------------
+
+# Device centres from the left edge of a site. The cascode centre sits
+# 1.81 um above the sink centre, so the two diffusions end level.
+set cascode_x    1.34
+set cascode_rise 1.81
+set sink_x       {8.02 17.70 27.38}
+
+# generated device outlines, from the device centre
+set sink_strip     {4.06 4.32 -4.025 3.835}
+set sink_pad_top   4.045
+set sink_pad_end   4.205
+set cascode_strip  {1.06 1.32 -1.835 2.025}
+set cascode_pad    {-2.205 -2.045}
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {name x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $name child 0 0
+    select clear
+}
+
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# contacted substrate tie, vss on metal1
+proc tie {x1 y1 x2 y2} {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc trunk_y {row net} {
+    global trunk
+    return [expr {[sink_y $row] + [dict get $trunk $net]}]
+}
+
+proc sink_y {row} {
+    global array_y site_height sink_centre
+    return [expr {$array_y + ($row + 1) * $site_height + $sink_centre}]
+}
+
+proc site_x {column} {
+    global array_x site_width
+    return [expr {$array_x + ($column + 1) * $site_width}]
+}
+
+# ----------------------------------------------------------------------------
+# Device cells
+# ----------------------------------------------------------------------------
+
+proc device {name w l top bottom} {
+    load $name
+    sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] \
+        [list w $w l $l topc $top botc $bottom guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]]
+}
+
+device sb_bank_sink    8 8 1 0
+device sb_bank_cascode 4 2 0 1
+load sb_bank_array
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+
+# A unit is the cascode and the top, middle and bottom sinks from left to
+# right, chained by metal1 bridges. The bottom source drops to the rail.
+proc devices {x s} {
+    global cascode_x cascode_rise sink_x sink_strip cascode_strip bridge_y rail_height sink_centre
+    set c [expr {$s + $cascode_rise}]
+    place sb_bank_cascode [expr {$x + $cascode_x}] $c
+    foreach offset $sink_x {
+        place sb_bank_sink [expr {$x + $offset}] $s
+    }
+
+    set inner [lindex $cascode_strip 0]
+    set left [expr {$x + $cascode_x + $inner}]
+    foreach offset $sink_x {
+        set right [expr {$x + $offset - [lindex $sink_strip 0]}]
+        rect metal1 $left [expr {$s + $bridge_y - 0.2}] $right [expr {$s + $bridge_y + 0.2}]
+        set left [expr {$x + $offset + [lindex $sink_strip 0]}]
+    }
+
+    set bottom [expr {$x + [lindex $sink_x end]}]
+    rect metal1 [expr {$bottom + [lindex $sink_strip 0]}] [expr {$s - $sink_centre + $rail_height}] \
+        [expr {$bottom + [lindex $sink_strip 1]}] [expr {$s + [lindex $sink_strip 2] + 0.1}]
+}
+
+proc unit {row column drain gate} {
+    global cascode_x cascode_rise sink_x cascode_strip cascode_pad sink_pad_top
+    set x [site_x $column]
+    set s [sink_y $row]
+    devices $x $s
+
+    # sink gates up to iref
+    set iref [trunk_y $row iref]
+    foreach offset $sink_x {
+        set gx [expr {$x + $offset}]
+        rect metal1 [expr {$gx - 0.3}] [expr {$s + $sink_pad_top}] [expr {$gx + 0.3}] [expr {$iref + 0.15}]
+        via1_at $gx $iref
+    }
+
+    # cascode drain onto its trunk
+    lassign $cascode_strip inner outer low high
+    set dx1 [expr {$x + $cascode_x - $outer}]
+    set dx2 [expr {$x + $cascode_x - $inner}]
+    set dy [trunk_y $row $drain]
+    if {$dy > $s + $cascode_rise + $high - 0.15} {
+        rect metal1 $dx1 [expr {$s + $cascode_rise + $high - 0.1}] $dx2 [expr {$dy + 0.15}]
+    }
+    via1_at [expr {($dx1 + $dx2) / 2}] $dy
+
+    # cascode gate down to its line
+    set gx [expr {$x + $cascode_x}]
+    set gy [trunk_y $row $gate]
+    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$gx + 0.15}] [expr {$s + $cascode_rise + [lindex $cascode_pad 1]}]
+    via1_at $gx $gy
+}
+
+# dummies, every terminal on vss
+proc dummy {row column} {
+    global cascode_x cascode_rise sink_x sink_strip cascode_strip cascode_pad sink_pad_end rail_height sink_centre
+    set x [site_x $column]
+    set s [sink_y $row]
+    devices $x $s
+
+    set c [expr {$s + $cascode_rise}]
+    set cx [expr {$x + $cascode_x}]
+    lassign $cascode_strip inner outer low high
+    rect metal1 [expr {$cx - $outer}] [expr {$c + [lindex $cascode_pad 0]}] [expr {$cx + $outer}] [expr {$c + $low + 0.3}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$s - $sink_centre + $rail_height}] [expr {$cx + 0.15}] [expr {$c + $low}]
+
+    lassign $sink_strip inner outer low high
+    foreach offset $sink_x {
+        set gx [expr {$x + $offset}]
+        rect metal1 [expr {$gx - $outer}] [expr {$s + $high - 0.3}] [expr {$gx + $outer}] [expr {$s + $sink_pad_end}]
+        rect metal1 [expr {$gx + $inner}] [expr {$s - $sink_centre + $rail_height}] [expr {$gx + $outer}] [expr {$s + $low + 0.1}]
+    }
+}
+
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        if {$row < 0 || $row == $rows || $column < 0 || $column == $columns} {
+            dummy $row $column
+            continue
+        }
+        set kind [lindex $placement $row $column]
+        switch -glob $kind {
+            ref   {unit $row $column iref vcn}
+            on*   {unit $row $column out[string range $kind 2 end] vcn}
+            out*  {unit $row $column $kind vcn_sw}
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Substrate ties
+# ----------------------------------------------------------------------------
+
+# a rail under every site row and over the top one, closed by a ring
+set right [expr {[site_x $columns] + $unit_width + 2.0}]
+set top   [expr {$array_y + ($rows + 2) * $site_height}]
+for {set row 0} {$row <= $rows + 2} {incr row} {
+    set y [expr {$array_y + $row * $site_height}]
+    tie $ring_x $y $right [expr {$y + $rail_height}]
+}
+tie $ring_x $array_y [expr {$ring_x + 1.0}] [expr {$top + $rail_height}]
+tie [expr {$right - 1.0}] $array_y $right [expr {$top + $rail_height}]
+
+# ----------------------------------------------------------------------------
+# Trunks and spines
+# ----------------------------------------------------------------------------
+
+set end [expr {[site_x $columns] + $unit_width}]
+set bottom [trunk_y 0 vcn_sw]
+set spine_top [expr {[trunk_y [expr {$rows - 1}] iref] + 2.0}]
+set index 0
+foreach net $spines {
+    set sx [expr {$ring_x - 1.0 - $index * $spine_pitch}]
+    rect metal3 [expr {$sx - $spine_width / 2}] [expr {$bottom - 0.25}] [expr {$sx + $spine_width / 2}] $spine_top
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [trunk_y $row $net]
+        rect metal2 [expr {$sx - 0.2}] [expr {$y - $trunk_width / 2}] $end [expr {$y + $trunk_width / 2}]
+        via2_at $sx $y
+    }
+    box values [expr {$sx - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$sx + $spine_width / 2}]um ${spine_top}um
+    label $net c metal3
+    incr index
+}
+
+box values ${ring_x}um ${array_y}um [expr {$ring_x + 1.0}]um [expr {$array_y + $rail_height}]um
+label vss c metal1
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+# One flat cell, so that the extraction lists every device with its place.
+flatten sb_bank
+load sb_bank
+select top cell
+gds write sb_bank.gds
+extract all
+quit -noprompt
