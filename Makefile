@@ -78,11 +78,11 @@ endef
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	$(magic_build)
 
 # Magic writes rppd and rhigh without the layers that mark them.
-build/layout/sb_core.gds: layout/sb_core.tcl layout/resistor_layers.py
+build/layout/sb_core.gds: layout/sb_core.tcl layout/common.tcl layout/resistor_layers.py
 	$(magic_build)
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 

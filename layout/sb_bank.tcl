@@ -2,6 +2,8 @@
 # sb_bank.tcl   layout of the common-centroid sink bank
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] common.tcl]
+
 file mkdir build/layout
 cd build/layout
 file delete -force sb_bank.ext sb_bank.gds
@@ -81,25 +83,6 @@ set cascode_pad    {-2.205 -2.045}
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {name x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $name child 0 0
-    select clear
-}
-
-proc via1_at {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # contacted substrate tie, vss on metal1
 proc tie {x1 y1 x2 y2} {
     rect hvpsd $x1 $y1 $x2 $y2
@@ -126,14 +109,10 @@ proc site_x {column} {
 # Device cells
 # ----------------------------------------------------------------------------
 
-proc device {name w l top bottom} {
-    load $name
-    sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] \
-        [list w $w l $l topc $top botc $bottom guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]]
-}
+set mos_common {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0}
 
-device sb_bank_sink    8 8 1 0
-device sb_bank_cascode 4 2 0 1
+device sb_bank_sink    sg13g2::sg13_hv_nmos [concat $mos_common {w 8 l 8 topc 1 botc 0}]
+device sb_bank_cascode sg13g2::sg13_hv_nmos [concat $mos_common {w 4 l 2 topc 0 botc 1}]
 load sb_bank_array
 
 # ----------------------------------------------------------------------------
@@ -174,7 +153,7 @@ proc unit {row column drain gate} {
     foreach offset $sink_x {
         set gx [expr {$x + $offset}]
         rect metal1 [expr {$gx - 0.3}] [expr {$s + $sink_pad_top}] [expr {$gx + 0.3}] [expr {$iref + 0.15}]
-        via1_at $gx $iref
+        via_at via1 $gx $iref
     }
 
     # cascode drain onto its trunk
@@ -185,13 +164,13 @@ proc unit {row column drain gate} {
     if {$dy > $s + $cascode_rise + $high - 0.15} {
         rect metal1 $dx1 [expr {$s + $cascode_rise + $high - 0.1}] $dx2 [expr {$dy + 0.15}]
     }
-    via1_at [expr {($dx1 + $dx2) / 2}] $dy
+    via_at via1 [expr {($dx1 + $dx2) / 2}] $dy
 
     # cascode gate down to its line
     set gx [expr {$x + $cascode_x}]
     set gy [trunk_y $row $gate]
     rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$gx + 0.15}] [expr {$s + $cascode_rise + [lindex $cascode_pad 1]}]
-    via1_at $gx $gy
+    via_at via1 $gx $gy
 }
 
 # dummies, every terminal on vss
@@ -258,7 +237,7 @@ foreach net $spines {
     for {set row 0} {$row < $rows} {incr row} {
         set y [trunk_y $row $net]
         rect metal2 [expr {$sx - 0.2}] [expr {$y - $trunk_width / 2}] $end [expr {$y + $trunk_width / 2}]
-        via2_at $sx $y
+        via_at via2 $sx $y
     }
     box values [expr {$sx - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$sx + $spine_width / 2}]um ${spine_top}um
     label $net c metal3

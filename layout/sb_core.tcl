@@ -2,67 +2,20 @@
 # sb_core.tcl   layout of the threshold-referenced core
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] common.tcl]
+
 file mkdir build/layout
 cd build/layout
 drc off
 snap internal
-load sb_core
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# one generated device cell, kept under a stable name and not placed
-proc device {name generator parameters} {
-    box values 0 0 0 0
-    magic::gencell $generator generated {*}$parameters
-    set def [instance list celldef generated]
-    select cell generated
-    delete
-    select clear
-    cellname rename $def $name
-    return $name
-}
-
-proc place {name x y} {
-    box position ${x}um ${y}um
-    getcell $name child 0 0
-    select clear
-}
-
-# via pad joining metal2 to metal3 at a point
-proc via2_at {x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
-    rect via2   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc via3_at {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-proc via1_at {x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-    rect via1   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # vertical metal2 strap of 0.4 um
 proc strap {x y1 y2} {
     rect metal2 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
-}
-
-proc port_label {name x y layer} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
 }
 
 # ----------------------------------------------------------------------------
@@ -154,9 +107,9 @@ for {set k 0} {$k <= 21} {incr k} {
     set leg [lindex $order [expr {$k - 1}]]
     set net [dict get $x_net $leg]
     set out [dict get $out_net $leg]
-    via2_at [expr {$x - 5.19}] [dict get $x_bus $net]
+    via_at via2 [expr {$x - 5.19}] [dict get $x_bus $net] {0.5 0.6}
     strap [expr {$xc - 0.69}] [expr {$yc - 3.0}] [dict get $bus $out]
-    via2_at [expr {$xc - 0.69}] [dict get $bus $out]
+    via_at via2 [expr {$xc - 0.69}] [dict get $bus $out] {0.5 0.6}
 }
 
 # pg gate line over the leg gate contacts, pc line under the cascode gates
@@ -177,16 +130,16 @@ rect via1   [expr {$x_end - 0.1}] 7.525 [expr {$x_end + 0.1}] 7.725
 rect metal2 [expr {$x_end - 0.3}] 7.325 [expr {$x_end + 0.3}] 7.925
 rect via2   [expr {$x_end - 0.15}] 7.475 [expr {$x_end + 0.15}] 7.775
 rect metal3 [expr {$x_end - 0.3}] 7.325 [expr {$x_pg + 0.3}] 7.925
-via2_at $x_pg 7.625
+via_at via2 $x_pg 7.625 {0.5 0.6}
 strap $x_pg 7.625 [dict get $bus pg]
-via2_at $x_pg [dict get $bus pg]
+via_at via2 $x_pg [dict get $bus pg] {0.5 0.6}
 
 # pc line down to the pc bus
 set x_pc $x_end
 rect metal1 [expr {$x_pc - 0.25}] [expr {$yc - 4.3}] [expr {$x_pc + 0.25}] [expr {$yc - 3.795}]
-via1_at $x_pc [expr {$yc - 4.05}]
+via_at via1 $x_pc [expr {$yc - 4.05}] {0.4 0.4} {0.4 0.5}
 strap $x_pc [expr {$yc - 4.05}] [dict get $bus pc]
-via2_at $x_pc [dict get $bus pc]
+via_at via2 $x_pc [dict get $bus pc] {0.5 0.6}
 
 # ----------------------------------------------------------------------------
 # Cascode gate branch pMOS and n-well
@@ -195,7 +148,7 @@ via2_at $x_pc [dict get $bus pc]
 place core_mpcb $x_mpcb $yc
 rect metal1 [expr {$x_mpcb - 5.34}] [expr {$yc - 1.705}] [expr {$x_mpcb - 4.6}] [expr {$yc - 1.0}]
 strap [expr {$x_mpcb - 5.19}] [expr {$yc - 0.5}] [dict get $bus pc]
-via2_at [expr {$x_mpcb - 5.19}] [dict get $bus pc]
+via_at via2 [expr {$x_mpcb - 5.19}] [dict get $bus pc] {0.5 0.6}
 strap [expr {$x_mpcb + 5.19}] [expr {$yc + 0.5}] 10.0
 
 rect nwell [expr {$x0 - 11.0}] [expr {$ntie - 1.2}] $x_right 10.8
@@ -208,7 +161,7 @@ foreach {y_low y_high} [list 8.9 10.1 [expr {$ntie - 0.4}] [expr {$ntie + 0.4}]]
 }
 rect metal2 [expr {$x0 - 10.0}] 9.0 [expr {$x_right - 1.0}] 10.0
 rect via1   [expr {$x0 - 9.8}] 9.3 [expr {$x_right - 1.2}] 9.7
-via1_at [expr {$x0 - 8.0}] $ntie
+via_at via1 [expr {$x0 - 8.0}] $ntie {0.4 0.4} {0.4 0.5}
 strap [expr {$x0 - 8.0}] $ntie 9.5
 
 # output and supply buses, from the left edge to the right edge
@@ -226,7 +179,7 @@ foreach net [dict keys $bus] {
 proc rise {x y net} {
     global bus
     strap $x $y [dict get $bus $net]
-    via2_at $x [dict get $bus $net]
+    via_at via2 $x [dict get $bus $net] {0.5 0.6}
 }
 
 foreach {cell x y w l drain source} {
@@ -239,7 +192,7 @@ foreach {cell x y w l drain source} {
     set gate [expr {$y + $w / 2.0 + 0.125}]
     rise [expr {$x - $side}] $y $drain
     rise [expr {$x + $side}] $y $source
-    via1_at $x $gate
+    via_at via1 $x $gate {0.4 0.4} {0.4 0.5}
     rise $x $gate [expr {$cell eq "core_mn2" ? "g2" : "vr"}]
 }
 
@@ -292,7 +245,7 @@ foreach x {3.5 35.5 73.5} {
     rect hvpsd  [expr {$x - 0.5}] -99.0 [expr {$x + 0.5}] -46.0
     rect metal1 [expr {$x - 0.35}] -98.85 [expr {$x + 0.35}] -46.15
     rect hvpsc  [expr {$x - 0.3}] -98.8 [expr {$x + 0.3}] -46.2
-    via1_at $x -46.6
+    via_at via1 $x -46.6 {0.4 0.4} {0.4 0.5}
     rise $x -46.6 vss
 }
 rect hvpsd  3.0 -99.0 74.0 -98.0
@@ -314,21 +267,22 @@ rect via5   [expr {$xm + 13.5}] [expr {$ym - 1.0}] [expr {$xm + 15.5}] [expr {$y
 rect metal4 [expr {$xm + 13.0}] [expr {$ym - 5.0}] [expr {$xm + 16.0}] [expr {$ym - 3.0}]
 rect via4   [expr {$xm + 13.5}] [expr {$ym - 4.5}] [expr {$xm + 15.5}] [expr {$ym - 3.5}]
 rect metal4 [expr {$xm + 14.0}] [expr {$ym - 4.0}] [expr {$xm + 15.0}] [dict get $bus g2]
-via3_at [expr {$xm + 14.5}] [dict get $bus g2]
+via_at via3 [expr {$xm + 14.5}] [dict get $bus g2] {0.6 0.6}
 
 rect metal5 [expr {$xm - 16.0}] [expr {$ym - 1.0}] [expr {$xm - 10.0}] [expr {$ym + 1.0}]
 rect metal4 [expr {$xm - 16.0}] [expr {$ym - 1.0}] [expr {$xm - 13.0}] [expr {$ym + 1.0}]
 rect via4   [expr {$xm - 15.5}] [expr {$ym - 0.5}] [expr {$xm - 13.5}] [expr {$ym + 0.5}]
 rect metal4 [expr {$xm - 15.0}] [expr {$ym - 1.0}] [expr {$xm - 14.0}] [dict get $bus vss]
-via3_at [expr {$xm - 14.5}] [dict get $bus vss]
+via_at via3 [expr {$xm - 14.5}] [dict get $bus vss] {0.6 0.6}
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-port_label vdd [expr {$x0 - 9.5}] 9.1 metal2
+port_label vdd metal2 [expr {$x0 - 9.5}] 9.1 [expr {$x0 - 9.5}] 9.1
 foreach net {iref_a iref_b icas icas_sw pg pc vr vss} {
-    port_label $net 2.5 [dict get $bus $net] metal3
+    set y [dict get $bus $net]
+    port_label $net metal3 2.5 $y 2.5 $y
 }
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # sb_startup.tcl   Magic layout of the start-up
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] common.tcl]
+
 # Cells left from an earlier build would be loaded and drawn over, so the
 # script starts from no cell of its own.
 file mkdir build/layout
@@ -10,36 +12,6 @@ file delete -force {*}[glob -nocomplain sb_startup.mag sb_startup_*.mag sb_start
 drc off
 tech unlock *
 units internal
-
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
-
-# coordinates in um, rounded to the 5 nm grid
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    sg13g2::via1_draw
-}
-
-proc place {cell x y} {
-    box position [um $x] [um $y]
-    getcell $cell child 0 0
-}
-
-proc port_label {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -53,9 +25,7 @@ foreach {cell kind size} {
     sb_startup_sense   nmos  {w 1    l 10}
     sb_startup_kick    nmos  {w 0.45 l 10}
 } {
-    load $cell
-    set parameters [dict merge [sg13g2::sg13_hv_${kind}_defaults] $size $common]
-    sg13g2::sg13_hv_${kind}_draw $parameters
+    device $cell sg13g2::sg13_hv_$kind [dict merge $size $common]
     save $cell
 }
 
@@ -165,7 +135,7 @@ jog $column $sense_y -1 -0.5 -0.24
 rect m1 [expr {$column - $strap - 0.26}] [expr {$sense_y - 0.5}] [expr {$column - $strap}] 0.04
 
 # sense on to the injector gates on Metal2
-via1 $sense_x [expr {$sense_y - 0.37}]
+via_at via1 $sense_x [expr {$sense_y - 0.37}] {0.3 0.21} {0.2 0.29}
 set lowest [lindex $kick_y end]
 rect m2 [expr {$sense_x - 0.15}] [expr {$lowest + 0.205}] [expr {$sense_x + 0.15}] [expr {$sense_y - 0.3}]
 foreach y $kick_y {
@@ -199,7 +169,7 @@ foreach y $kick_y {
 }
 
 set ptap_x [expr {($ptap_left + $ptap_right) / 2}]
-via1 $ptap_x [expr {$ptap_top - 0.2}]
+via_at via1 $ptap_x [expr {$ptap_top - 0.2}] {0.3 0.21} {0.2 0.29}
 rect m2 $bus_left [expr {$ptap_top - 0.3}] $bus_right [expr {[row_y 11] + 0.495}]
 rect m2 $bus_left [expr {$ptap_top - 0.345}] $bus_right [expr {$ptap_top - 0.055}]
 port_label vss m1 $ptap_left $ptap_foot $ptap_right [expr {$ptap_foot + 1.0}]
