@@ -2,13 +2,17 @@
 # Makefile   characterisation, tests and sign-off of spindle-bias
 # ----------------------------------------------------------------------------
 
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := iout line tc compliance mismatch iq startup loop
-TYPICAL  := build/typical
-PDK_ROOT ?= /opt/pdk
-MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := sb_core sb_startup sb_bank
-PYTHON_EXE ?= python3
+SHELL         := /bin/bash
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG   := signoff/spindle_bias.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+MAIN_CORES    := 6
+BENCHES       := iout line tc compliance mismatch iq startup loop
+TYPICAL       := build/typical
+PDK_ROOT      ?= /opt/pdk
+PYTHON_EXE    ?= python3
+MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS       := sb_core sb_startup sb_bank
 
 .PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings mismatch-300
 
@@ -46,8 +50,22 @@ test: unit layout-check signoff pending
 unit:
 	python3 -m pytest -q tests
 
+# The drawn blocks' configurations take a core each beside the whole
+# circuit's, and every configuration prints its time.
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/ci
+	@pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$SECONDS; signoff run -j 1 $$config >build/ci/$$name.log 2>&1; status=$$?; \
+	    echo "$$config took $$((SECONDS - start)) s" >>build/ci/$$name.log; exit $$status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	start=$$SECONDS; signoff run -j $(MAIN_CORES) $(MAIN_CONFIG); main=$$?; \
+	echo "$(MAIN_CONFIG) took $$((SECONDS - start)) s"; \
+	blocks=0; for pid in $$pids; do wait $$pid || blocks=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/ci/$$(basename $$config .toml).log; done; \
+	test $$main -eq 0 && test $$blocks -eq 0
 
 pending:
 	@echo "Pending (signoff/pending):"
