@@ -71,7 +71,10 @@ Xheld_low   held_rail    held_rail  loaded_bias
 Vcrossing  crossing  0  {ramp * 3.0 / vdd}
 
 * Steps of at most 0.1 us carry the 1 ms ramp through the core's turn-on near
-* 1 V, where longer steps end in a time step too small.
+* 1 V, where longer steps end in a time step too small. A junction
+* conductance of 10 pS in place of 1 pS carries the extracted circuit through
+* the core's turn-on on the 10 us ramp at ss and -40 C (33 pA at 3.3 V).
+.option gmin=1e-11
 .tran 10n {ramp + 60u} 0 0.1u
 
 .control

@@ -111,18 +111,21 @@ none, and the bench or run that covers it.
      - Rows binding on extracted layout (line, ratio, compliance) can be
        closed on the schematic in the one configuration of kind models.
      - S
-     - Not built yet. Each drawn block gets a configuration of kind analog
-       with DRC, LVS and its extracted netlist, and these rows stay pending
-       until the extracted runs pass.
-     - pending list, key layout_rows_extracted.
+     - Each drawn block has a configuration of kind analog with DRC, LVS
+       and a C-only extraction, and the whole circuit's configuration
+       simulates the extracted netlists of sb_core, sb_startup and sb_bank
+       in every bench.
+     - line, ratio and compliance rows of the whole circuit's
+       configuration, run on the extracted blocks in CI.
    * - R3
      - A bank can be common-centroid at 10 uA and not at 1 uA, where each
        output is a single always-on unit.
      - M
-     - Not built yet. The layout script will place the four always-on units
-       symmetrically about the centre, away from the edges, and check both
-       centroids.
-     - pending list, key layout_bank.
+     - The four always-on units sit on the diagonal sites next to the
+       array's centre, each 19.831 um from the reference's centroid, and
+       the 10 uA centroids coincide with it.
+     - the bank's centroid check on Magic's extraction, ``make
+       layout-check``, which CI runs before sign-off.
 
 2 Review of the layout step
 ===========================
@@ -198,7 +201,9 @@ it.
      - The always-on units sit next to the array's centre, symmetric about
        it. The centroids are checked from Magic's extraction of the built
        layout, and the build stops when they fail.
-     - the bank's centroid check in ``make layout``; the layout fault.
+     - the bank's centroid check on Magic's extraction, ``make
+       layout-check``, which CI runs before sign-off and which fails with an
+       error; the layout fault bank_drain_on_wrong_output.
    * - L4
      - Within one corner the output current moves by well under 2 %, so a
        model with a missing or wrong-signed term still meets the 2 %

@@ -1,6 +1,6 @@
-==================================================
+====================================================
 Failure: unit sinks too close to the matching budget
-==================================================
+====================================================
 
 Units of two 8 um by 10 um devices in series (160 um2) gave 0.64 % sigma for
 a pair of 1 uA units in a 40-sample scratch Monte Carlo at tt, about 6 % above

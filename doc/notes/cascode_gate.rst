@@ -1,6 +1,6 @@
-=================================================
+==================================================
 Failure: g2 cascode in triode after the MN1 change
-=================================================
+==================================================
 
 After MN1 went from W/L 2 to W/L 1, the cascode-gate branch MN3 (W/L 0.5)
 carried half of the core current instead of a quarter. pc fell to 0.84 V at

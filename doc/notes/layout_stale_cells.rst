@@ -1,6 +1,6 @@
-==================================================
+======================================================
 Failure: planted start-up fault not seen in the layout
-==================================================
+======================================================
 
 The first run of the fault no_cascode_gate_injector on the drawn start-up
 was reported as not caught. The patched script no longer placed the pc

@@ -1,6 +1,6 @@
-==================================================
+=======================================================
 Failure: matching check stopped a planted fault's build
-==================================================
+=======================================================
 
 With the bank's centroid check inside the layout build, the planted circuit
 fault always_on_unit_on_switched_line could not be run. The patched bank

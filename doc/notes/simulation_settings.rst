@@ -1,6 +1,6 @@
-==================================================
+==============================================================
 Failure: operating points and slow ramps that did not converge
-==================================================
+==============================================================
 
 Two kinds of run stopped without a figure in the first whole sign-off run.
 The operating points of the iout, line and compliance benches at ss, 3.0 V

@@ -1,6 +1,6 @@
-==================================================
+=====================================================
 Failure: start-up held the core below its sense level
-==================================================
+=====================================================
 
 On a 1 ms ramp at ss, res and cap wcs, -40 C, the first start-up (injectors
 1 um by 1 um) pulled pg down to vr. MN2 then had no drain voltage, vr stayed
