@@ -89,7 +89,9 @@ none, and the bench or run that covers it.
      - M
      - Less rhigh (case M1). The crossing runs outside CI before the
        corners close.
-     - core crossing runs; pending for the whole circuit.
+     - the crossing record of the whole circuit (``make crossings``,
+       schematic): 7.82 to 12.41 uA, worst at ss_lowres and 125 C; design
+       note on the crossings.
    * - M5
      - A floating lp left vcn_sw at a divided level and drew crowbar
        current.
