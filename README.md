@@ -25,49 +25,124 @@ rhigh so that its drift follows the gate-source voltage it converts.
 
 ## Results
 
-The figures below are from the schematic, with the kit's wire loads, from
-`signoff run signoff/spindle_bias.toml` over the locked corners tt (3.3 V,
-27 C), slow_cold (ss, resistors and capacitors wcs, 3.0 V, -40 C) and
-fast_hot (ff, bcs, 3.6 V, 125 C). Each is the worst value over the corners
-where the row applies, both ranges and all outputs. No block is drawn yet,
-so no figure comes from an extracted layout, and the model is not written.
+Each figure is the worst value over the corners where the row applies, both
+ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
+(ss, resistors and capacitors wcs, 3.0 V, -40 C) and fast_hot (ff, bcs,
+3.6 V, 125 C). Two runs give the two columns:
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Full-rate current, typical | 9.7 to 10.3 uA | 9.84 uA | tt |
-| Full-rate current, corners | 7.5 to 12.5 uA | 9.12 to 10.66 uA | slow_cold, fast_hot |
-| Low-power to full-rate ratio | 0.098 to 0.102 | 0.1000 to 0.1001 | all |
-| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.14 % | fast_hot |
-| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 30 ppm/C | fast_hot |
-| Compliance, 0.8 V to VDD | 1 % | 0.22 % | slow_cold |
-| Mismatch of two 1 uA outputs, sigma | 1 % | 0.68 % | tt, 40 samples |
-| Quiescent current | 80 uA | 51.8 uA | tt, both ranges |
-| Start-up, crossing of 3.0 V to 90 % | 20 us | 5.6 us | slow_cold, 10 us ramp, -40 C |
-| Start-up current once running | 0.5 uA | 0.28 uA | fast_hot, -40 C |
-| Phase margin of the core loop | 60 deg | 89 deg | tt |
-| Model agreement | 2 % | not built | |
-| LU.b tie distance, wide-metal space | 20 um, 0 um | not built | |
+- Schematic: `signoff sim signoff/spindle_bias.toml iout line tc compliance
+  mismatch iq startup loop --schematic`, every block from its SPICE
+  netlist, with the top cell's wire loads between blocks.
+- Extracted: `signoff run signoff/spindle_bias.toml` in the last CI run,
+  with sb_core, sb_startup and sb_bank simulated from the C-only extraction
+  of their drawn layouts, and sb_cascode and the top cell from the
+  schematic.
+
+The extraction is C-only, so the dc rows (current, ratio, supply change,
+TC, compliance, quiescent current) move only in their fourth or fifth digit;
+the start-up time, a transient, moves from 4.34 to 5.03 us. The last CI run
+was on commit bb52329, and the schematic run on b939037, whose circuits and
+benches are the same. The model is not written yet, so no figure comes from
+it.
+
+| Row | Limit | Schematic | Extracted | Where |
+|---|---|---|---|---|
+| Full-rate current, typical | 9.7 to 10.3 uA | 9.842 uA | 9.842 uA | tt |
+| Full-rate current, corners | 7.5 to 12.5 uA | 9.124 to 10.663 uA | 9.124 to 10.663 uA | slow_cold, fast_hot |
+| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10015 | 0.10000 to 0.10015 | fast_hot worst |
+| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | 0.142 % | fast_hot |
+| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | 29.6 ppm/C | fast_hot |
+| Compliance, 0.8 V to VDD | 1 % | 0.217 % | 0.217 % | slow_cold |
+| Mismatch of two 1 uA outputs, sigma | 1 % | 0.675 % | 0.598 % | tt, 40 samples |
+| Quiescent current | 80 uA | 51.75 uA | 51.74 uA | tt, both ranges |
+| Start-up, crossing of 3.0 V to 90 % | 20 us | 4.34 us | 5.03 us | slow_cold, 10 us ramp, 125 C |
+| Start-up current once running | 0.5 uA | 0.283 uA | 0.283 uA | fast_hot, -40 C |
+| Phase margin of the core loop | 60 deg | 89.2 deg | 89.1 deg | tt |
+| LU.b: N+ to the nearest substrate tie | 20 um | drawn only | 15.5 um | sb_core |
+| Wide-metal space margin, Metal1 to TopMetal2 | 0 um | drawn only | 0.050 um | sb_core, Metal2 |
+| Model agreement | 2 % | not built | not built | |
+
+The two mismatch figures come from the same 40 seeds drawn on different
+netlists: the extracted ones hold the dummy units too and list their devices
+in another order, so a seed need not fall on the same device. This was not
+traced device by device. A 300-sample run at tt on
+the schematic (`make mismatch-300`) gives a sigma of 0.639 %, beside 0.68 %
+from its 40 samples (design note on the 300-sample mismatch run).
 
 The start-up row covers 10 us and 1 ms ramps at -40 and 125 C in both
-ranges, and a start from the zero-current state at full supply with pg and
-pc held at vdd. The lp toggle run (`signoff sim signoff/spindle_bias.toml
-toggle --corner tt`) shows an overshoot of 2.9 % when lp falls and an
-undershoot of 1.3 % when it rises.
+ranges, a copy with lp open through 1 TOhm on the 10 us ramp, and a start
+from the zero-current state at full supply with pg and pc held at vdd. The
+lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`,
+schematic) shows an overshoot of 2.9 % when lp falls and an undershoot of
+1.3 % when it rises.
+
+### Crossings
+
+`make crossings` runs the iout, start-up and lp toggle benches on the
+schematic at the crossings that the locked corners leave out (ss with
+low-resistance passives, ff with high-resistance ones, sf, fs, and tt with
+each passive corner), at -40 and 125 C, 3.0 and 3.6 V. It is kept outside
+CI. Its last run met every row: the full-rate current spans 7.82 to
+12.41 uA, the worst at ss with low-resistance passives and 125 C, 0.7 %
+inside the limit, and the start-up settles within 4.50 us. The record is the
+design note on the crossings.
+
+## Layout
+
+sb_core, sb_startup and one sb_bank are drawn by short Magic Tcl scripts in
+`layout/`, which place the kit's device generators and draw the wires, with
+their drawing procedures in `layout/common.tcl`. `make layout` builds their
+GDS under `build/layout/`; nothing built is committed.
+
+| Block | Size | Matching |
+|---|---|---|
+| sb_core | 368.5 x 110.1 um (40,561 um2) | mirror legs in one common-centroid row with an end dummy each side, leg centroids within 0.000 um; resistor segments side by side in one direction with end dummies; MN1 beside MN3 |
+| sb_startup | 26.4 x 30.1 um (796 um2) | none needed |
+| sb_bank | 405.0 x 78.5 um (31,808 um2) | 50 units in a ring of dummies; the reference's and each output's ten units share one centroid (offset 0.000 um); the four always-on units sit next to the centre, each 19.831 um from the reference's centroid, their own centroid on the array's centre |
+
+`make layout-check` reads the matching from Magic's extraction of the built
+layouts, not from the scripts, and fails with an error when it does not
+hold; CI runs it before sign-off. Each block has its own configuration of
+kind analog (`signoff/sb_core.toml`, `sb_startup.toml`, `sb_bank.toml`):
+DRC, LVS, a C-only extraction and one row on the block alone, at tt and the
+two locked extremes. In the last CI run each had zero DRC errors and an LVS
+match. The rules bench (`layout/rules.py`) measures on the built GDS the
+largest distance from any N+ area outside an n-well to the nearest contacted
+substrate tie, and the smallest margin of the wide-line spaces.
+
+Pictures of the built layouts, drawn by `make pictures` (`layout/picture.py`):
+`doc/layout_sb_core.png`, `doc/layout_sb_startup.png`,
+`doc/layout_sb_bank.png`.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of this kind (the IHP
-SG13G2 kit under `$PDK_ROOT`, ngspice and `signoff` installed):
+SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, KLayout's Python module and
+`signoff` installed):
 
 | Command | What it does |
 |---|---|
 | `make characterise` | runs every bench once at the typical corner and prints its rows |
-| `bash .ci/run` | installs pytest, runs the unit tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `bash .ci/run` | installs pytest, runs the unit tests, builds the layouts and checks their matching, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` calls `make test`, the project's test command. Its last whole run,
-on a clean clone with an empty HOME and 8 cores, took 27 min 17 s and ended
-SIGNOFF OPEN. The planted faults took 20 min of it, most of that in the
-start-up fault, which reruns both ramps at every corner.
+`.ci/run` calls `make test`, the project's test command. Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | builds the GDS of the drawn blocks under `build/layout/` |
+| `make layout-check` | checks the matching of the core and the bank on Magic's extraction |
+| `make pictures` | draws the layout pictures in `doc/` |
+| `make crossings` | the crossing record, outside CI (its last run took 34 min with `-j 3`) |
+| `make mismatch-300` | the mismatch row with 300 samples at tt, outside CI |
+
+`make signoff` runs the three drawn blocks' configurations, one core each,
+beside the whole circuit's on six, and prints the time of each.
+
+| Run | Whole circuit | sb_core | sb_startup | sb_bank | Whole CI run |
+|---|---|---|---|---|---|
+| Last run before the layout: schematic only, one configuration | | | | | 27 min 17 s |
+| First layout key (sb_core and sb_startup extracted), whole circuit alone on 4 cores, planted faults not caught then | 11 min 0 s | | | | not run |
+| Last CI run: all three drawn, on a clean clone with an empty HOME, 8 cores | 14 min 42 s (6 cores) | 19 s | 25 s | 33 s | 14 min 58 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS |
 
 ## Sign-off
 
@@ -83,7 +158,9 @@ OPEN means that everything that failed is on the pending list,
 |---|---|
 | `spice/` | one subcircuit a block, the top cell `spindle_bias` is wiring only; `sb_bank.spice` is generated by `sb_bank_netlist.py` (`make spice/sb_bank.spice`), and the other subcircuits are edited directly |
 | `benches/` | ngspice decks, one a row, and the loop bench script |
+| `layout/` | one Magic Tcl script a drawn block, their shared procedures, the matching checks, the rules script and the picture script |
+| `crossings/` | the configuration of the crossing record, kept outside CI |
 | `measure/` | box TC and supply change from raw files |
 | `tests/` | pytest tests, `cases/` self-written inputs, `faults/` planted faults |
-| `signoff/` | the configuration, the copied limits file and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the whole circuit's configuration, the drawn blocks' configurations, the copied limits file and the pending list |
+| `doc/` | the design review table, the design notes and the layout pictures |
