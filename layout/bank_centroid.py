@@ -5,17 +5,13 @@
 
 import argparse
 import math
-import shlex
 import sys
+
+from magic_ext import ExtractionError, read_devices
 
 OUTPUTS   = ("out0", "out1", "out2", "out3")
 REFERENCE = "iref"
 STACK     = 3
-
-# keywords of a flat Magic extraction that carry nothing for this check
-IGNORED = {"timestamp", "version", "tech", "style", "resistclasses", "parameters",
-           "node", "substrate", "cap", "attr", "port", "equiv", "killnode", "subcap",
-           "distance", "abstract"}
 
 
 class CheckError(Exception):
@@ -26,91 +22,17 @@ class CheckError(Exception):
 # Extraction reader
 # ----------------------------------------------------------------------------
 
-class Nets:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, name):
-        while self.parent.get(name, name) != name:
-            name = self.parent[name]
-        return name
-
-    def merge(self, first, second):
-        first, second = self.find(first), self.find(second)
-        if first != second:
-            self.parent[second] = first
-
-
 def read_extraction(path):
-    """Return the devices of a flat .ext file as dicts in um."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error.strerror}")
-
-    unit = None
-    nets = Nets()
+    """Return the MOS devices of a flat .ext file as dicts in um."""
     devices = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        try:
-            fields = shlex.split(line)
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unparsed line")
-        keyword = fields[0]
-        if keyword == "scale":
-            if len(fields) != 4:
-                raise CheckError(f"{path}:{number}: unparsed scale")
-            unit = float(fields[3]) * 0.01
-        elif keyword == "merge":
-            if len(fields) < 3:
-                raise CheckError(f"{path}:{number}: unparsed merge")
-            nets.merge(fields[1], fields[2])
-        elif keyword == "device":
-            devices.append(parse_device(fields, path, number))
-        elif keyword == "use":
-            raise CheckError(f"{path}:{number}: the cell is not flat")
-        elif keyword not in IGNORED:
-            raise CheckError(f"{path}:{number}: unknown keyword {keyword}")
-
-    if unit is None:
-        raise CheckError(f"{path}: no scale line")
-    if not devices:
-        raise CheckError(f"{path}: no devices")
-
-    for device in devices:
-        device["x"] *= unit
-        device["y"] *= unit
-        device["w"] *= unit
-        device["l"] *= unit
-        for key in ("gate", "first", "second"):
-            device[key] = nets.find(device[key])
+    for device in read_devices(path):
+        params, nets = device["params"], device["nets"]
+        if device["kind"] != "msubckt" or len(nets) != 3 or not {"w", "l"} <= params.keys():
+            raise CheckError(f"{device['where']}: unparsed device")
+        devices.append({"model": device["model"], "x": device["x"], "y": device["y"],
+                        "w": params["w"], "l": params["l"],
+                        "gate": nets[0], "first": nets[1], "second": nets[2]})
     return devices
-
-
-def parse_device(fields, path, number):
-    # device msubckt MODEL x1 y1 x2 y2 PARAMS... substrate (net length attrs)...
-    try:
-        if fields[1] != "msubckt":
-            raise ValueError
-        model = fields[2]
-        x, y = int(fields[3]), int(fields[4])
-        rest = fields[7:]
-        parameters = {}
-        while rest and "=" in rest[0]:
-            key, value = rest.pop(0).split("=", 1)
-            parameters[key] = float(value)
-        terminals = rest[1:]
-        if len(terminals) != 9:
-            raise ValueError
-        gate, first, second = terminals[0], terminals[3], terminals[6]
-        return {"model": model, "x": float(x), "y": float(y),
-                "w": parameters["w"], "l": parameters["l"],
-                "gate": gate, "first": first, "second": second}
-    except (ValueError, IndexError, KeyError):
-        raise CheckError(f"{path}:{number}: unparsed device")
 
 
 # ----------------------------------------------------------------------------
@@ -255,7 +177,7 @@ def main():
     try:
         devices = read_extraction(arguments.extraction)
         report = check(devices, arguments.units, arguments.centroid_bound, arguments.symmetry_bound)
-    except CheckError as error:
+    except (CheckError, ExtractionError) as error:
         print(f"bank_centroid: FAIL: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))

@@ -5,9 +5,10 @@
 
 import argparse
 import pathlib
-import shlex
 import sys
 from collections import defaultdict
+
+from magic_ext import ExtractionError, read_devices
 
 ROW_TOLERANCE_UM = 0.01
 CENTROID_BOUND_UM = 0.05
@@ -23,64 +24,19 @@ class CheckError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_ext(path):
-    """Devices of a flat .ext file: model, class, point in um, params, nets."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error.strerror}")
-
-    unit_um = None
-    devices = []
-    for number, line in enumerate(lines, 1):
-        if line.startswith("scale "):
-            fields = line.split()
-            try:
-                unit_um = float(fields[3]) / 100.0
-            except (IndexError, ValueError):
-                raise CheckError(f"{path}:{number}: unreadable scale line")
-        if not line.startswith("device "):
-            continue
-        if unit_um is None:
-            raise CheckError(f"{path}:{number}: device before the scale line")
-        devices.append(parse_device(line, unit_um, f"{path}:{number}"))
-
-    if unit_um is None:
-        raise CheckError(f"{path}: no scale line, not a Magic .ext file")
-    if not devices:
-        raise CheckError(f"{path}: no device lines")
+    """Devices of a flat .ext file, with the gate apart from the terminals."""
+    devices = read_devices(path)
+    for device in devices:
+        kind, nets = device["kind"], device["nets"]
+        if kind == "msubckt" and len(nets) == 3:
+            device["gate"], device["terminals"] = nets[0], nets[1:]
+        elif kind == "rsubckt" and len(nets) == 3:
+            device["gate"], device["terminals"] = None, nets[1:]
+        elif kind == "csubckt" and len(nets) == 2:
+            device["gate"], device["terminals"] = None, nets
+        else:
+            raise CheckError(f"{device['where']}: unexpected terminals for {kind} {device['model']}")
     return devices
-
-
-def parse_device(line, unit_um, where):
-    try:
-        fields = shlex.split(line)
-        kind, model = fields[1], fields[2]
-        x, y = int(fields[3]) * unit_um, int(fields[4]) * unit_um
-        rest = fields[7:]
-        params = {}
-        while rest and "=" in rest[0]:
-            key, value = rest.pop(0).split("=", 1)
-            params[key] = int(value) * unit_um
-        substrate = rest.pop(0)
-
-        # each terminal is a net name, a length and an attribute field
-        if len(rest) % 3:
-            raise ValueError
-        nets = rest[0::3]
-        [int(length) for length in rest[1::3]]
-    except (IndexError, ValueError):
-        raise CheckError(f"{where}: unreadable device line")
-
-    if kind == "msubckt" and len(nets) == 3:
-        gate, terminals = nets[0], nets[1:]
-    elif kind == "rsubckt" and len(nets) == 3:
-        gate, terminals = None, nets[1:]
-    elif kind == "csubckt" and len(nets) == 2:
-        gate, terminals = None, nets
-    else:
-        raise CheckError(f"{where}: unexpected terminals for {kind} {model}")
-    return {"kind": kind, "model": model, "x": x, "y": y, "params": params,
-            "substrate": substrate, "gate": gate, "terminals": terminals}
 
 
 def read_bodies(path):
@@ -242,7 +198,7 @@ def main(argv=None):
         bodies = read_bodies(mag)
         problems = check_mirror(devices, args.gate, args.bound, report)
         problems += check_resistor(devices, bodies, report)
-    except CheckError as error:
+    except (CheckError, ExtractionError) as error:
         print(f"core_check: FAIL {error}", file=sys.stderr)
         return 1
 
