@@ -160,7 +160,7 @@ it.
        configuration.
      - the startup bench at every corner; the fault no_cascode_gate_injector
        in the start-up's configuration, caught by its held-state row in 5 s;
-       the last CI run took 14 min 58 s on 8 cores (README, CI times).
+       the last CI run took 17 min 52 s on 8 cores (README, CI times).
    * - R5
      - The pull-down on lp has its gate on vcn and conducts only once the
        core runs, so an open lp at power-up was never simulated.
@@ -223,5 +223,5 @@ it.
      - As R4, and the small configurations of the drawn blocks run beside
        the main one, one core each.
      - the last CI run, with all three blocks drawn and extracted: whole
-       circuit 14 min 42 s on 6 cores, drawn blocks 19 to 33 s each, the
-       whole run 14 min 58 s (README, CI times).
+       circuit 17 min 40 s on 6 cores, drawn blocks 15 to 29 s each, the
+       whole run 17 min 52 s (README, CI times).
