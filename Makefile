@@ -13,8 +13,10 @@ PDK_ROOT      ?= /opt/pdk
 PYTHON_EXE    ?= python3
 MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS       := sb_core sb_startup sb_bank
+CORNERS       := tt slow_cold fast_hot
 
-.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings mismatch-300
+.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings mismatch-300 model \
+        model-records curves
 
 # ----------------------------------------------------------------------------
 # Typical corner
@@ -39,13 +41,51 @@ crossings:
 	signoff run crossings/crossings.toml
 
 mismatch-300:
-	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 --out build/mismatch-300
+	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 -j 3 --out build/mismatch-300
+	python3 plots/mismatch.py build/mismatch-300 doc/mismatch.png
+
+# the fitted model over temperature in 1 C steps and supply from 2.7 V, with
+# the transistors at a few of its points; each corner's table and model card
+# are kept in doc/records
+model-records: model
+	@mkdir -p doc/records build/records
+	@set -o pipefail; for corner in $(CORNERS); do \
+	  signoff sim signoff/spindle_bias.toml model_records --corner $$corner --out build/records/$$corner \
+	    | tee build/records/$$corner.log | grep -v '^Not a sign-off' || exit 1; \
+	  cp build/records/$$corner/spec/model_records/$$corner/model_record.csv doc/records/model_$$corner.csv || exit 1; \
+	  cp build/records/$$corner/spec/model_records/$$corner/model_card.spice doc/records/model_card_$$corner.spice || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# Each bench runs once more outside sign-off and the plots read its folder.
+# The start-up rows sweep both temperature ends, so temp is given here.
+# signoff sim also judges the typical-only row model_iout_typical at the
+# other corners and exits 1, so the model run's status is not used; the
+# plot script fails when a corner's curves are missing.
+CURVES := build/curves
+
+curves: model
+	-signoff sim $(MAIN_CONFIG) model --corner tt,slow_cold,fast_hot -j 3 --out $(CURVES)/model
+	signoff sim $(MAIN_CONFIG) noise --corner tt -j 1 --out $(CURVES)/noise
+	signoff sim $(MAIN_CONFIG) toggle --corner tt -j 1 --out $(CURVES)/toggle
+	signoff sim $(MAIN_CONFIG) startup --corner tt --at ramp=1e-5 --at temp=27 -j 1 --out $(CURVES)/startup_10us
+	signoff sim $(MAIN_CONFIG) startup --corner tt --at ramp=1e-3 --at temp=27 -j 1 --out $(CURVES)/startup_1ms
+	python3 plots/model.py --temperature doc/model_temperature.png --supply doc/model_supply.png \
+	  --compliance doc/model_compliance.png --records $(CORNERS:%=doc/records/model_%.csv) \
+	  --curves $(CORNERS:%=$(CURVES)/model/spec/model/%/model_curves.csv)
+	python3 plots/noise.py $(CURVES)/noise/spec/noise/tt/noise_spectrum.txt doc/noise.png
+	python3 plots/toggle.py $(CURVES)/toggle/spec/toggle/tt/toggle.raw doc/toggle.png
+	python3 plots/startup.py $(CURVES)/startup_10us/spec/startup/*/startup.raw \
+	  $(CURVES)/startup_1ms/spec/startup/*/startup.raw doc/startup.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit layout-check signoff pending
+test: unit layout-check model signoff pending
 
 unit:
 	python3 -m pytest -q tests
@@ -80,6 +120,18 @@ clean:
 
 spice/sb_bank.spice: spice/sb_bank_netlist.py
 	python3 $< $@
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+MODEL := build/model/spindle_bias.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/spindle_bias.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Layout

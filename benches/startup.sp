@@ -151,6 +151,15 @@ foreach copy $copies
   let value = idle_{$copy} * 1e6
   echo "isu_ua = $&value"
 end
+
+* waveforms for the datasheet
+let ramp_supply = v(ramp_rail)
+let full_out0   = i(v.xramp_full.vmeter0)
+let full_out7   = i(v.xramp_full.vmeter7)
+let low_out0    = i(v.xramp_low.vmeter0)
+let low_out7    = i(v.xramp_low.vmeter7)
+set filetype=ascii
+write startup.raw ramp_supply full_out0 full_out7 low_out0 low_out7
 .endc
 
 .end

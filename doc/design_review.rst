@@ -212,10 +212,15 @@ it.
        model with a missing or wrong-signed term still meets the 2 %
        agreement.
      - M
-     - Not built yet. The model bench will print the model's own box TC,
-       supply change and compliance beside the transistors', held by own
-       rows, and its full-rate current at tt.
-     - pending list, key model_agreement.
+     - The model bench prints the model's own box TC, supply change with
+       the outputs held and with loads, compliance spread and knee error
+       beside the transistors', and its full-rate current at tt. Own rows
+       hold the differences, with limits checked by dropping or reversing
+       each term of the model at tt (design note on the model terms).
+     - model bench rows model_tc, model_supply, model_line,
+       model_compliance, model_knee and model_iout_typical; planted faults
+       model_vgs1_drift_dropped (Verilog-A) and rhigh_drawn_as_rppd_model
+       (schematic and layout script, caught by the model's current row).
    * - L5
      - The layouts add DRC, LVS, extraction and slower extracted runs to a
        sign-off that was already near 30 minutes.

@@ -11,5 +11,7 @@ they leave triode and take it back as they enter it, while vcn_sw moved in
 0.4 us.
 
 Fix. An rhigh filter of about 1.6 MOhm joins icas_sw to vcn_sw, and the range
-switch sits on icas_sw. The overshoot is 8 % or less over the corners and
-crossings, at the cost of vcn_sw settling in 4.9 us at slow_cold.
+switch sits on icas_sw. The overshoot is 8 % or less at the locked corners,
+at the cost of vcn_sw settling in 4.9 us at slow_cold. The later crossing
+record found up to 13.2 % at tt with low-resistance passives, 125 C and
+3.6 V (design note on the crossings).

@@ -26,6 +26,15 @@ range.
      - 300
      - 0.639
      - 1.70 (range -1.67 to 1.70)
+   * - make mismatch-300, extracted
+     - 300
+     - 0.603
+     - 1.83 (range -1.83 to 1.77)
 
 The 300-sample sigma lies within the spread expected of the 40-sample
 figure, and below the 0.72 % of the matching budget.
+
+Once sb_core, sb_startup and sb_bank were drawn, the same target simulates
+their C-only extraction, as every run of the configuration does. It was run
+again on the drawn blocks (seeds 1 to 300, mean -0.033 %), and its histogram
+is a figure of the datasheet.

@@ -1,0 +1,801 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py   Verilog-A model fitted from blocks, against the transistors
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "measure"))
+
+from loop import join_continuations  # noqa: E402
+from measure import MeasureError, box_tc, line_change, read_raw  # noqa: E402
+
+OSDI       = ROOT / "build" / "model" / "spindle_bias.osdi"
+TOP        = ROOT / "spice" / "spindle_bias.spice"
+LOADS      = ROOT / "benches" / "loads.inc"
+
+TNOM       = 27.0
+VDD_NOM    = 3.3
+LP_HIGH    = 3.3
+KNEE_LOW   = 0.2
+KNEE_TOP   = 0.8
+OUTPUTS    = 8
+RANGES     = ("fr", "lp")
+
+FIT_TEMPS  = (-40.0, 125.0, 15.0)
+FIT_SUPPLY = (3.0, 3.6, 0.1)
+TEMPS      = (-40.0, 125.0, 5.0)
+SUPPLY     = (3.0, 3.6, 0.05)
+OUT_STEP   = 0.05
+LP_COARSE  = 0.02
+LP_FINE    = 0.0005
+
+# Cascode holds on the core's outputs, near where the bank and the cascode
+# bias put them at tt. The legs are cascoded, so 0.2 V moves iref by 2 ppm.
+IREF_HOLD  = 0.9
+ICAS_HOLD  = 1.3
+
+# ngspice only warns about a model parameter it does not know, which an
+# OSDI file older than the Verilog-A source would cause.
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"no such command|unable to open|^undefined parameter|unrecognized parameter",
+                        re.I | re.M)
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def run_deck(folder, name, text):
+    """Run one deck in the run folder; every ngspice error is fatal."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                             text=True, timeout=1200)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran past 20 minutes")
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR_LINE.search(log)
+    if run.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {run.returncode}"
+        raise ModelError(f"{name}: ngspice failed ({reason}), see {name}.log")
+    return log
+
+
+def read_sweep(path, scale, columns):
+    """Scale and the named columns of an ascii raw file, checked. An
+    operating point has no scale to check (scale None)."""
+    try:
+        names, data = read_raw(path)
+    except MeasureError as error:
+        raise ModelError(str(error))
+    if scale is not None and names[0] not in (scale, f"v({scale})"):
+        raise ModelError(f"{path}: scale is {names[0]!r}, expected {scale!r}")
+    result = [data[:, 0]]
+    for column in columns:
+        found = [index for index, name in enumerate(names) if name in (column, f"v({column})", f"i({column})")]
+        if len(found) != 1:
+            raise ModelError(f"{path}: no vector {column}")
+        result.append(data[:, found[0]])
+    return result
+
+
+# A dc sweep accepts a point while the last Newton step still carries up to
+# about reltol of linearisation error, which is larger than the ionisation
+# terms being fitted. Every deck of this bench tightens it.
+TIGHT = ".option reltol=1e-6"
+
+
+def header_lines(osdi=False):
+    if osdi and not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing: run make model")
+    return [f".include {os.environ['SIGNOFF_HEADER']}", TIGHT]
+
+
+def control(body, osdi=False):
+    loading = [f"pre_osdi {OSDI}"] if osdi else []
+    return "\n".join([".control", *loading, "set num_threads=1", "set filetype=ascii",
+                      *body, ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------------
+
+CORE_DECK = """* core with its start-up, outputs held
+{header}
+.include {netlist}
+
+Vsupply   rail     0  {{vdd}}
+Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw  sb_core
+Xstartup  rail 0 vr pg pc                             sb_startup
+Vbank_a   iref_a   0  {iref_hold}
+Vbank_b   iref_b   0  {iref_hold}
+Vcas      icas     0  {icas_hold}
+Vcas_sw   icas_sw  0  {icas_hold}
+
+{control}"""
+
+CORE_CONTROL = """op
+let core_supply = -i(vsupply)
+let core_iref = i(vbank_a)
+let core_vgs1 = v(vr)
+let core_icas = i(vcas)
+let core_icas_sw = i(vcas_sw)
+write core_op.raw core_vgs1 core_iref core_icas core_icas_sw core_supply
+dc temp {t0} {t1} {ts}
+let core_iref = i(vbank_a)
+let core_vgs1 = v(vr)
+write core_temp.raw core_vgs1 core_iref
+dc vsupply {v0} {v1} {vs}
+let core_iref = i(vbank_a)
+write core_supply.raw core_iref"""
+
+
+def resistor_string(cells, cell="sb_core"):
+    """The core's resistor devices as three two-port subcircuits between vr
+    and vss: the whole string, rppd alone and rhigh alone (the other kind
+    shorted). Dummies with both ends on one net are left out."""
+    inside = False
+    ports = None
+    devices = []
+    for line in join_continuations(cells):
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", cell]:
+            inside = True
+            ports = lowered[2:]
+        elif inside and lowered and lowered[0].startswith(".ends"):
+            inside = False
+        elif inside and len(words) > 4 and lowered[0].startswith("x") and lowered[4] in ("rppd", "rhigh"):
+            devices.append((lowered[4], words))
+    if ports is None:
+        raise ModelError(f"no subcircuit {cell} in the netlist")
+    if "vr" not in ports or "vss" not in ports:
+        raise ModelError(f"{cell} has no port vr or vss")
+    kinds = {kind for kind, _ in devices}
+    if kinds != {"rppd", "rhigh"}:
+        raise ModelError(f"{cell} holds resistors {sorted(kinds)}, expected rppd and rhigh")
+
+    text = []
+    for name, kept in (("sb_string", ("rppd", "rhigh")), ("sb_rppd", ("rppd",)), ("sb_rhigh", ("rhigh",))):
+        text.append(f".subckt {name} vr vss")
+        for number, (kind, words) in enumerate(devices):
+            if words[1].lower() == words[2].lower():
+                continue
+            if kind in kept:
+                text.append(" ".join(words))
+            else:
+                text.append(f"Vshort{number} {words[1]} {words[2]} 0")
+        text.append(f".ends {name}")
+    return "\n".join(text) + "\n"
+
+
+RESISTOR_DECK = """* core resistor string alone
+{header}
+.include resistors.spice
+
+Vstring  string  0  {vgs1}
+Vrppd    rppd    0  {vgs1}
+Vrhigh   rhigh   0  {vgs1}
+Xstring  string  0  sb_string
+Xrppd    rppd    0  sb_rppd
+Xrhigh   rhigh   0  sb_rhigh
+
+{control}"""
+
+RESISTOR_CONTROL = """dc temp {t0} {t1} {ts}
+let r_string = -{vgs1} / i(vstring)
+let r_rppd = -{vgs1} / i(vrppd)
+let r_rhigh = -{vgs1} / i(vrhigh)
+write resistors.raw r_string r_rppd r_rhigh"""
+
+BANK_DECK = """* one bank with the cascode bias, fed from the core's operating point
+{header}
+.include {netlist}
+
+Vsource   source   0  {{vdd}}
+Vcascode  rail     0  {{vdd}}
+Iref      source   iref     {iref}
+Icas      source   icas     {icas}
+Icas_sw   source   icas_sw  {icas_sw}
+Vlp       lp_source  0  0
+Rlp       lp_source  lp  1k
+Xcascode  rail 0 lp icas icas_sw vcn vcn_sw  sb_cascode
+Xbank     0 iref vcn vcn_sw out0 out1 out2 out3  sb_bank
+
+Vforce    force  0  {reference}
+Vsweep    swept  0  {reference}
+Vmeter0   swept  out0  0
+Vmeter1   force  out1  0
+Vmeter2   force  out2  0
+Vmeter3   force  out3  0
+
+{control}"""
+
+BANK_CONTROL = """op
+let bank_out = i(vmeter0)
+let bank_cascode = -i(vcascode)
+write bank_op_fr.raw bank_out bank_cascode
+dc vsweep 0 {vdd} {step}
+let bank_out = i(vmeter0)
+write bank_out_fr.raw bank_out
+alter vlp dc = {lp_high}
+op
+let bank_out = i(vmeter0)
+write bank_op_lp.raw bank_out
+dc vsweep 0 {vdd} {step}
+let bank_out = i(vmeter0)
+write bank_out_lp.raw bank_out
+alter vlp dc = 0
+dc vlp 0 {vdd} {coarse}
+let bank_out = i(vmeter0)
+let bank_pull = -i(vlp)
+write bank_lp.raw bank_out bank_pull"""
+
+LP_FINE_CONTROL = """dc vlp {low} {high} {fine}
+let bank_out = i(vmeter0)
+write bank_lp_fine.raw bank_out"""
+
+
+def simulate_blocks(folder, corner_vdd):
+    """Run the block decks and return their sweeps."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header = "\n".join(header_lines())
+    blocks = {}
+
+    body = CORE_CONTROL.format(t0=FIT_TEMPS[0], t1=FIT_TEMPS[1], ts=FIT_TEMPS[2],
+                               v0=FIT_SUPPLY[0], v1=FIT_SUPPLY[1], vs=FIT_SUPPLY[2])
+    run_deck(folder, "core", CORE_DECK.format(header=header, netlist=netlist, iref_hold=IREF_HOLD,
+                                               icas_hold=ICAS_HOLD, control=control(body.split("\n"))))
+    scale, vgs1, iref, icas, icas_sw, supply = read_sweep(folder / "core_op.raw", None,
+                                                          ["core_vgs1", "core_iref", "core_icas", "core_icas_sw", "core_supply"])
+    blocks["op"] = {"vgs1": vgs1[0], "iref": iref[0], "icas": icas[0], "icas_sw": icas_sw[0],
+                    "supply": supply[0]}
+    blocks["temp"], blocks["vgs1_t"], blocks["iref_t"] = read_sweep(folder / "core_temp.raw", "temp-sweep",
+                                                                    ["core_vgs1", "core_iref"])
+    blocks["vdd"], blocks["iref_v"] = read_sweep(folder / "core_supply.raw", "v-sweep", ["core_iref"])
+
+    (folder / "resistors.spice").write_text(resistor_string(Path(netlist).read_text()))
+    vgs1 = f"{blocks['op']['vgs1']:.9g}"
+    body = RESISTOR_CONTROL.format(t0=FIT_TEMPS[0], t1=FIT_TEMPS[1], ts=FIT_TEMPS[2], vgs1=vgs1)
+    run_deck(folder, "resistors", RESISTOR_DECK.format(header=header, vgs1=vgs1, control=control(body.split("\n"))))
+    temp, blocks["r_string"], blocks["r_rppd"], blocks["r_rhigh"] = read_sweep(
+        folder / "resistors.raw", "temp-sweep", ["r_string", "r_rppd", "r_rhigh"])
+    if not np.allclose(temp, blocks["temp"]):
+        raise ModelError("resistor and core sweeps have different temperatures")
+
+    reference = corner_vdd / 2
+    body = BANK_CONTROL.format(step=OUT_STEP, lp_high=LP_HIGH, coarse=LP_COARSE, vdd=corner_vdd)
+    op = blocks["op"]
+    run_deck(folder, "bank", BANK_DECK.format(header=header, netlist=netlist, iref=f"{op['iref']:.9g}",
+                                               icas=f"{op['icas']:.9g}", icas_sw=f"{op['icas_sw']:.9g}",
+                                               reference=reference, control=control(body.split("\n"))))
+    _, out, cascode = read_sweep(folder / "bank_op_fr.raw", None, ["bank_out", "bank_cascode"])
+    blocks["out_fr"], blocks["cascode_supply"] = out[0], cascode[0]
+    _, out = read_sweep(folder / "bank_op_lp.raw", None, ["bank_out"])
+    blocks["out_lp"] = out[0]
+    for name in RANGES:
+        blocks[f"vout_{name}"], blocks[f"iout_{name}"] = read_sweep(folder / f"bank_out_{name}.raw", "v-sweep",
+                                                                    ["bank_out"])
+    blocks["vlp"], blocks["lp_out"], blocks["lp_pull"] = read_sweep(folder / "bank_lp.raw", "v-sweep",
+                                                                    ["bank_out", "bank_pull"])
+
+    # lp trip, resolved again on a fine grid around the step
+    low, high = lp_window(blocks["vlp"], blocks["lp_out"])
+    body = LP_FINE_CONTROL.format(low=f"{low:.6g}", high=f"{high:.6g}", fine=LP_FINE)
+    run_deck(folder, "bank_fine", BANK_DECK.format(header=header, netlist=netlist, iref=f"{op['iref']:.9g}",
+                                                    icas=f"{op['icas']:.9g}", icas_sw=f"{op['icas_sw']:.9g}",
+                                                    reference=reference, control=control(body.split("\n"))))
+    blocks["vlp_fine"], blocks["lp_out_fine"] = read_sweep(folder / "bank_lp_fine.raw", "v-sweep", ["bank_out"])
+    return blocks
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def fit_temperature(temperature, value, order, tnom=TNOM):
+    """value = v0 (1 + tc1 dT + tc2 dT^2 ...), dT from tnom; returns
+    [v0, tc1, tc2, ...]."""
+    temperature = np.asarray(temperature, float)
+    value = np.asarray(value, float)
+    if temperature.size < order + 3 or temperature.size != value.size:
+        raise ModelError(f"a temperature fit of order {order} needs {order + 3} or more points")
+    if not np.all(np.isfinite(value)) or np.any(value <= 0):
+        raise ModelError("a temperature fit needs positive finite values")
+    delta = temperature - tnom
+    matrix = np.column_stack([delta ** power for power in range(order + 1)])
+    coeffs, *_ = np.linalg.lstsq(matrix, value, rcond=None)
+    return [float(coeffs[0])] + [float(c / coeffs[0]) for c in coeffs[1:]]
+
+
+def fit_supply(vdd, current, nominal=VDD_NOM):
+    """current = i0 (1 + coeff (vdd - nominal)); returns coeff in 1/V."""
+    vdd = np.asarray(vdd, float)
+    current = np.asarray(current, float)
+    if vdd.size < 3 or np.ptp(vdd) <= 0:
+        raise ModelError("a supply fit needs three or more supply points")
+    slope, intercept = np.polyfit(vdd - nominal, current, 1)
+    if intercept <= 0:
+        raise ModelError("supply fit: no current at the nominal supply")
+    return float(slope / intercept)
+
+
+def knee(v, knee_v, knee_n):
+    magnitude = np.abs(v) / knee_v + 1e-12
+    return np.sign(v) * np.tanh(magnitude ** knee_n) ** (1.0 / knee_n)
+
+
+def ionisation(v, onset, gain, field):
+    over = np.asarray(v, float) - onset
+    result = np.zeros_like(over)
+    active = over > 1e-3
+    result[active] = gain * over[active] * np.exp(-field / over[active])
+    return result
+
+
+def compliance(v, params):
+    v = np.asarray(v, float)
+    return knee(v, params["knee_v"], params["knee_n"]) * (
+        1 + params["out_slope"] * (v - params["out_ref"])
+        + ionisation(v, params["ion_onset"], params["ion_gain"], params["ion_field"]))
+
+
+def fit_output(voltage, current, reference):
+    """Output characteristic relative to the current at reference: slope and
+    impact ionisation from points at KNEE_TOP and above, the knee from the
+    points below."""
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    upper = voltage >= KNEE_TOP - 1e-9
+    lower = (voltage > 0) & ~upper
+    if upper.sum() < 6 or lower.sum() < 4:
+        raise ModelError("output sweep has too few points above or below the knee")
+    if not np.all(np.isfinite(current)) or np.any(current[voltage > 0] <= 0):
+        raise ModelError("output sweep holds a non-positive or non-finite current")
+    level = np.interp(reference, voltage, current)
+    relative = current / level
+
+    # ionisation onset and field on a grid, the linear terms by least squares
+    v = voltage[upper]
+    y = relative[upper]
+    best = None
+    for onset in np.arange(0.2, 1.6001, 0.02):
+        over = v - onset
+        for field in np.geomspace(1.0, 100.0, 121):
+            shape = np.where(over > 1e-3, over * np.exp(-field / np.maximum(over, 1e-3)), 0.0)
+            matrix = np.column_stack([np.ones_like(v), v - reference, shape])
+            coeffs, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+            if coeffs[2] < 0:
+                continue
+            worst = np.max(np.abs(matrix @ coeffs - y))
+            if best is None or worst < best[0]:
+                best = (worst, onset, field, coeffs)
+    if best is None:
+        raise ModelError("output fit: no ionisation shape fits")
+    _, onset, field, (scale, slope, gain) = best
+    params = {"out_ref": reference, "out_slope": slope / scale, "ion_onset": onset,
+              "ion_gain": gain / scale, "ion_field": field, "knee_v": 1.0, "knee_n": 1.0}
+
+    # knee, with the upper terms fixed
+    v = voltage[lower]
+    y = relative[lower] / scale
+    best = None
+    for knee_n in np.arange(0.6, 3.001, 0.05):
+        for knee_v in np.geomspace(0.02, 0.5, 161):
+            trial = dict(params, knee_v=knee_v, knee_n=knee_n)
+            worst = np.max(np.abs(compliance(v, trial) - y))
+            if best is None or worst < best[0]:
+                best = (worst, knee_v, knee_n)
+    params["knee_v"], params["knee_n"] = float(best[1]), float(best[2])
+    return params
+
+
+def fit_range_slope(voltage, current, params):
+    """Output slope of the other range, with the knee and ionisation of the
+    fitted range kept."""
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    upper = voltage >= KNEE_TOP - 1e-9
+    if upper.sum() < 6:
+        raise ModelError("output sweep has too few points above the knee")
+    reference = params["out_ref"]
+    relative = current[upper] / np.interp(reference, voltage, current)
+    v = voltage[upper]
+    shape = ionisation(v, params["ion_onset"], params["ion_gain"], params["ion_field"])
+    matrix = np.column_stack([np.ones_like(v), v - reference])
+    (scale, slope), *_ = np.linalg.lstsq(matrix, relative - shape, rcond=None)
+    return float(slope / scale)
+
+
+def lp_window(vlp, out):
+    """The coarse step of the range decode, widened by one step each side."""
+    vlp = np.asarray(vlp, float)
+    out = np.asarray(out, float)
+    middle = 0.5 * (out[0] + out[-1])
+    if not out[0] > 5 * out[-1]:
+        raise ModelError(f"lp sweep does not change range: {out[0]:.4g} A to {out[-1]:.4g} A")
+    crossing = np.flatnonzero((out[:-1] >= middle) & (out[1:] < middle))
+    if crossing.size != 1:
+        raise ModelError(f"lp sweep crosses mid-current {crossing.size} times")
+    index = crossing[0]
+    return vlp[max(index - 1, 0)], vlp[min(index + 2, len(vlp) - 1)]
+
+
+def fit_lp(vlp, out, vdd, full, reduced, step=LP_FINE):
+    """Trip point as a share of vdd and the tanh width of the decode, from
+    the output current between its full-rate and low-power levels."""
+    vlp = np.asarray(vlp, float)
+    low = (full - np.asarray(out, float)) / (full - reduced)
+    if not (low[0] < 0.25 and low[-1] > 0.75):
+        raise ModelError("fine lp sweep does not span the decode")
+    if np.any(np.diff(low) < -1e-6):
+        raise ModelError("lp decode is not monotonic")
+    v25, v50, v75 = (np.interp(level, low, vlp) for level in (0.25, 0.5, 0.75))
+    width = max((v75 - v25) / (2 * math.atanh(0.5)), step)
+    return float(v50 / vdd), float(width)
+
+
+def fit_pull(vlp, pull, core):
+    """lp pull-down, pull * core * tanh(v / pull_v)."""
+    vlp = np.asarray(vlp, float)
+    pull = np.asarray(pull, float)
+    top = pull[-1]
+    if not top > 0:
+        raise ModelError("lp pull-down draws no current")
+    pull_v = np.interp(math.tanh(1.0) * top, pull, vlp)
+    if not pull_v > 0:
+        raise ModelError("lp pull-down fit failed")
+    return float(top / core), float(pull_v)
+
+
+def fit_model(blocks, corner_vdd):
+    op = blocks["op"]
+    params = {"tnom": TNOM, "vdd_nom": VDD_NOM}
+
+    # core
+    # Vgs1 bends more than a parabola over the range (600 ppm off at the
+    # ends at tt), so it takes a cubic term. The kit's resistors are
+    # quadratic.
+    for name, source, order in (("vgs1", "vgs1_t", 3), ("rppd", "r_rppd", 2), ("rhigh", "r_rhigh", 2)):
+        coeffs = fit_temperature(blocks["temp"], blocks[source], order)
+        params[name] = coeffs[0]
+        for power, value in enumerate(coeffs[1:], start=1):
+            params[f"{name}_tc{power}"] = value
+    series = blocks["r_rppd"] + blocks["r_rhigh"]
+    if np.max(np.abs(series / blocks["r_string"] - 1)) > 1e-3:
+        raise ModelError("rppd and rhigh parts do not add up to the resistor string")
+    ratio = blocks["iref_t"] * blocks["r_string"] / blocks["vgs1_t"]
+    params["mirror"] = float(np.mean(ratio))
+    if not 0.8 < params["mirror"] < 1.25:
+        raise ModelError(f"core mirror ratio {params['mirror']:.4g}: resistor string not recognised")
+    params["supply_coeff"] = fit_supply(blocks["vdd"], blocks["iref_v"])
+
+    # output characteristic and ranges
+    reference = corner_vdd / 2
+    params.update(fit_output(blocks["vout_fr"], blocks["iout_fr"], reference))
+    params["out_slope_low"] = fit_range_slope(blocks["vout_lp"], blocks["iout_lp"], params)
+    at_reference = float(compliance([reference], params)[0])
+    params["gain_full"] = blocks["out_fr"] / op["iref"] / at_reference
+    params["gain_low"] = blocks["out_lp"] / op["iref"] / at_reference
+    params["lp_trip"], params["lp_width"] = fit_lp(blocks["vlp_fine"], blocks["lp_out_fine"], corner_vdd,
+                                                   blocks["out_fr"], blocks["out_lp"])
+    params["lp_pull"], params["lp_pull_v"] = fit_pull(blocks["vlp"], blocks["lp_pull"], op["iref"])
+
+    # supply current, scaled with the core
+    params["quiescent"] = (op["supply"] + blocks["cascode_supply"]) / op["iref"]
+    return params
+
+
+def model_card(params, name="sb_model", corner=None):
+    lines = [f"* fitted at {corner} by benches/model.py"] if corner else []
+    lines.append(f".model {name} spindle_bias")
+    for key in sorted(params):
+        lines.append(f"+ {key:<13} = {params[key]:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Whole circuit and model, same sweeps
+# ----------------------------------------------------------------------------
+
+LOADED_DECK = """* {title}
+{header}
+{device}
+.include {loads}
+
+Vsupply  rail_source  0            {{vdd}}
+Rsupply  rail_source  rail         1
+Vsupply_meter rail    vdd_ip       0
+Vshift   rail         load_supply  0
+Vlp      lp_source    0            0
+Rlp      lp_source    lp           1k
+{instance} vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
+
+{control}"""
+
+FORCED_DECK = """* {title}
+{header}
+{device}
+
+Vsupply  rail_source  0      {{vdd}}
+Rsupply  rail_source  rail   1
+Vsupply_meter rail    vdd_ip 0
+Vlp      lp_source    0      0
+Rlp      lp_source    lp     1k
+Vforce   force        0      {{vdd/2}}
+{instance} vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
+{meters}
+
+{control}"""
+
+OUT_VECTORS = " ".join(f"out{k}" for k in range(OUTPUTS))
+PIN_VECTORS = " ".join(f"pin{k}" for k in range(OUTPUTS))
+
+
+def capture(sweep, name):
+    lines = [sweep, "let supply = i(vsupply_meter)"]
+    for k in range(OUTPUTS):
+        lines += [f"let out{k} = i(vmeter{k})", f"let pin{k} = v(pin{k})"]
+    lines.append(f"write {name}.raw {OUT_VECTORS} {PIN_VECTORS} supply")
+    return lines
+
+
+def device_lines(kind, params):
+    if kind == "transistors":
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}", "Xdut", "spindle_bias"
+    return model_card(params), "Ndut", "sb_model"
+
+
+def loaded_body(prefix, temps, supply):
+    body = []
+    for name, level in zip(RANGES, (0, LP_HIGH)):
+        body.append(f"alter vlp dc = {level}")
+        body += capture(f"dc vsupply {supply[0]} {supply[1]} {supply[2]}", f"{prefix}supply_{name}")
+        body += capture(f"dc temp {temps[0]} {temps[1]} {temps[2]}", f"{prefix}temp_{name}")
+    return body
+
+
+def forced_body(prefix, vdd, supply):
+    body = []
+    for name, level in zip(RANGES, (0, LP_HIGH)):
+        body.append(f"alter vlp dc = {level}")
+        body += capture(f"dc vforce 0 {vdd} {OUT_STEP}", f"{prefix}out_{name}")
+        body += capture(f"dc vsupply {supply[0]} {supply[1]} {supply[2]}", f"{prefix}held_{name}")
+    return body
+
+
+def run_pair(folder, kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
+    """Loaded sweeps of temperature and supply, and with the outputs forced,
+    sweeps of output voltage and supply, for the transistors or the model."""
+    osdi = kind == "model"
+    header = "\n".join(header_lines(osdi))
+    device, instance, cell = device_lines(kind, params)
+    tag = f"{prefix}{kind}_"
+    run_deck(folder, f"{tag}loaded", LOADED_DECK.format(
+        title=f"{kind}, loaded outputs", header=header, device=device, loads=LOADS, instance=instance,
+        cell=cell, control=control(loaded_body(tag, temps, supply), osdi)))
+    if prefix:
+        return
+    meters = "\n".join(f"Vmeter{k}  force  pin{k}  0" for k in range(OUTPUTS))
+    run_deck(folder, f"{tag}forced", FORCED_DECK.format(
+        title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell,
+        meters=meters, control=control(forced_body(tag, vdd, supply), osdi)))
+
+
+def read_outputs(path, scale, supply=False):
+    columns = [f"out{k}" for k in range(OUTPUTS)] + [f"pin{k}" for k in range(OUTPUTS)] + ["supply"]
+    data = read_sweep(path, scale, columns)
+    result = (data[0], np.array(data[1:OUTPUTS + 1]), np.array(data[OUTPUTS + 1:2 * OUTPUTS + 1]))
+    return result + (data[-1],) if supply else result
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def relative_error(model, transistors, pins):
+    """Largest |model - transistors| / transistors in %, output at KNEE_TOP or above."""
+    if model.shape != transistors.shape:
+        raise ModelError("model and transistor sweeps differ in length")
+    judged = pins >= KNEE_TOP - 1e-9
+    if not judged.any():
+        raise ModelError("no point of the sweep has its output at 0.8 V or above")
+    if np.any(transistors[judged] <= 0):
+        raise ModelError("transistor output current is not positive")
+    return float(100 * np.max(np.abs(model[judged] / transistors[judged] - 1)))
+
+
+def knee_error(model, transistors, pins):
+    """Largest |model - transistors| / transistors in %, output from
+    KNEE_LOW up to KNEE_TOP."""
+    judged = (pins >= KNEE_LOW - 1e-9) & (pins < KNEE_TOP - 1e-9)
+    if not judged.any() or np.any(transistors[judged] <= 0):
+        raise ModelError("no positive transistor current below the knee top")
+    return float(100 * np.max(np.abs(model[judged] / transistors[judged] - 1)))
+
+
+def compliance_spread(voltage, currents, vdd):
+    """(max - min) / I(vdd/2) in % from KNEE_TOP to vdd, worst output."""
+    inside = (voltage >= KNEE_TOP - 1e-9) & (voltage <= vdd + 1e-9)
+    middle = np.argmin(np.abs(voltage - vdd / 2))
+    spreads = [100 * np.ptp(current[inside]) / current[middle] for current in currents]
+    return float(max(spreads))
+
+
+def worst(figure, scale, currents):
+    """Figure of the worst output."""
+    return float(max(figure(scale, current) for current in currents))
+
+
+def signed_change(currents, nominal_index):
+    """End-to-end change over the sweep in % of the nominal value, mean of
+    the outputs."""
+    changes = [(current[-1] - current[0]) / current[nominal_index] for current in currents]
+    return float(100 * np.mean(changes))
+
+
+SWEEPS = {"temp": "temp-sweep", "supply": "v-sweep", "out": "v-sweep", "held": "v-sweep"}
+CURVES = {"temp": "temperature", "supply": "supply", "out": "output", "held": "held"}
+
+
+def compare(folder, vdd):
+    """Figures of the model and the transistors over the same sweeps. Only
+    whole-circuit points are compared, and none of them enters the fit."""
+    figures = {"err_pct": 0.0, "knee_err_pct": 0.0}
+    curves = []
+    for name in RANGES:
+        runs = {}
+        for kind in ("transistors", "model"):
+            runs[kind] = {sweep: read_outputs(folder / f"{kind}_{sweep}_{name}.raw", scale)
+                          for sweep, scale in SWEEPS.items()}
+        transistors, model = runs["transistors"], runs["model"]
+        for sweep in SWEEPS:
+            if not np.allclose(transistors[sweep][0], model[sweep][0]):
+                raise ModelError(f"model and transistor {sweep} sweeps differ in their points")
+
+        # agreement at 0.8 V and above, and along the knee
+        for sweep in SWEEPS:
+            _, current, pins = transistors[sweep]
+            error = relative_error(model[sweep][1], current, pins)
+            figures["err_pct"] = max(figures["err_pct"], error)
+        _, current, pins = transistors["out"]
+        figures["knee_err_pct"] = max(figures["knee_err_pct"], knee_error(model["out"][1], current, pins))
+
+        # own figures beside the transistors'
+        nominal = int(np.argmin(np.abs(transistors["held"][0] - VDD_NOM)))
+        for kind, run in runs.items():
+            suffix = "" if kind == "model" else "_transistors"
+            figures.setdefault(f"tc_ppm{suffix}", []).append(worst(box_tc, *run["temp"][:2]))
+            figures.setdefault(f"line_pct{suffix}", []).append(worst(line_change, *run["supply"][:2]))
+            figures.setdefault(f"supply_change_pct{suffix}", []).append(signed_change(run["held"][1], nominal))
+            figures.setdefault(f"compliance_pct{suffix}", []).append(compliance_spread(*run["out"][:2], vdd))
+
+        # currents at the corner's supply
+        at_corner = int(np.argmin(np.abs(model["supply"][0] - vdd)))
+        if name == "fr":
+            figures["iout_fr_ua"] = float(np.mean(model["supply"][1][:, at_corner]) * 1e6)
+        for kind in runs:
+            *_, supply_current = read_outputs(folder / f"{kind}_supply_{name}.raw", "v-sweep", supply=True)
+            suffix = "" if kind == "model" else "_transistors"
+            figures.setdefault(f"iq_ua{suffix}", []).append(float(supply_current[at_corner] * 1e6))
+
+        for sweep, label in CURVES.items():
+            for k in range(OUTPUTS):
+                for x, current_t, current_m in zip(transistors[sweep][0], transistors[sweep][1][k],
+                                                   model[sweep][1][k]):
+                    curves.append(f"{label},{name},{x:.6g},{k},{current_t:.9g},{current_m:.9g}")
+    (folder / "model_curves.csv").write_text(
+        "sweep,range,x,output,transistors_a,model_a\n" + "\n".join(curves) + "\n")
+    return figures
+
+
+DIFFERENCES = (("tc_ppm", "tc_diff_ppm"), ("line_pct", "line_diff_pct"),
+               ("supply_change_pct", "supply_change_diff_pct"), ("compliance_pct", "compliance_diff_pct"))
+
+
+def print_figures(figures):
+    print(f"err_pct = {figures['err_pct']:.6g}")
+    print(f"knee_err_pct = {figures['knee_err_pct']:.6g}")
+    print(f"iout_fr_ua = {figures['iout_fr_ua']:.6g}")
+    for index in range(len(RANGES)):
+        print(f"iq_ua = {figures['iq_ua'][index]:.6g}")
+        print(f"iq_ua_transistors = {figures['iq_ua_transistors'][index]:.6g}")
+    for name, difference in DIFFERENCES:
+        for index in range(len(RANGES)):
+            model = figures[name][index]
+            transistors = figures[f"{name}_transistors"][index]
+            print(f"{name} = {model:.6g}")
+            print(f"{name}_transistors = {transistors:.6g}")
+            print(f"{difference} = {model - transistors:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+RECORD_TEMPS  = (-40.0, 125.0, 1.0)
+RECORD_SUPPLY = (2.7, 3.6, 0.01)
+CHECK_TEMPS   = (-40.0, 125.0, 33.0)
+CHECK_SUPPLY  = (2.7, 3.6, 0.15)
+
+
+def records(folder, params, vdd):
+    """Long model sweeps, with transistors at a few of their points. Returns
+    the record's lines and the largest error at the checked points of each
+    sweep."""
+    run_pair(folder, "model", params, vdd, RECORD_TEMPS, RECORD_SUPPLY, prefix="record_")
+    run_pair(folder, "transistors", params, vdd, CHECK_TEMPS, CHECK_SUPPLY, prefix="record_")
+    lines = []
+    errors = {"temp": 0.0, "supply": 0.0}
+    for name in RANGES:
+        for sweep, scale in (("temp", "temp-sweep"), ("supply", "v-sweep")):
+            x_model, model, _ = read_outputs(folder / f"record_model_{sweep}_{name}.raw", scale)
+            x_check, check, _ = read_outputs(folder / f"record_transistors_{sweep}_{name}.raw", scale)
+            for index, x in enumerate(x_model):
+                lines.append(f"{sweep},{name},{x:.6g},model,{model[0][index]:.9g}")
+            for index, x in enumerate(x_check):
+                lines.append(f"{sweep},{name},{x:.6g},transistors,{check[0][index]:.9g}")
+                nearest = int(np.argmin(np.abs(x_model - x)))
+                if abs(x_model[nearest] - x) > 1e-6:
+                    raise ModelError(f"record: no model point at {sweep} {x:g}")
+                error = 100 * np.max(np.abs(model[:, nearest] / check[:, index] - 1))
+                errors[sweep] = max(errors[sweep], float(error))
+    return lines, errors
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.py")
+    parser.add_argument("--records", action="store_true", help="long model sweeps for the records")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    blocks = simulate_blocks(folder, vdd)
+    params = fit_model(blocks, vdd)
+    (folder / "model_card.spice").write_text(model_card(params, corner=os.environ["SIGNOFF_CORNER"]))
+
+    if arguments.records:
+        lines, errors = records(folder, params, vdd)
+        corner = os.environ["SIGNOFF_CORNER"]
+        (folder / "model_record.csv").write_text(
+            f"# {corner}: written by make model-records (benches/model.py --records)\n"
+            "sweep,range,x,source,out0_a\n" + "\n".join(lines) + "\n")
+        print(f"record_temp_err_pct = {errors['temp']:.6g}")
+        print(f"record_supply_err_pct = {errors['supply']:.6g}")
+        return 0
+
+    for kind in ("transistors", "model"):
+        run_pair(folder, kind, params, vdd)
+    print_figures(compare(folder, vdd))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, KeyError, OSError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,790 @@
+=========================================================
+Spindle-bias: 3.3 V current reference and bias distributor
+=========================================================
+
+1 Description
+=============
+
+Spindle-bias is a threshold-referenced current reference with eight current
+sink outputs for IHP SG13G2. A self-biased loop holds the gate-source
+voltage of one nMOS device (Vgs1) across a resistor of rppd and rhigh in
+series and so sets a core current of about 10 uA. Two banks of cascoded
+nMOS sinks copy it to the outputs, at 10 uA each at full rate or 1 uA each
+in low-power mode, chosen by the static pin ``lp``. The resistor mix makes
+the drift of the resistor follow that of Vgs1, so the current stays within
+30 ppm/C (box method) over -40 to 125 C without trimming. Every MOS device
+is a thick-oxide sg13_hv device, and the IP needs no clock or logic supply.
+
+.. code-block:: text
+
+          vdd
+           |
+    +------+------+ pg, pc +-------------------------------+
+    | sb_startup  |------->| sb_core                       |
+    | sense, kick |<-vr----| MN1 Vgs across R (rppd+rhigh) |
+    +-------------+        | MN2 follower, cascoded pMOS   |
+                           | mirror with its output legs   |
+                           +---+-----------+-----------+---+
+                        iref_a |    iref_b |  icas, icas_sw
+                        +------v--+  +-----v---+  +----v-------+
+                        | sb_bank |  | sb_bank |<-| sb_cascode |<-- lp
+                        | out0..3 |  | out4..7 |  | vcn vcn_sw |
+                        +---------+  +---------+  +------------+
+
+The start-up senses the zero-current state at ``vr`` and pulls both mirror
+gate lines until the core runs, then leaves only a weak pull-up current.
+Each output is ten identical unit sinks. One unit always conducts, and the
+other nine have their cascode gates on a line that ``lp`` pulls to vss, so
+the ratio of the two ranges is set by unit count with no switch in the
+current path.
+
+Unless a figure says otherwise, it comes from the transistors with sb_core,
+sb_startup and sb_bank simulated from the C-only extraction of their drawn
+layouts and sb_cascode and the top cell from the schematic, in the sign-off
+run of the whole circuit (``signoff run signoff/spindle_bias.toml``, the
+last CI run on commit fdc4eff, whose circuits are those of this release).
+Figures marked *schematic* come from every block's SPICE netlist, and
+figures marked *model* from the Verilog-A model of section 11.
+
+2 Pins
+======
+
+The IP has eleven pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 3.3 V supply. It carries only the quiescent current.
+   * - vss
+     - ground
+     - Ground and substrate. The output currents return here.
+   * - lp
+     - input
+     - Range select, a static CMOS level. Low or open gives full rate
+       (10 uA), high gives low power (1 uA). A weak pull-down of about
+       0.26 uA holds an open pin low once the core runs.
+   * - out0 to out7
+     - output
+     - Current sinks. Each load draws its current from its own supply into
+       the pin. out0 to out3 come from one bank, out4 to out7 from the
+       other.
+
+3 Operating conditions
+======================
+
+The figures of section 4 hold over these conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Output voltage, for the compliance figure
+     - 0.8
+     -
+     - vdd
+     - V
+   * - lp input level, low
+     - 0
+     -
+     - 0.3 vdd
+     - V
+   * - lp input level, high
+     - 0.7 vdd
+     -
+     - vdd
+     - V
+   * - Supply ramp, 0 V to 3.0 V or more
+     - 10 us
+     -
+     - 1 ms
+     -
+
+The lp levels leave margin to the decode's trip point, taken from the bank
+and cascode blocks in the model bench: 1.46 V at slow_cold, 1.59 V at tt
+and 1.75 V at fast_hot. Process corners are the locked tt, slow_cold (ss,
+resistors and capacitors at their high-value corner, 3.0 V, -40 C) and
+fast_hot (ff, low-value corner, 3.6 V, 125 C).
+
+4 Electrical characteristics
+============================
+
+The table gives every row of the specification with its limit, its worst
+value over the corners where it applies, both ranges and all eight outputs,
+and where that value was found. The source is *extracted* for the sign-off
+run named in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 16 16 20 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Full-rate current, typical
+     - 9.7 to 10.3 uA
+     - 9.842 uA
+     - tt
+     - extracted
+   * - Full-rate current, every corner, untrimmed
+     - 7.5 to 12.5 uA
+     - 9.124 to 10.663 uA
+     - slow_cold, fast_hot
+     - extracted
+   * - Ratio of the 1 uA range to the 10 uA range
+     - 0.098 to 0.102
+     - 0.10000 to 0.10015
+     - fast_hot worst
+     - extracted
+   * - Output current change, 3.0 to 3.6 V
+     - 2 % (stretch 0.7 %)
+     - 0.142 %
+     - fast_hot
+     - extracted
+   * - Box TC, -40 to 125 C
+     - 300 ppm/C (stretch 100)
+     - 29.6 ppm/C
+     - fast_hot
+     - extracted and schematic
+   * - Compliance, each output from 0.8 V to vdd
+     - 1 %
+     - 0.217 %
+     - slow_cold, -40 C
+     - extracted
+   * - Mismatch of two 1 uA outputs, sigma
+     - 1 %
+     - 0.598 % (schematic 0.675 %)
+     - tt, 40 samples
+     - extracted
+   * - Quiescent current, outputs excluded
+     - 80 uA
+     - 51.74 uA
+     - tt, 3.3 V, both ranges
+     - extracted
+   * - Start-up, vdd crossing 3.0 V to 90 %
+     - 20 us
+     - 5.03 us
+     - slow_cold, 10 us ramp, 125 C
+     - extracted
+   * - Start-up current once the core runs
+     - 0.5 uA
+     - 0.283 uA
+     - fast_hot, -40 C
+     - extracted
+   * - Phase margin of the core loop
+     - 60 deg
+     - 89.1 deg
+     - tt
+     - extracted
+   * - Model against transistors
+     - 2 %
+     - 0.037 %
+     - fast_hot
+     - model and extracted
+
+The stretch rows (supply change within 0.7 % and TC within 100 ppm/C) are
+met as well. Two rules of the kit that the specification asks the project
+to measure itself are met on the drawn blocks: every part of N+ outside an
+n-well lies within 15.5 um of a contacted substrate tie (LU.b, limit
+20 um), and the wide-metal spaces hold with a margin of 0.050 um or more.
+
+Across the crossings that the locked corners leave out (ss with
+low-resistance passives, ff with high-resistance ones, sf, fs and tt with
+each passive corner, at -40 and 125 C and at 3.0 and 3.6 V), the full-rate
+current spans 7.82 to 12.41 uA and the start-up settles within 4.50 us
+(``make crossings``, schematic, commit a8ae7a1). The highest current, at ss
+with low-resistance passives and 125 C, is 0.7 % inside the 12.5 uA limit.
+
+5 Ranges and the lp pin
+=======================
+
+With lp low or open every output carries the full-rate current. With lp
+high the nine switched units of each output turn off and the always-on unit
+carries one tenth. The decode is two long-channel inverters, so a slowly
+moving lp draws little crowbar current. The pull-down on lp has its gate on
+the cascode bias line, so it conducts only once the core runs. An open lp
+therefore means full rate once the core runs, and a copy of the start-up
+bench with lp open through 1 TOhm settled at full rate within 5.54 us of the
+3.0 V crossing at every locked corner and temperature end (schematic).
+
+When lp changes, the switched cascode gates move through an rhigh filter of
+about 1.6 MOhm, and the full-rate outputs overshoot briefly when lp falls.
+The table gives the lp toggle run (``signoff sim signoff/spindle_bias.toml
+toggle``): lp rises at 40 us and falls at 100 us, with 1 ns edges through
+1 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio after the toggle
+     - Overshoot when lp falls
+     - Undershoot when lp rises
+   * - tt
+     - 0.10002
+     - 2.35 %
+     - 0.99 %
+   * - slow_cold
+     - 0.10000
+     - 0.65 %
+     - 1.08 %
+   * - fast_hot
+     - 0.10015
+     - 7.25 %
+     - 0.24 %
+
+The overshoot grows with temperature and with low-resistance passives. In
+the crossing record it reaches 13.2 % at tt with low-resistance passives,
+125 C and 3.6 V, with an undershoot of at most 7.9 % (ss with low-resistance
+passives, -40 C). No row of the specification limits either. Figure 1 shows
+the toggle at tt.
+
+.. figure:: toggle.png
+
+   Figure 1. out0 during an lp toggle at tt.
+
+6 Start-up
+==========
+
+The core has a stable zero-current state, which the start-up leaves by
+pulling both mirror gate lines from one sense node. The specification's row
+holds every output within 90 to 110 % of its final value no later than
+20 us after vdd crosses 3.0 V, for 10 us and 1 ms ramps at both temperature
+ends, and the start-up's own current below 0.5 uA afterwards. The bench
+runs full-rate, low-power and open-lp copies on the ramp, and two copies
+started from the zero state at full vdd.
+
+The table gives the time from the 3.0 V crossing to the last output within
+90 to 110 % of its final value at tt and 27 C for each copy of the bench
+(``make curves``, extracted), and the worst over the locked corners and
+temperature ends from the sign-off run. A time of 0 means that every output
+had settled before the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - 10 us ramp, tt
+     - 1 ms ramp, tt
+     - Worst, every corner
+   * - full rate, ramped
+     - 2.93 us
+     - 0
+     - 5.03 us (slow_cold, 125 C, 10 us ramp)
+   * - low power, ramped
+     - 3.13 us
+     - 0
+     -
+   * - lp open through 1 TOhm, ramped
+     - 4.03 us
+     - not run
+     -
+   * - full rate, from the zero state at 3.3 V
+     - 3.08 us
+     - not run
+     -
+   * - low power, from the zero state at 3.3 V
+     - 2.83 us
+     - not run
+     -
+
+The copies started from the zero state and the open-lp copy depend on no
+ramp length, so they run with the 10 us ramp only. Once the core runs the
+start-up draws 0.178 uA at tt and 27 C and at most 0.283 uA at any corner
+(fast_hot, -40 C), against the limit of 0.5 uA.
+
+LOW_SUPPLY_TEXT
+
+.. figure:: startup.png
+
+   Figure 2. Supply and out0 during power-up at tt, 10 us and 1 ms ramps.
+
+7 Temperature, supply and output voltage
+========================================
+
+Figure 3 gives the full-rate current of out0 over temperature at the three
+locked corners, for the transistors and for the model fitted at each
+corner. The box-method TC of the transistors at full rate is 23.0 ppm/C at
+tt, 25.3 ppm/C at slow_cold and 29.6 ppm/C at fast_hot (the model bench's
+transistor runs, with the loads of the sign-off benches).
+
+.. figure:: model_temperature.png
+
+   Figure 3. Full-rate output against temperature, transistors (points)
+   and model (lines), model bench at each corner.
+
+Figure 4 gives the full-rate current against supply from 2.7 to 3.6 V. The
+lines are the model in 10 mV steps and the points are transistor runs
+(``make model-records``). Below 3.0 V the IP is outside its specified
+range. At 2.7 V the transistors' current was within 0.009 % of its 3.0 V
+value at every corner and in both ranges, and the model within 0.004 % of
+the transistors.
+
+.. figure:: model_supply.png
+
+   Figure 4. Full-rate output against supply, loaded outputs, model
+   records.
+
+Figure 5 gives out0 against its own voltage at slow_cold, the corner where
+the compliance row applies. The current is within 1 % of its value at
+vdd/2 from 0.25 V at slow_cold, 0.3 V at tt and 0.35 V at fast_hot (model
+bench, transistors). Above about 2.2 V the cascode's impact ionisation lifts
+the current, by 0.47 % at 3.3 V at tt and by 0.8 % at 3.6 V at fast_hot
+(model bench, transistors).
+
+.. figure:: model_compliance.png
+
+   Figure 5. out0 against output voltage at slow_cold, both ranges.
+
+8 Noise
+=======
+
+The kit's rppd and rhigh carry their thermal noise in ngspice's .noise:
+their noise power is 4kTR within 0.0001 % (``signoff sim
+signoff/spindle_bias.toml resistor_noise``, at tt, slow_cold and fast_hot).
+Output noise is taken with ngspice's Sparse solver, because .noise does not
+run under KLU. out0 is held at the voltage of a loaded output and read
+through a noiseless current meter, with the other outputs on their loads.
+
+The table gives the output current noise at tt (``signoff sim
+signoff/spindle_bias.toml noise --corner tt``, commit 2882383).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Full rate
+     - Low power
+   * - Spot noise at 10 Hz
+     - 43.4 pA/rtHz
+     - 5.61 pA/rtHz
+   * - Spot noise at 1 kHz
+     - 4.25 pA/rtHz
+     - 0.627 pA/rtHz
+   * - Spot noise at 100 kHz
+     - 2.10 pA/rtHz
+     - 0.363 pA/rtHz
+   * - rms noise, 10 Hz to 10 MHz
+     - 3.60 nA
+     - 1.16 nA
+
+At full rate MN1 is about a quarter of the noise power at 10 Hz and 1 kHz,
+followed by the pMOS mirror. In the low-power range the always-on unit of
+out0 dominates. At slow_cold the rms noise is 3.22 and 1.03 nA, and at
+fast_hot 3.99 and 1.30 nA.
+
+.. figure:: noise.png
+
+   Figure 6. Output current noise density of out0 at tt.
+
+9 Mismatch
+==========
+
+The mismatch row takes the sigma of the difference of out0 and out7 in the
+1 uA range, one output from each bank, from 40 fixed-seed samples at tt in
+every sign-off run: 0.598 % on the extracted blocks and 0.675 % on the
+schematic. The design budget was 0.72 % (two unit sinks 0.65 %, the two bank
+references 0.2 %, the two pMOS legs 0.23 %).
+
+A run of the same bench with 300 samples at tt (``make mismatch-300``,
+seeds 1 to 300, extracted) gives a sigma of 0.603 % with a mean of
+-0.033 % and single samples from -1.83 to +1.77 %. An earlier 300-sample
+run on the schematic, before any block was drawn, gave 0.639 % (design note
+on the 300-sample mismatch run). The limit applies to sigma, and 24 of the
+300 samples lie beyond 1 %.
+
+.. figure:: mismatch.png
+
+   Figure 7. Difference of out0 and out7 at 1 uA, 300 samples at tt.
+
+10 Layout
+=========
+
+sb_core, sb_startup and one sb_bank are drawn by Magic Tcl scripts, each
+with zero DRC errors and an LVS match. The table gives their sizes and
+matching, read from Magic's extraction of the built layouts (``make
+layout-check``). sb_cascode and the wiring of the top cell are not drawn
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Block
+     - Size
+     - Matching
+   * - sb_core
+     - 368.5 x 110.1 um
+     - pMOS mirror legs in one common-centroid row with end dummies, leg
+       centroids within 0.000 um; resistor segments side by side with end
+       dummies
+   * - sb_startup
+     - 26.4 x 30.1 um
+     - none needed
+   * - sb_bank
+     - 405.0 x 78.5 um
+     - 50 units in a ring of dummies; the reference and every output share
+       one centroid; the four always-on units are each 19.831 um from it
+
+.. figure:: layout_sb_core.png
+
+   Figure 8. sb_core.
+
+.. figure:: layout_sb_bank.png
+
+   Figure 9. sb_bank.
+
+.. figure:: layout_sb_startup.png
+
+   Figure 10. sb_startup.
+
+11 Verilog-A model
+==================
+
+11.1 Equations
+--------------
+
+``model/spindle_bias.va`` is one module, ``spindle_bias``, with the pins of
+the IP, written for OpenVAF and continuous-time only. ``make model``
+compiles it into ``build/model/spindle_bias.osdi``. With dT the temperature
+less 27 C, each output carries
+
+.. code-block:: text
+
+   Vgs1  = vgs1 (1 + vgs1_tc1 dT + vgs1_tc2 dT^2 + vgs1_tc3 dT^3)
+   R     = rppd (1 + rppd_tc1 dT + rppd_tc2 dT^2) + rhigh (1 + rhigh_tc1 dT + rhigh_tc2 dT^2)
+   core  = mirror Vgs1 / R (1 + supply_coeff (vdd - 3.3))
+   low   = (1 + tanh((v(lp) - lp_trip vdd) / lp_width)) / 2
+   I(out) = core (gain_full + (gain_low - gain_full) low) knee(v) (1 + slope (v - out_ref) + ion(v))
+
+where v is the output's voltage, knee(v) = tanh((v / knee_v)^knee_n)^(1 / knee_n),
+slope blends out_slope and out_slope_low with the same ``low``, and
+ion(v) = ion_gain (v - ion_onset) exp(-ion_field / (v - ion_onset)) above
+ion_onset is the impact ionisation of the cascode. The supply draws
+quiescent times ``core``, and lp draws lp_pull core tanh(v(lp) / lp_pull_v).
+All currents return through vss.
+
+11.2 Parameters
+---------------
+
+The model bench (``benches/model.py``) takes every parameter at each corner
+from block simulations of the same netlists that sign-off uses: the core
+with its start-up over temperature and supply for Vgs1, the mirror and the
+supply term; the core's resistor devices alone, copied from its netlist,
+for rppd and rhigh; and one bank with the cascode bias, fed with the core's
+currents, for the gains, the lp decode, the knee, the slopes and the
+impact ionisation. The knee is fitted from points below 0.8 V and the
+other output terms from points above. The table gives the fitted
+parameters at the three corners (``make model-records``, which keeps the
+model cards in ``doc/records``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 16 16 18
+
+   * - Parameter
+     - Meaning
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vgs1
+     - Vgs1 at 27 C (V)
+     - 1.0463
+     - 1.0859
+     - 1.0066
+   * - vgs1_tc1
+     - drift of Vgs1 (1/C)
+     - -9.0411e-05
+     - -0.00010718
+     - -6.9675e-05
+   * - vgs1_tc2
+     - curvature of Vgs1 (1/C2)
+     - 3.1747e-07
+     - 2.8852e-07
+     - 3.5225e-07
+   * - vgs1_tc3
+     - third order of Vgs1 (1/C3)
+     - -3.5811e-09
+     - -3.4256e-09
+     - -3.7656e-09
+   * - rppd
+     - rppd part of R at 27 C (Ohm)
+     - 94181
+     - 1.0354e+05
+     - 84819
+   * - rppd_tc1
+     - first order of rppd (1/C)
+     - 0.00016334
+     - 0.00016394
+     - 0.00016261
+   * - rppd_tc2
+     - second order of rppd (1/C2)
+     - 3.9762e-07
+     - 3.9784e-07
+     - 3.9736e-07
+   * - rhigh
+     - rhigh part of R at 27 C (Ohm)
+     - 12146
+     - 15103
+     - 9189.7
+   * - rhigh_tc1
+     - first order of rhigh (1/C)
+     - -0.0023
+     - -0.0023
+     - -0.0023
+   * - rhigh_tc2
+     - second order of rhigh (1/C2)
+     - 2.1e-06
+     - 2.1e-06
+     - 2.1e-06
+   * - mirror
+     - bank reference over Vgs1/R
+     - 1
+     - 1
+     - 1
+   * - supply_coeff
+     - supply term (1/V)
+     - 3.8099e-05
+     - 3.6289e-05
+     - 5.8057e-05
+   * - gain_full
+     - output over reference, full rate
+     - 1
+     - 1
+     - 1
+   * - gain_low
+     - output over reference, low power
+     - 0.1
+     - 0.1
+     - 0.10005
+   * - lp_trip
+     - lp trip point (share of vdd)
+     - 0.48326
+     - 0.48592
+     - 0.48493
+   * - lp_width
+     - lp decode width (V)
+     - 0.0005
+     - 0.0005
+     - 0.0005
+   * - lp_pull
+     - lp pull-down over core current
+     - 0.026386
+     - 0.025648
+     - 0.027418
+   * - lp_pull_v
+     - lp pull-down voltage scale (V)
+     - 0.23888
+     - 0.20546
+     - 0.29807
+   * - knee_v
+     - knee voltage (V)
+     - 0.12228
+     - 0.11283
+     - 0.14656
+   * - knee_n
+     - knee shape
+     - 1.1
+     - 1.2
+     - 1.1
+   * - out_ref
+     - reference output voltage, vdd/2 (V)
+     - 1.65
+     - 1.5
+     - 1.8
+   * - out_slope
+     - output slope, full rate (1/V)
+     - 5.9053e-05
+     - 7.6999e-05
+     - 4.4392e-05
+   * - out_slope_low
+     - output slope, low power (1/V)
+     - 5.9772e-05
+     - 7.7736e-05
+     - 6.8008e-05
+   * - ion_onset
+     - impact ionisation onset (V)
+     - 0.68
+     - 0.78
+     - 0.7
+   * - ion_gain
+     - impact ionisation gain (1/V)
+     - 2.6763
+     - 1.5175
+     - 3.4617
+   * - ion_field
+     - impact ionisation field (V)
+     - 19.201
+     - 16.469
+     - 20.733
+   * - quiescent
+     - supply current over core current
+     - 5.258
+     - 5.2594
+     - 5.2559
+
+The model also takes tnom = 27 C and vdd_nom = 3.3 V, and vdd_on = 2.0 V
+and vdd_on_width = 0.1 V, which are not fitted (section 11.5).
+
+11.3 Agreement
+--------------
+
+At each corner the bench runs the whole circuit and the model over the same
+sweeps: temperature -40 to 125 C and supply 3.0 to 3.6 V with the loads of
+the sign-off benches, and output voltage 0 V to vdd and supply with the
+outputs held, in both ranges. None of these points enters the fit. The
+table gives the largest error of any output at 0.8 V and above, and the
+model's own figures beside the transistors'. The project's own rows hold the
+differences, and each limit is well inside the change that dropping or
+reversing the term behind it makes (design note on the model terms).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, model / transistors
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest error at 0.8 V and above
+     - 0.012 %
+     - 0.007 %
+     - 0.037 %
+   * - Largest error from 0.2 to 0.8 V
+     - 0.97 %
+     - 0.61 %
+     - 0.95 %
+   * - Box TC, full rate (ppm/C)
+     - 22.84 / 23.04
+     - 25.53 / 25.26
+     - 28.51 / 29.60
+   * - Box TC, low power (ppm/C)
+     - 21.90 / 21.51
+     - 25.73 / 25.31
+     - 26.14 / 25.80
+   * - Supply change, outputs held (%)
+     - 0.00229 / 0.00246
+     - 0.00218 / 0.00223
+     - 0.00348 / 0.00379
+   * - Supply change with loads, full rate (%)
+     - 0.0445 / 0.0454
+     - 0.0403 / 0.0411
+     - 0.0461 / 0.0473
+   * - Supply change with loads, low power (%)
+     - 0.1118 / 0.1124
+     - 0.0894 / 0.0897
+     - 0.1407 / 0.1419
+   * - Compliance spread, full rate (%)
+     - 0.4750 / 0.4757
+     - 0.2191 / 0.2196
+     - 0.8013 / 0.8011
+   * - Compliance spread, low power (%)
+     - 0.4754 / 0.4758
+     - 0.2195 / 0.2197
+     - 0.8082 / 0.8080
+   * - Quiescent current (uA)
+     - 51.74 / 51.74
+     - 47.98 / 47.98
+     - 56.01 / 56.02
+
+The limits of the project's own rows are 2 ppm/C on the TC difference,
+0.001 % on the difference of the supply change with outputs held, 0.005 %
+on those of the supply change with loads and of the compliance spread, and
+2 % on the error from 0.2 to 0.8 V. The model bench reads its figures with
+ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
+about 1 % of their value above those of the compliance bench (design note
+on the model's dc sweeps). The figures come from ``signoff sim
+signoff/spindle_bias.toml model`` at each corner.
+
+The model's full-rate current at tt, 9.842 uA, is held to the limits of the
+typical current row. Two planted faults show that the model's figures
+follow the design. Drawing the rhigh segments as rppd, in the schematic and
+the layout script alike, moves the model's current out of that window
+through the block runs. Dropping the temperature terms of Vgs1 in the
+Verilog-A moves its box TC by about 78 ppm/C from the transistors'.
+
+11.4 Records
+------------
+
+``make model-records`` runs the fitted model at each corner over
+temperature in 1 C steps and supply from 2.7 to 3.6 V in 10 mV steps, with
+the transistors at seven temperatures and seven supplies beside it, and
+keeps each corner's table and model card in ``doc/records``.
+
+The table gives the largest error of any output of the model at the
+transistor points of the records (``make model-records``). The supply
+points include 2.7 V, below the range that the supply term was fitted on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature, -40 to 125 C
+     - Supply, 2.7 to 3.6 V
+   * - tt
+     - 0.012 %
+     - 0.0024 %
+   * - slow_cold
+     - 0.0072 %
+     - 0.0038 %
+   * - fast_hot
+     - 0.037 %
+     - 0.0028 %
+
+11.5 Limits of the model
+------------------------
+
+The model is a dc and continuous-time description. It has no capacitance,
+no start-up and no lp toggle transient, and no noise or mismatch. Below
+vdd_on (2.0 V, not fitted) a smooth factor fades the core current, so the
+outputs are near zero at 0 V supply. The lp decode is narrower than the
+0.5 mV grid of its fit, and the model takes that grid as its width. The
+output characteristic is fitted at the corner's own temperature, so its
+temperature dependence is not modelled. Its knee follows the transistors
+within 1 % from 0.2 V and within about 3 % below. The quiescent current and
+the lp pull-down are scaled with the core current from one operating point.
+
+12 Verification
+===============
+
+The table gives the commands that produced the figures of this datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Figures
+   * - ``bash .ci/run``
+     - every row of section 4, the model rows of section 11, the planted
+       faults
+   * - ``make crossings``
+     - the crossings of section 4 and the toggle overshoot of section 5
+   * - ``make mismatch-300``
+     - section 9
+   * - ``make model-records``
+     - section 11.2 and 11.4
+   * - ``make curves``
+     - the figures of sections 5 to 9 and 11
+   * - ``make pictures``
+     - the layout figures of section 10

@@ -1,0 +1,322 @@
+# ----------------------------------------------------------------------------
+# test_model.py   model bench: fits, readers and figures
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+
+TEMPS = np.arange(-40.0, 125.1, 15.0)
+
+
+# ----------------------------------------------------------------------------
+# Temperature and supply fits
+# ----------------------------------------------------------------------------
+
+def test_cubic_vgs1_returns_its_coefficients():
+    delta = TEMPS - 27
+    vgs1 = 1.05 * (1 - 1.0e-4 * delta + 3.0e-7 * delta ** 2 - 3.5e-9 * delta ** 3)
+    v0, tc1, tc2, tc3 = model.fit_temperature(TEMPS, vgs1, 3)
+    assert v0 == pytest.approx(1.05, rel=1e-9)
+    assert tc1 == pytest.approx(-1.0e-4, rel=1e-6)
+    assert tc2 == pytest.approx(3.0e-7, rel=1e-6)
+    assert tc3 == pytest.approx(-3.5e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("tc1, tc2", [(1.7e-4, 4.0e-7), (-2.3e-3, 2.1e-6)])
+def test_quadratic_resistor_returns_its_coefficients(tc1, tc2):
+    delta = TEMPS - 27
+    resistance = 12.0e3 * (1 + tc1 * delta + tc2 * delta ** 2)
+    r0, fitted1, fitted2 = model.fit_temperature(TEMPS, resistance, 2)
+    assert r0 == pytest.approx(12.0e3, rel=1e-9)
+    assert fitted1 == pytest.approx(tc1, rel=1e-6)
+    assert fitted2 == pytest.approx(tc2, rel=1e-6)
+
+
+def test_temperature_fit_is_taken_about_27_c():
+    delta = TEMPS - 27
+    vgs1 = 1.0 + 1e-3 * delta
+    v0, tc1 = model.fit_temperature(TEMPS, vgs1, 1)
+    assert v0 == pytest.approx(1.0, rel=1e-9)
+    assert tc1 == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_temperature_fit_refuses_too_few_points():
+    with pytest.raises(model.ModelError, match="needs"):
+        model.fit_temperature(TEMPS[:5], np.ones(5), 3)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, math.nan])
+def test_temperature_fit_refuses_bad_values(bad):
+    values = np.ones(TEMPS.size)
+    values[4] = bad
+    with pytest.raises(model.ModelError, match="positive finite"):
+        model.fit_temperature(TEMPS, values, 2)
+
+
+@pytest.mark.parametrize("coeff", [3.8e-5, -2.0e-3])
+def test_supply_fit_returns_relative_slope(coeff):
+    vdd = np.arange(3.0, 3.61, 0.1)
+    current = 9.84e-6 * (1 + coeff * (vdd - 3.3))
+    assert model.fit_supply(vdd, current) == pytest.approx(coeff, rel=1e-6)
+
+
+def test_supply_fit_refuses_a_single_supply():
+    with pytest.raises(model.ModelError, match="supply points"):
+        model.fit_supply([3.3, 3.3, 3.3], [1e-5, 1e-5, 1e-5])
+
+
+# ----------------------------------------------------------------------------
+# Output characteristic
+# ----------------------------------------------------------------------------
+
+KNOWN = {"out_ref": 1.65, "out_slope": 6.0e-5, "ion_onset": 0.8, "ion_gain": 2.0,
+         "ion_field": float(np.geomspace(1.0, 100.0, 121)[75]), "knee_v": 0.12, "knee_n": 1.1}
+VOUT = np.round(np.arange(0.0, 3.3001, 0.05), 10)
+
+
+def test_output_fit_returns_the_curve_it_was_made_from():
+    current = 9.84e-6 * model.compliance(VOUT, KNOWN)
+    fitted = model.fit_output(VOUT, current, 1.65)
+    upper = VOUT >= 0.8
+    expected = model.compliance(VOUT, KNOWN) / model.compliance([1.65], KNOWN)[0]
+    curve = model.compliance(VOUT, fitted) / model.compliance([1.65], fitted)[0]
+    assert np.max(np.abs(curve[upper] - expected[upper])) < 1e-7
+    assert fitted["out_slope"] == pytest.approx(KNOWN["out_slope"], rel=0.02)
+    assert fitted["ion_onset"] == pytest.approx(0.8, abs=0.011)
+    assert fitted["knee_v"] == pytest.approx(0.12, rel=0.03)
+    assert fitted["knee_n"] == pytest.approx(1.1, abs=0.051)
+
+
+def test_output_fit_keeps_a_falling_slope_negative():
+    known = dict(KNOWN, out_slope=-6.0e-5)
+    fitted = model.fit_output(VOUT, model.compliance(VOUT, known), 1.65)
+    assert fitted["out_slope"] == pytest.approx(-6.0e-5, rel=0.02)
+
+
+def test_output_fit_takes_the_knee_from_points_below_0v8_only():
+    current = model.compliance(VOUT, KNOWN)
+    bent = current.copy()
+    bent[(VOUT > 0) & (VOUT < 0.8)] *= 0.9
+    fitted = model.fit_output(VOUT, bent, 1.65)
+    assert fitted["out_slope"] == pytest.approx(KNOWN["out_slope"], rel=0.02)
+    assert fitted["knee_v"] != pytest.approx(0.12, rel=0.03)
+
+
+def test_output_fit_refuses_a_short_sweep():
+    with pytest.raises(model.ModelError, match="too few"):
+        model.fit_output(VOUT[:10], model.compliance(VOUT[:10], KNOWN), 1.65)
+
+
+def test_output_fit_refuses_a_dead_output():
+    current = model.compliance(VOUT, KNOWN)
+    current[30] = 0.0
+    with pytest.raises(model.ModelError, match="non-positive"):
+        model.fit_output(VOUT, current, 1.65)
+
+
+def test_other_range_slope_is_its_own():
+    known = dict(KNOWN, out_slope=8.5e-5)
+    slope = model.fit_range_slope(VOUT, 0.984e-6 * model.compliance(VOUT, known), KNOWN)
+    assert slope == pytest.approx(8.5e-5, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Range decode and lp pull-down
+# ----------------------------------------------------------------------------
+
+def decode(vlp, trip, width):
+    low = 0.5 * (1 + np.tanh((vlp - trip) / width))
+    return 10e-6 + (1e-6 - 10e-6) * low
+
+
+def test_lp_fit_returns_trip_and_width():
+    vlp = np.arange(1.50, 1.66, 0.0005)
+    share, width = model.fit_lp(vlp, decode(vlp, 1.58, 0.004), 3.3, 10e-6, 1e-6)
+    assert share == pytest.approx(1.58 / 3.3, rel=1e-4)
+    assert width == pytest.approx(0.004, rel=0.02)
+
+
+def test_lp_fit_floors_a_step_at_the_grid():
+    vlp = np.arange(1.50, 1.66, 0.0005)
+    _, width = model.fit_lp(vlp, decode(vlp, 1.5801, 1e-6), 3.3, 10e-6, 1e-6)
+    assert width == pytest.approx(0.0005)
+
+
+def test_lp_fit_refuses_a_sweep_off_the_step():
+    vlp = np.arange(1.50, 1.56, 0.0005)
+    with pytest.raises(model.ModelError, match="span"):
+        model.fit_lp(vlp, decode(vlp, 1.58, 0.004), 3.3, 10e-6, 1e-6)
+
+
+def test_lp_window_finds_the_coarse_step():
+    vlp = np.arange(0.0, 3.301, 0.02)
+    low, high = model.lp_window(vlp, decode(vlp, 1.571, 1e-4))
+    assert low < 1.571 < high
+    assert high - low == pytest.approx(0.06)
+
+
+def test_lp_window_refuses_a_range_that_never_changes():
+    vlp = np.arange(0.0, 3.301, 0.02)
+    with pytest.raises(model.ModelError, match="does not change"):
+        model.lp_window(vlp, np.full(vlp.size, 10e-6))
+
+
+def test_lp_window_refuses_two_crossings():
+    vlp = np.arange(0.0, 3.301, 0.02)
+    out = decode(vlp, 1.0, 1e-4)
+    out[vlp > 2.0] = 10e-6
+    out[-1] = 1e-6
+    with pytest.raises(model.ModelError, match="crosses"):
+        model.lp_window(vlp, out)
+
+
+def test_pull_fit_returns_ratio_and_voltage():
+    vlp = np.arange(0.0, 3.301, 0.02)
+    pull = 0.26e-6 * np.tanh(vlp / 0.24)
+    ratio, voltage = model.fit_pull(vlp, pull, 9.84e-6)
+    assert ratio == pytest.approx(0.26e-6 / 9.84e-6, rel=1e-6)
+    assert voltage == pytest.approx(0.24, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Resistor string of the core
+# ----------------------------------------------------------------------------
+
+CORE = """* cells
+.subckt sb_core vdd vss vr pg pc
+X1 vr r1 vss rppd l=45.55u
++ w=1u
+X2 r1 r2 vss rppd l=45.55u w=1u
+X3 r2 r3 vss rhigh l=4u w=1u
+X4 r3 vss vss rhigh l=4u w=1u
+X5 vss vss vss rppd l=45.55u w=1u
+X6 pg g2 vr vss sg13_hv_nmos w=40u l=1u
+.ends sb_core
+.subckt other a b
+X9 a b a rhigh l=4u w=1u
+.ends other
+"""
+
+
+def subcircuit(text, name):
+    lines = text.splitlines()
+    start = lines.index(f".subckt {name} vr vss")
+    return lines[start + 1:lines.index(f".ends {name}")]
+
+
+def test_string_keeps_every_segment_once():
+    text = model.resistor_string(CORE)
+    assert subcircuit(text, "sb_string") == [
+        "X1 vr r1 vss rppd l=45.55u w=1u", "X2 r1 r2 vss rppd l=45.55u w=1u",
+        "X3 r2 r3 vss rhigh l=4u w=1u", "X4 r3 vss vss rhigh l=4u w=1u"]
+
+
+def test_each_kind_alone_shorts_the_other():
+    text = model.resistor_string(CORE)
+    rppd = subcircuit(text, "sb_rppd")
+    assert "X1 vr r1 vss rppd l=45.55u w=1u" in rppd
+    assert "Vshort2 r2 r3 0" in rppd and "Vshort3 r3 vss 0" in rppd
+    rhigh = subcircuit(text, "sb_rhigh")
+    assert "Vshort0 vr r1 0" in rhigh and "X3 r2 r3 vss rhigh l=4u w=1u" in rhigh
+
+
+def test_string_leaves_out_shorted_dummies_and_other_cells():
+    text = model.resistor_string(CORE)
+    assert "X5" not in text and "X9" not in text and "X6" not in text
+
+
+def test_string_refuses_a_core_without_rhigh():
+    with pytest.raises(model.ModelError, match="expected rppd and rhigh"):
+        model.resistor_string(CORE.replace("rhigh", "rppd"))
+
+
+def test_string_refuses_a_netlist_without_the_core():
+    with pytest.raises(model.ModelError, match="no subcircuit"):
+        model.resistor_string(CORE.replace("sb_core", "sb_other"))
+
+
+# ----------------------------------------------------------------------------
+# Simulation output
+# ----------------------------------------------------------------------------
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_sweep(tmp_path / "absent.raw", "temp-sweep", ["out0"])
+
+
+@pytest.mark.parametrize("case", ["garbled_header.raw", "truncated.raw", "non_numeric.raw", "nan.raw"])
+def test_garbled_output_fails(case):
+    with pytest.raises(model.ModelError):
+        model.read_sweep(CASES / case, None, ["out0"])
+
+
+def test_output_without_the_vector_fails():
+    with pytest.raises(model.ModelError, match="no vector"):
+        model.read_sweep(CASES / "tc_linear.raw", "temp-sweep", ["core_vgs1"])
+
+
+def test_output_with_the_wrong_scale_fails():
+    with pytest.raises(model.ModelError, match="scale"):
+        model.read_sweep(CASES / "tc_linear.raw", "v-sweep", ["out0"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("deck, reason", [
+    ("* bad include\n.include absent.spice\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", "failed"),
+    ("* unknown model parameter\nV1 a 0 1\nD1 a 0 dmod\n.model dmod d (nosuch=1)\n"
+     ".control\nop\n.endc\n.end\n", "unrecognized parameter"),
+])
+def test_a_failed_simulation_fails(tmp_path, deck, reason):
+    with pytest.raises(model.ModelError, match=reason):
+        model.run_deck(tmp_path, "broken", deck)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_agreement_takes_the_worst_point_in_either_order():
+    transistors = np.array([[10e-6, 10e-6, 10e-6], [1e-6, 1e-6, 1e-6]])
+    pins = np.full(transistors.shape, 2.0)
+    model_low = transistors * np.array([[1.0, 0.99, 1.0], [1.0, 1.0, 1.005]])
+    assert model.relative_error(model_low, transistors, pins) == pytest.approx(1.0)
+    model_high = transistors * np.array([[1.0, 1.005, 1.0], [1.0, 1.0, 0.99]])
+    assert model.relative_error(model_high, transistors, pins) == pytest.approx(1.0)
+
+
+def test_agreement_ignores_points_below_0v8():
+    transistors = np.full((1, 3), 10e-6)
+    pins = np.array([[0.5, 0.8, 2.0]])
+    assert model.relative_error(transistors * [[0.5, 1.001, 1.0]], transistors, pins) == pytest.approx(0.1)
+
+
+def test_knee_error_looks_only_from_0v2_to_0v8():
+    transistors = np.full((1, 4), 10e-6)
+    pins = np.array([[0.1, 0.2, 0.75, 0.8]])
+    assert model.knee_error(transistors * [[0.5, 1.01, 0.98, 0.5]], transistors, pins) == pytest.approx(2.0)
+
+
+def test_compliance_spread_from_0v8_to_vdd_over_the_middle():
+    voltage = np.round(np.arange(0.0, 3.3001, 0.05), 10)
+    first = 1.0 + 0.001 * voltage
+    second = 1.0 - 0.002 * voltage
+    second[voltage < 0.8] = 0.0
+    spread = model.compliance_spread(voltage, [first, second], 3.3)
+    assert spread == pytest.approx(100 * 0.002 * 2.5 / (1 - 0.002 * 1.65), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_change_keeps_its_sign(sign):
+    vdd = np.arange(3.0, 3.601, 0.05)
+    current = 1e-5 * (1 + sign * 1e-4 * (vdd - 3.3))
+    nominal = int(np.argmin(np.abs(vdd - 3.3)))
+    assert model.signed_change([current, current], nominal) == pytest.approx(sign * 0.006, rel=1e-6)
