@@ -148,10 +148,14 @@ let core_iref = i(vbank_a)
 write core_supply.raw core_iref"""
 
 
+RESISTORS = ("rppd", "rhigh")
+
+
 def resistor_string(cells, cell="sb_core"):
-    """The core's resistor devices as three two-port subcircuits between vr
-    and vss: the whole string, rppd alone and rhigh alone (the other kind
-    shorted). Dummies with both ends on one net are left out."""
+    """The core's resistor devices as two-port subcircuits between vr and
+    vss: the whole string, and each kind that the core holds alone (the
+    other kind shorted). Dummies with both ends on one net are left out.
+    Returns the text and the kinds found."""
     inside = False
     ports = None
     devices = []
@@ -163,19 +167,19 @@ def resistor_string(cells, cell="sb_core"):
             ports = lowered[2:]
         elif inside and lowered and lowered[0].startswith(".ends"):
             inside = False
-        elif inside and len(words) > 4 and lowered[0].startswith("x") and lowered[4] in ("rppd", "rhigh"):
+        elif inside and len(words) > 4 and lowered[0].startswith("x") and lowered[4] in RESISTORS:
             devices.append((lowered[4], words))
     if ports is None:
         raise ModelError(f"no subcircuit {cell} in the netlist")
     if "vr" not in ports or "vss" not in ports:
         raise ModelError(f"{cell} has no port vr or vss")
-    kinds = {kind for kind, _ in devices}
-    if kinds != {"rppd", "rhigh"}:
-        raise ModelError(f"{cell} holds resistors {sorted(kinds)}, expected rppd and rhigh")
+    kinds = [kind for kind in RESISTORS if any(found == kind for found, _ in devices)]
+    if not kinds:
+        raise ModelError(f"{cell} holds no rppd or rhigh")
 
     text = []
-    for name, kept in (("sb_string", ("rppd", "rhigh")), ("sb_rppd", ("rppd",)), ("sb_rhigh", ("rhigh",))):
-        text.append(f".subckt {name} vr vss")
+    for name, kept in [("string", RESISTORS)] + [(kind, (kind,)) for kind in kinds]:
+        text.append(f".subckt sb_{name} vr vss")
         for number, (kind, words) in enumerate(devices):
             if words[1].lower() == words[2].lower():
                 continue
@@ -183,28 +187,19 @@ def resistor_string(cells, cell="sb_core"):
                 text.append(" ".join(words))
             else:
                 text.append(f"Vshort{number} {words[1]} {words[2]} 0")
-        text.append(f".ends {name}")
-    return "\n".join(text) + "\n"
+        text.append(f".ends sb_{name}")
+    return "\n".join(text) + "\n", kinds
 
 
-RESISTOR_DECK = """* core resistor string alone
-{header}
-.include resistors.spice
-
-Vstring  string  0  {vgs1}
-Vrppd    rppd    0  {vgs1}
-Vrhigh   rhigh   0  {vgs1}
-Xstring  string  0  sb_string
-Xrppd    rppd    0  sb_rppd
-Xrhigh   rhigh   0  sb_rhigh
-
-{control}"""
-
-RESISTOR_CONTROL = """dc temp {t0} {t1} {ts}
-let r_string = -{vgs1} / i(vstring)
-let r_rppd = -{vgs1} / i(vrppd)
-let r_rhigh = -{vgs1} / i(vrhigh)
-write resistors.raw r_string r_rppd r_rhigh"""
+def resistor_deck(header, parts, vgs1):
+    """Each part of the string driven with Vgs1, swept over temperature."""
+    lines = ["* core resistor string alone", header, ".include resistors.spice", ""]
+    lines += [f"V{part}  {part}  0  {vgs1}" for part in parts]
+    lines += [f"X{part}  {part}  0  sb_{part}" for part in parts]
+    body = [f"dc temp {FIT_TEMPS[0]} {FIT_TEMPS[1]} {FIT_TEMPS[2]}"]
+    body += [f"let r_{part} = -{vgs1} / i(v{part})" for part in parts]
+    body.append("write resistors.raw " + " ".join(f"r_{part}" for part in parts))
+    return "\n".join(lines) + "\n\n" + control(body)
 
 BANK_DECK = """* one bank with the cascode bias, fed from the core's operating point
 {header}
@@ -272,14 +267,16 @@ def simulate_blocks(folder, corner_vdd):
                                                                     ["core_vgs1", "core_iref"])
     blocks["vdd"], blocks["iref_v"] = read_sweep(folder / "core_supply.raw", "v-sweep", ["core_iref"])
 
-    (folder / "resistors.spice").write_text(resistor_string(Path(netlist).read_text()))
-    vgs1 = f"{blocks['op']['vgs1']:.9g}"
-    body = RESISTOR_CONTROL.format(t0=FIT_TEMPS[0], t1=FIT_TEMPS[1], ts=FIT_TEMPS[2], vgs1=vgs1)
-    run_deck(folder, "resistors", RESISTOR_DECK.format(header=header, vgs1=vgs1, control=control(body.split("\n"))))
-    temp, blocks["r_string"], blocks["r_rppd"], blocks["r_rhigh"] = read_sweep(
-        folder / "resistors.raw", "temp-sweep", ["r_string", "r_rppd", "r_rhigh"])
+    # A kind of resistor that the core does not hold is a part of zero ohms.
+    text, kinds = resistor_string(Path(netlist).read_text())
+    (folder / "resistors.spice").write_text(text)
+    parts = ["string"] + kinds
+    run_deck(folder, "resistors", resistor_deck(header, parts, f"{blocks['op']['vgs1']:.9g}"))
+    temp, *values = read_sweep(folder / "resistors.raw", "temp-sweep", [f"r_{part}" for part in parts])
     if not np.allclose(temp, blocks["temp"]):
         raise ModelError("resistor and core sweeps have different temperatures")
+    for part in ("string",) + RESISTORS:
+        blocks[f"r_{part}"] = values[parts.index(part)] if part in parts else np.zeros_like(temp)
 
     reference = corner_vdd / 2
     body = BANK_CONTROL.format(step=OUT_STEP, lp_high=LP_HIGH, coarse=LP_COARSE, vdd=corner_vdd)
@@ -475,7 +472,10 @@ def fit_model(blocks, corner_vdd):
     # ends at tt), so it takes a cubic term. The kit's resistors are
     # quadratic.
     for name, source, order in (("vgs1", "vgs1_t", 3), ("rppd", "r_rppd", 2), ("rhigh", "r_rhigh", 2)):
-        coeffs = fit_temperature(blocks["temp"], blocks[source], order)
+        if not np.any(blocks[source]):
+            coeffs = [0.0] * (order + 1)
+        else:
+            coeffs = fit_temperature(blocks["temp"], blocks[source], order)
         params[name] = coeffs[0]
         for power, value in enumerate(coeffs[1:], start=1):
             params[f"{name}_tc{power}"] = value

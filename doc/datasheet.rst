@@ -230,8 +230,9 @@ bench with lp open through 1 TOhm settled at full rate within 5.54 us of the
 
 When lp changes, the switched cascode gates move through an rhigh filter of
 about 1.6 MOhm, and the full-rate outputs overshoot briefly when lp falls.
-The table gives the lp toggle run (``signoff sim signoff/spindle_bias.toml
-toggle``): lp rises at 40 us and falls at 100 us, with 1 ns edges through
+The table gives the lp toggle run at the locked corners (``signoff sim
+signoff/spindle_bias.toml toggle --corner tt,slow_cold,fast_hot``,
+extracted). lp rises at 40 us and falls at 100 us, with 1 ns edges through
 1 kOhm.
 
 .. list-table::
@@ -368,7 +369,8 @@ run under KLU. out0 is held at the voltage of a loaded output and read
 through a noiseless current meter, with the other outputs on their loads.
 
 The table gives the output current noise at tt (``signoff sim
-signoff/spindle_bias.toml noise --corner tt``, commit 2882383).
+signoff/spindle_bias.toml noise --corner tt``, run by ``make curves``,
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +394,8 @@ signoff/spindle_bias.toml noise --corner tt``, commit 2882383).
 At full rate MN1 is about a quarter of the noise power at 10 Hz and 1 kHz,
 followed by the pMOS mirror. In the low-power range the always-on unit of
 out0 dominates. At slow_cold the rms noise is 3.22 and 1.03 nA, and at
-fast_hot 3.99 and 1.30 nA.
+fast_hot 3.99 and 1.30 nA (the same bench at those corners, on commit
+2882383, whose circuits are the same).
 
 .. figure:: noise.png
 
@@ -721,8 +724,9 @@ The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures
 follow the design. Drawing the rhigh segments as rppd, in the schematic and
 the layout script alike, moves the model's current out of that window
-through the block runs. Dropping the temperature terms of Vgs1 in the
-Verilog-A moves its box TC by about 78 ppm/C from the transistors'.
+through the block runs, to 11.16 uA at tt. Dropping the temperature terms
+of Vgs1 in the Verilog-A moves its box TC by 34 to 105 ppm/C from the
+transistors' over the corners.
 
 11.4 Records
 ------------

@@ -19,7 +19,7 @@ module spindle_bias(vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7
     parameter real vgs1_tc1      = -1.0e-4;
     parameter real vgs1_tc2      = 0.0;
     parameter real vgs1_tc3      = 0.0;
-    parameter real rppd          = 94.0e3   from (0:inf);
+    parameter real rppd          = 94.0e3   from [0:inf);
     parameter real rppd_tc1      = 0.0;
     parameter real rppd_tc2      = 0.0;
     parameter real rhigh         = 12.0e3   from [0:inf);

@@ -214,14 +214,15 @@ def subcircuit(text, name):
 
 
 def test_string_keeps_every_segment_once():
-    text = model.resistor_string(CORE)
+    text, kinds = model.resistor_string(CORE)
+    assert kinds == ["rppd", "rhigh"]
     assert subcircuit(text, "sb_string") == [
         "X1 vr r1 vss rppd l=45.55u w=1u", "X2 r1 r2 vss rppd l=45.55u w=1u",
         "X3 r2 r3 vss rhigh l=4u w=1u", "X4 r3 vss vss rhigh l=4u w=1u"]
 
 
 def test_each_kind_alone_shorts_the_other():
-    text = model.resistor_string(CORE)
+    text, _ = model.resistor_string(CORE)
     rppd = subcircuit(text, "sb_rppd")
     assert "X1 vr r1 vss rppd l=45.55u w=1u" in rppd
     assert "Vshort2 r2 r3 0" in rppd and "Vshort3 r3 vss 0" in rppd
@@ -230,13 +231,20 @@ def test_each_kind_alone_shorts_the_other():
 
 
 def test_string_leaves_out_shorted_dummies_and_other_cells():
-    text = model.resistor_string(CORE)
+    text, _ = model.resistor_string(CORE)
     assert "X5" not in text and "X9" not in text and "X6" not in text
 
 
-def test_string_refuses_a_core_without_rhigh():
-    with pytest.raises(model.ModelError, match="expected rppd and rhigh"):
-        model.resistor_string(CORE.replace("rhigh", "rppd"))
+def test_a_core_of_rppd_alone_has_no_rhigh_part():
+    text, kinds = model.resistor_string(CORE.replace("rhigh", "rppd"))
+    assert kinds == ["rppd"]
+    assert ".subckt sb_rhigh vr vss" not in text
+    assert "Vshort" not in "\n".join(subcircuit(text, "sb_rppd"))
+
+
+def test_string_refuses_a_core_without_resistors():
+    with pytest.raises(model.ModelError, match="no rppd or rhigh"):
+        model.resistor_string(CORE.replace("rhigh", "rfoo").replace("rppd", "rfoo"))
 
 
 def test_string_refuses_a_netlist_without_the_core():
