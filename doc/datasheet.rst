@@ -1,6 +1,6 @@
-=========================================================
+==========================================================
 Spindle-bias: 3.3 V current reference and bias distributor
-=========================================================
+==========================================================
 
 1 Description
 =============
@@ -42,7 +42,7 @@ Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
 layouts and sb_cascode and the top cell from the schematic, in the sign-off
 run of the whole circuit (``signoff run signoff/spindle_bias.toml``, the
-last CI run on commit fdc4eff, whose circuits are those of this release).
+last CI run on commit 4f83939, whose circuits are those of this release).
 Figures marked *schematic* come from every block's SPICE netlist, and
 figures marked *model* from the Verilog-A model of section 11.
 
@@ -315,7 +315,15 @@ ramp length, so they run with the 10 us ramp only. Once the core runs the
 start-up draws 0.178 uA at tt and 27 C and at most 0.283 uA at any corner
 (fast_hot, -40 C), against the limit of 0.5 uA.
 
-LOW_SUPPLY_TEXT
+On a slow ramp the outputs ring while the supply is below the specified
+range. Between 1.60 and 1.73 V at tt the core has no running state of its
+own, the start-up regulates it, and that loop oscillates: out0 swings
+between about 3.9 and 8.9 uA at 3 to 9 us a cycle (Figure 2, 1 ms ramp).
+Over the corners and temperature ends the band lies between 1.37 and
+1.91 V (schematic). It ends long before the supply reaches 3.0 V, so no
+row is affected, but a load sees a modulated bias during a slow power-up.
+A fix is proposed and not yet applied (design note on the start-up
+ringing at low supply).
 
 .. figure:: startup.png
 
@@ -439,16 +447,17 @@ yet.
      - Matching
    * - sb_core
      - 368.5 x 110.1 um
-     - pMOS mirror legs in one common-centroid row with end dummies, leg
-       centroids within 0.000 um; resistor segments side by side with end
-       dummies
+     - pMOS mirror legs in one common-centroid row with end dummies, with
+       leg centroids within 0.000 um, and resistor segments side by side
+       with end dummies
    * - sb_startup
      - 26.4 x 30.1 um
      - none needed
    * - sb_bank
      - 405.0 x 78.5 um
-     - 50 units in a ring of dummies; the reference and every output share
-       one centroid; the four always-on units are each 19.831 um from it
+     - 50 units in a ring of dummies, with one centroid for the reference
+       and every output, and the four always-on units each 19.831 um from
+       it
 
 .. figure:: layout_sb_core.png
 
@@ -488,17 +497,34 @@ ion_onset is the impact ionisation of the cascode. The supply draws
 quiescent times ``core``, and lp draws lp_pull core tanh(v(lp) / lp_pull_v).
 All currents return through vss.
 
+In ngspice the OSDI file is loaded before the netlist is read, and a model
+card of the corner names the parameters. The cards of the locked corners
+are kept in ``doc/records``.
+
+.. code-block:: text
+
+   .include doc/records/model_card_tt.spice
+   Nbias vdd 0 lp out0 out1 out2 out3 out4 out5 out6 out7 sb_model
+   .control
+   pre_osdi build/model/spindle_bias.osdi
+   ...
+   .endc
+
 11.2 Parameters
 ---------------
 
 The model bench (``benches/model.py``) takes every parameter at each corner
-from block simulations of the same netlists that sign-off uses: the core
-with its start-up over temperature and supply for Vgs1, the mirror and the
-supply term; the core's resistor devices alone, copied from its netlist,
-for rppd and rhigh; and one bank with the cascode bias, fed with the core's
-currents, for the gains, the lp decode, the knee, the slopes and the
-impact ionisation. The knee is fitted from points below 0.8 V and the
-other output terms from points above. The table gives the fitted
+from three block simulations of the same netlists that sign-off uses.
+
+- The core with its start-up, over temperature and supply, gives Vgs1, the
+  mirror and the supply term.
+- The core's resistor devices alone, copied from its netlist, give rppd
+  and rhigh.
+- One bank with the cascode bias, fed with the core's currents, gives the
+  gains, the lp decode, the knee, the slopes and the impact ionisation.
+
+The knee is fitted from points below 0.8 V and the other output terms from
+points above. The table gives the fitted
 parameters at the three corners (``make model-records``, which keeps the
 model cards in ``doc/records``).
 
@@ -718,7 +744,8 @@ on those of the supply change with loads and of the compliance spread, and
 ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
 about 1 % of their value above those of the compliance bench (design note
 on the model's dc sweeps). The figures come from ``signoff sim
-signoff/spindle_bias.toml model`` at each corner.
+signoff/spindle_bias.toml model`` at each corner, and the last CI run gave
+the same.
 
 The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures
@@ -726,7 +753,7 @@ follow the design. Drawing the rhigh segments as rppd, in the schematic and
 the layout script alike, moves the model's current out of that window
 through the block runs, to 11.16 uA at tt. Dropping the temperature terms
 of Vgs1 in the Verilog-A moves its box TC by 34 to 105 ppm/C from the
-transistors' over the corners.
+transistors' over the corners. Both were caught in the last CI run.
 
 11.4 Records
 ------------

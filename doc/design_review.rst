@@ -160,7 +160,8 @@ it.
        configuration.
      - the startup bench at every corner; the fault no_cascode_gate_injector
        in the start-up's configuration, caught by its held-state row in 5 s;
-       the last CI run took 17 min 52 s on 8 cores (README, CI times).
+       the last CI run took 25 min 54 s on 8 cores with the model bench
+       added (README, CI times).
    * - R5
      - The pull-down on lp has its gate on vcn and conducts only once the
        core runs, so an open lp at power-up was never simulated.
@@ -227,6 +228,7 @@ it.
      - M
      - As R4, and the small configurations of the drawn blocks run beside
        the main one, one core each.
-     - the last CI run, with all three blocks drawn and extracted: whole
-       circuit 17 min 40 s on 6 cores, drawn blocks 15 to 29 s each, the
-       whole run 17 min 52 s (README, CI times).
+     - the last CI run, with all three blocks drawn and extracted and the
+       model bench with its faults: whole circuit 25 min 16 s on 6 cores,
+       drawn blocks 29 to 53 s each, the whole run 25 min 54 s (README, CI
+       times).

@@ -12,7 +12,7 @@ Cause. ngspice accepts a point of a dc sweep while the last Newton step
 still carries up to reltol of linearisation error. With the project's
 reltol of 1e-4 the steep impact-ionisation part of the output current is
 taken from the previous point's slope. An operating point at 3.2 V gives
-9.876786 uA, the sweep 9.876431 uA; with reltol at 1e-7 the sweep gives
+9.876786 uA and the sweep 9.876431 uA. With reltol at 1e-7 the sweep gives
 9.876786 uA too.
 
 Fix. Every deck of the model bench, block runs, whole circuit and model

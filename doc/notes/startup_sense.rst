@@ -15,3 +15,8 @@ nearly off lay inside that gap.
 Fix. The sense device is 1 um by 10 um, which needs vr within about 0.25 V of
 its working value before it overcomes the pull-up. In a scratch run of the
 same case the output reached 9.81 uA at 2.3 V on the ramp and stayed there.
+
+The 0.25 V holds near full supply. The pull-up current falls with the
+supply, so at 1.6 V and tt the sense device releases at a vr of about
+0.61 V, about 0.43 V below the working value (design note on the
+start-up ringing at low supply).

@@ -45,8 +45,9 @@ ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
 The extraction is C-only, so the dc rows (current, ratio, supply change,
 TC, compliance, quiescent current) move only in their fourth or fifth digit;
 the start-up time, a transient, moves from 4.34 to 5.03 us. The last CI run
-was on commit fdc4eff (the same figures as on bb52329), and the schematic run
-on b939037, whose circuits and benches are the same. The model row compares
+was on commit 4f83939 (the same transistor figures as on fdc4eff and
+bb52329), and the schematic run on b939037, whose circuits and benches are
+the same. The model row compares
 the Verilog-A model with the transistors (section 11 of the datasheet).
 
 | Row | Limit | Schematic | Extracted | Where |
@@ -76,8 +77,13 @@ mismatch-300`) gives 0.603 % (design note on the 300-sample mismatch run).
 
 The start-up row covers 10 us and 1 ms ramps at -40 and 125 C in both
 ranges, a copy with lp open through 1 TOhm on the 10 us ramp, and a start
-from the zero-current state at full supply with pg and pc held at vdd. The
-lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`)
+from the zero-current state at full supply with pg and pc held at vdd. On
+a 1 ms ramp the outputs ring while the supply is between 1.37 and 1.91 V,
+below the specified range. A fix is proposed and not applied, and the item
+stands on the pending list (design note on the start-up ringing at low
+supply).
+
+The lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`)
 shows an overshoot of 2.35 % when lp falls and an undershoot of 0.99 % when
 it rises with the drawn blocks extracted, and 2.9 % and 1.3 % on the
 schematic.
@@ -152,7 +158,8 @@ beside the whole circuit's on six, and prints the time of each.
 | Last run before the layout: schematic only, one configuration | | | | | 27 min 17 s |
 | First layout key (sb_core and sb_startup extracted), whole circuit alone on 4 cores, planted faults not caught then | 11 min 0 s | | | | not run |
 | CI run on commit bb52329: all three drawn, clean clone with an empty HOME, 8 cores | 14 min 42 s (6 cores) | 19 s | 25 s | 33 s | 14 min 58 s |
-| Last CI run, on commit fdc4eff: the same, with the locked limits beside the clone | 17 min 40 s (6 cores) | 15 s | 21 s | 29 s | 17 min 52 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS |
+| CI run on commit fdc4eff: the same, with the locked limits beside the clone | 17 min 40 s (6 cores) | 15 s | 21 s | 29 s | 17 min 52 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS |
+| Last CI run, on commit 4f83939: the model bench at three corners, its six rows and two more faults added; for its first six minutes two other ngspice runs shared the machine | 25 min 16 s (6 cores) | 29 s | 40 s | 53 s | 25 min 54 s, every configuration SIGNOFF PASS |
 
 ## Sign-off
 
