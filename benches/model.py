@@ -278,12 +278,15 @@ def simulate_blocks(folder, corner_vdd):
     for part in ("string",) + RESISTORS:
         blocks[f"r_{part}"] = values[parts.index(part)] if part in parts else np.zeros_like(temp)
 
-    reference = corner_vdd / 2
-    body = BANK_CONTROL.format(step=OUT_STEP, lp_high=LP_HIGH, coarse=LP_COARSE, vdd=corner_vdd)
     op = blocks["op"]
-    run_deck(folder, "bank", BANK_DECK.format(header=header, netlist=netlist, iref=f"{op['iref']:.9g}",
-                                               icas=f"{op['icas']:.9g}", icas_sw=f"{op['icas_sw']:.9g}",
-                                               reference=reference, control=control(body.split("\n"))))
+
+    def bank_deck(body):
+        return BANK_DECK.format(header=header, netlist=netlist, iref=f"{op['iref']:.9g}",
+                                icas=f"{op['icas']:.9g}", icas_sw=f"{op['icas_sw']:.9g}",
+                                reference=corner_vdd / 2, control=control(body.split("\n")))
+
+    run_deck(folder, "bank", bank_deck(BANK_CONTROL.format(step=OUT_STEP, lp_high=LP_HIGH, coarse=LP_COARSE,
+                                                           vdd=corner_vdd)))
     _, out, cascode = read_sweep(folder / "bank_op_fr.raw", None, ["bank_out", "bank_cascode"])
     blocks["out_fr"], blocks["cascode_supply"] = out[0], cascode[0]
     _, out = read_sweep(folder / "bank_op_lp.raw", None, ["bank_out"])
@@ -296,10 +299,8 @@ def simulate_blocks(folder, corner_vdd):
 
     # lp trip, resolved again on a fine grid around the step
     low, high = lp_window(blocks["vlp"], blocks["lp_out"])
-    body = LP_FINE_CONTROL.format(low=f"{low:.6g}", high=f"{high:.6g}", fine=LP_FINE)
-    run_deck(folder, "bank_fine", BANK_DECK.format(header=header, netlist=netlist, iref=f"{op['iref']:.9g}",
-                                                    icas=f"{op['icas']:.9g}", icas_sw=f"{op['icas_sw']:.9g}",
-                                                    reference=reference, control=control(body.split("\n"))))
+    run_deck(folder, "bank_fine", bank_deck(LP_FINE_CONTROL.format(low=f"{low:.6g}", high=f"{high:.6g}",
+                                                                   fine=LP_FINE)))
     blocks["vlp_fine"], blocks["lp_out_fine"] = read_sweep(folder / "bank_lp_fine.raw", "v-sweep", ["bank_out"])
     return blocks
 
@@ -564,21 +565,13 @@ def device_lines(kind, params):
     return model_card(params), "Ndut", "sb_model"
 
 
-def loaded_body(prefix, temps, supply):
+def range_body(prefix, sweeps):
+    """Each (sweep, dc command) in both ranges, written to PREFIXsweep_range.raw."""
     body = []
     for name, level in zip(RANGES, (0, LP_HIGH)):
         body.append(f"alter vlp dc = {level}")
-        body += capture(f"dc vsupply {supply[0]} {supply[1]} {supply[2]}", f"{prefix}supply_{name}")
-        body += capture(f"dc temp {temps[0]} {temps[1]} {temps[2]}", f"{prefix}temp_{name}")
-    return body
-
-
-def forced_body(prefix, vdd, supply):
-    body = []
-    for name, level in zip(RANGES, (0, LP_HIGH)):
-        body.append(f"alter vlp dc = {level}")
-        body += capture(f"dc vforce 0 {vdd} {OUT_STEP}", f"{prefix}out_{name}")
-        body += capture(f"dc vsupply {supply[0]} {supply[1]} {supply[2]}", f"{prefix}held_{name}")
+        for sweep, command in sweeps:
+            body += capture(command, f"{prefix}{sweep}_{name}")
     return body
 
 
@@ -589,22 +582,25 @@ def run_pair(folder, kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
     header = "\n".join(header_lines(osdi))
     device, instance, cell = device_lines(kind, params)
     tag = f"{prefix}{kind}_"
+    supply_sweep = f"dc vsupply {supply[0]} {supply[1]} {supply[2]}"
+    loaded = [("supply", supply_sweep), ("temp", f"dc temp {temps[0]} {temps[1]} {temps[2]}")]
     run_deck(folder, f"{tag}loaded", LOADED_DECK.format(
         title=f"{kind}, loaded outputs", header=header, device=device, loads=LOADS, instance=instance,
-        cell=cell, control=control(loaded_body(tag, temps, supply), osdi)))
+        cell=cell, control=control(range_body(tag, loaded), osdi)))
     if prefix:
         return
     meters = "\n".join(f"Vmeter{k}  force  pin{k}  0" for k in range(OUTPUTS))
     run_deck(folder, f"{tag}forced", FORCED_DECK.format(
         title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell,
-        meters=meters, control=control(forced_body(tag, vdd, supply), osdi)))
+        meters=meters, control=control(range_body(tag, [("out", f"dc vforce 0 {vdd} {OUT_STEP}"),
+                                                        ("held", supply_sweep)]), osdi)))
 
 
-def read_outputs(path, scale, supply=False):
+def read_outputs(path, scale):
+    """Scale, output currents, pin voltages and supply current of a sweep."""
     columns = [f"out{k}" for k in range(OUTPUTS)] + [f"pin{k}" for k in range(OUTPUTS)] + ["supply"]
     data = read_sweep(path, scale, columns)
-    result = (data[0], np.array(data[1:OUTPUTS + 1]), np.array(data[OUTPUTS + 1:2 * OUTPUTS + 1]))
-    return result + (data[-1],) if supply else result
+    return data[0], np.array(data[1:OUTPUTS + 1]), np.array(data[OUTPUTS + 1:2 * OUTPUTS + 1]), data[-1]
 
 
 # ----------------------------------------------------------------------------
@@ -673,10 +669,10 @@ def compare(folder, vdd):
 
         # agreement at 0.8 V and above, and along the knee
         for sweep in SWEEPS:
-            _, current, pins = transistors[sweep]
+            _, current, pins, _ = transistors[sweep]
             error = relative_error(model[sweep][1], current, pins)
             figures["err_pct"] = max(figures["err_pct"], error)
-        _, current, pins = transistors["out"]
+        _, current, pins, _ = transistors["out"]
         figures["knee_err_pct"] = max(figures["knee_err_pct"], knee_error(model["out"][1], current, pins))
 
         # own figures beside the transistors'
@@ -692,10 +688,9 @@ def compare(folder, vdd):
         at_corner = int(np.argmin(np.abs(model["supply"][0] - vdd)))
         if name == "fr":
             figures["iout_fr_ua"] = float(np.mean(model["supply"][1][:, at_corner]) * 1e6)
-        for kind in runs:
-            *_, supply_current = read_outputs(folder / f"{kind}_supply_{name}.raw", "v-sweep", supply=True)
+        for kind, run in runs.items():
             suffix = "" if kind == "model" else "_transistors"
-            figures.setdefault(f"iq_ua{suffix}", []).append(float(supply_current[at_corner] * 1e6))
+            figures.setdefault(f"iq_ua{suffix}", []).append(float(run["supply"][3][at_corner] * 1e6))
 
         for sweep, label in CURVES.items():
             for k in range(OUTPUTS):
@@ -747,8 +742,8 @@ def records(folder, params, vdd):
     errors = {"temp": 0.0, "supply": 0.0}
     for name in RANGES:
         for sweep, scale in (("temp", "temp-sweep"), ("supply", "v-sweep")):
-            x_model, model, _ = read_outputs(folder / f"record_model_{sweep}_{name}.raw", scale)
-            x_check, check, _ = read_outputs(folder / f"record_transistors_{sweep}_{name}.raw", scale)
+            x_model, model, *_ = read_outputs(folder / f"record_model_{sweep}_{name}.raw", scale)
+            x_check, check, *_ = read_outputs(folder / f"record_transistors_{sweep}_{name}.raw", scale)
             for index, x in enumerate(x_model):
                 lines.append(f"{sweep},{name},{x:.6g},model,{model[0][index]:.9g}")
             for index, x in enumerate(x_check):
