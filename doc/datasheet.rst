@@ -42,7 +42,7 @@ Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
 layouts and sb_cascode and the top cell from the schematic, in the sign-off
 run of the whole circuit (``signoff run signoff/spindle_bias.toml``, the
-last CI run on commit 4f83939, whose circuits are those of this release).
+last CI run on commit cbccf88, whose circuits are those of this release).
 Figures marked *schematic* come from every block's SPICE netlist, and
 figures marked *model* from the Verilog-A model of section 11.
 

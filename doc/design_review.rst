@@ -160,7 +160,7 @@ it.
        configuration.
      - the startup bench at every corner; the fault no_cascode_gate_injector
        in the start-up's configuration, caught by its held-state row in 5 s;
-       the last CI run took 25 min 54 s on 8 cores with the model bench
+       the last CI run took 24 min 30 s on 8 cores with the model bench
        added (README, CI times).
    * - R5
      - The pull-down on lp has its gate on vcn and conducts only once the
@@ -229,6 +229,6 @@ it.
      - As R4, and the small configurations of the drawn blocks run beside
        the main one, one core each.
      - the last CI run, with all three blocks drawn and extracted and the
-       model bench with its faults: whole circuit 25 min 16 s on 6 cores,
-       drawn blocks 29 to 53 s each, the whole run 25 min 54 s (README, CI
+       model bench with its faults: whole circuit 23 min 57 s on 6 cores,
+       drawn blocks 20 to 36 s each, the whole run 24 min 30 s (README, CI
        times).

@@ -45,8 +45,8 @@ ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
 The extraction is C-only, so the dc rows (current, ratio, supply change,
 TC, compliance, quiescent current) move only in their fourth or fifth digit;
 the start-up time, a transient, moves from 4.34 to 5.03 us. The last CI run
-was on commit 4f83939 (the same transistor figures as on fdc4eff and
-bb52329), and the schematic run on b939037, whose circuits and benches are
+was on commit cbccf88 (the same figures as on 4f83939, and the same
+transistor figures as on fdc4eff and bb52329), and the schematic run on b939037, whose circuits and benches are
 the same. The model row compares
 the Verilog-A model with the transistors (section 11 of the datasheet).
 
@@ -159,7 +159,8 @@ beside the whole circuit's on six, and prints the time of each.
 | First layout key (sb_core and sb_startup extracted), whole circuit alone on 4 cores, planted faults not caught then | 11 min 0 s | | | | not run |
 | CI run on commit bb52329: all three drawn, clean clone with an empty HOME, 8 cores | 14 min 42 s (6 cores) | 19 s | 25 s | 33 s | 14 min 58 s |
 | CI run on commit fdc4eff: the same, with the locked limits beside the clone | 17 min 40 s (6 cores) | 15 s | 21 s | 29 s | 17 min 52 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS |
-| Last CI run, on commit 4f83939: the model bench at three corners, its six rows and two more faults added; for its first six minutes two other ngspice runs shared the machine | 25 min 16 s (6 cores) | 29 s | 40 s | 53 s | 25 min 54 s, every configuration SIGNOFF PASS |
+| CI run on commit 4f83939: the model bench at three corners, its six rows and two more faults added; for its first six minutes two other ngspice runs shared the machine | 25 min 16 s (6 cores) | 29 s | 40 s | 53 s | 25 min 54 s, every configuration SIGNOFF PASS |
+| Last CI run, on commit cbccf88: the same, with the machine to itself | 23 min 57 s (6 cores) | 20 s | 27 s | 36 s | 24 min 30 s, every configuration SIGNOFF PASS |
 
 ## Sign-off
 
