@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG   := signoff/spindle_bias.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 MAIN_CORES    := 6
-BENCHES       := iout line tc compliance mismatch iq startup loop
+BENCHES       := iout line tc compliance mismatch iq startup loop model rules powerdown wakeup toggle
 TYPICAL       := build/typical
 PDK_ROOT      ?= /opt/pdk
 PYTHON_EXE    ?= python3
@@ -15,21 +15,40 @@ MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tec
 LAYOUTS       := sb_core sb_startup sb_bank
 CORNERS       := tt slow_cold fast_hot
 
-.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings mismatch-300 model \
+.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings brownout mismatch-300 model \
         model-records curves
 
 # ----------------------------------------------------------------------------
 # Typical corner
 # ----------------------------------------------------------------------------
 
-# Every bench once at tt; the startup bench at both ends of the range and
-# both ramps, as its row asks.
-characterise:
+JOBS    ?= $(shell nproc)
+SIGNOFF ?= signoff
+
+# Every bench once at tt, side by side, one ngspice thread and one folder
+# each. The startup and wakeup benches sweep both temperature ends (and the
+# startup both ramps), so their runs get cores of their own. Make goes on past
+# a failed bench and exits 2 at the end.
+characterise: layout model
 	@mkdir -p $(TYPICAL)
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/spindle_bias.toml $$bench --corner tt \
-	    | tee $(TYPICAL)/$$bench.log | grep -v '^Not a sign-off' ; \
-	done
+	@echo "characterise: $(BENCHES) at tt, $(JOBS) jobs"
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(BENCHES:%=typical-%)
+
+.PHONY: $(BENCHES:%=typical-%)
+
+BENCH_JOBS         = 1
+typical-startup:   BENCH_JOBS = 4
+typical-wakeup:    BENCH_JOBS = 2
+
+# signoff sim exits non-zero when a row misses or is not measured
+$(BENCHES:%=typical-%): typical-%:
+	@echo "start $* at $$(date +%T)"
+	@start=$$SECONDS; \
+	$(SIGNOFF) sim $(MAIN_CONFIG) $* --corner tt -j $(BENCH_JOBS) --out $(TYPICAL)/$* >$(TYPICAL)/$*.log 2>&1; \
+	status=$$?; \
+	echo "end $* at $$(date +%T) after $$((SECONDS - start)) s, exit status $$status"; \
+	grep -v '^Not a sign-off' $(TYPICAL)/$*.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Records outside CI
@@ -39,6 +58,15 @@ characterise:
 # temperature ranges that the locked corners leave out
 crossings:
 	signoff run crossings/crossings.toml
+
+# a slow supply fall through the start-up band at both ends, kept in
+# doc/records
+brownout:
+	@mkdir -p doc/records build
+	@set -o pipefail; \
+	signoff sim crossings/brownout.toml brownout --corner slow_cold,fast_hot -j 2 --out build/brownout \
+	  | tee build/brownout.log; status=$$?; \
+	cp build/brownout/spec/table.md doc/records/brownout.md && exit $$status
 
 mismatch-300:
 	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 -j 3 --out build/mismatch-300

@@ -13,9 +13,11 @@ Vsupply  rail_source  0      {vdd}
 Rsupply  rail_source  rail   1
 Vlp      lp_source    0      0
 Rlp      lp_source    lp     1k
+Vpd      pd_source    0            0
+Rpd      pd_source    pd           1k
 Vforce   force        0      {vdd/2}
 
-Xdut  rail 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias
+Xdut  rail 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias
 
 Vmeter0  force  pin0  0
 Vmeter1  force  pin1  0

@@ -14,8 +14,8 @@
 Vsupply  rail_source  0     PWL(0 0 2u {vdd})
 Rsupply  rail_source  rail  1
 
-Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw  sb_core
-Xstartup  rail 0 vr pg pc                             sb_startup
+Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw 0 rail  sb_core
+Xstartup  rail 0 vr pg pc 0                           sb_startup
 
 * 0 V ammeters, current positive out of the core
 Vmeter_a    iref_a   load_a    0

@@ -13,5 +13,7 @@ Vip      rail         vdd_ip       0
 Vshift   rail         load_supply  0
 Vlp      lp_source    0            0
 Rlp      lp_source    lp           1k
+Vpd      pd_source    0            0
+Rpd      pd_source    pd           1k
 
-Xdut  vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias
+Xdut  vdd_ip 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias

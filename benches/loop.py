@@ -121,8 +121,8 @@ DECK = """* loop of sb_core
 .param loop_current = 0
 
 Vsupply  rail  0  {{vdd}}
-Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw  sb_core
-Xstartup  rail 0 vr pg pc                             sb_startup
+Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw 0 rail  sb_core
+Xstartup  rail 0 vr pg pc 0                           sb_startup
 
 * bank and cascode inputs held where their diodes sit
 Vbank_a   iref_a   0  0.9

@@ -123,8 +123,8 @@ CORE_DECK = """* core with its start-up, outputs held
 .include {netlist}
 
 Vsupply   rail     0  {{vdd}}
-Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw  sb_core
-Xstartup  rail 0 vr pg pc                             sb_startup
+Xcore     rail 0 vr pg pc iref_a iref_b icas icas_sw 0 rail  sb_core
+Xstartup  rail 0 vr pg pc 0                           sb_startup
 Vbank_a   iref_a   0  {iref_hold}
 Vbank_b   iref_b   0  {iref_hold}
 Vcas      icas     0  {icas_hold}
@@ -212,7 +212,7 @@ Icas      source   icas     {icas}
 Icas_sw   source   icas_sw  {icas_sw}
 Vlp       lp_source  0  0
 Rlp       lp_source  lp  1k
-Xcascode  rail 0 lp icas icas_sw vcn vcn_sw  sb_cascode
+Xcascode  rail 0 lp icas icas_sw vcn vcn_sw 0  sb_cascode
 Xbank     0 iref vcn vcn_sw out0 out1 out2 out3  sb_bank
 
 Vforce    force  0  {reference}
@@ -528,7 +528,9 @@ Vsupply_meter rail    vdd_ip       0
 Vshift   rail         load_supply  0
 Vlp      lp_source    0            0
 Rlp      lp_source    lp           1k
-{instance} vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
+Vpd      pd_source    0            0
+Rpd      pd_source    pd           1k
+{instance} vdd_ip 0 {pins} pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
 
 {control}"""
 
@@ -541,8 +543,10 @@ Rsupply  rail_source  rail   1
 Vsupply_meter rail    vdd_ip 0
 Vlp      lp_source    0      0
 Rlp      lp_source    lp     1k
+Vpd      pd_source    0      0
+Rpd      pd_source    pd     1k
 Vforce   force        0      {{vdd/2}}
-{instance} vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
+{instance} vdd_ip 0 {pins} pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
 {meters}
 
 {control}"""
@@ -560,9 +564,11 @@ def capture(sweep, name):
 
 
 def device_lines(kind, params):
+    """Device text, instance name, model or cell, and its control pins; the
+    model has no pd pin yet, and the transistors get pd driven low."""
     if kind == "transistors":
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}", "Xdut", "spindle_bias"
-    return model_card(params), "Ndut", "sb_model"
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}", "Xdut", "spindle_bias", "lp pd"
+    return model_card(params), "Ndut", "sb_model", "lp"
 
 
 def range_body(prefix, sweeps):
@@ -580,18 +586,18 @@ def run_pair(folder, kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
     sweeps of output voltage and supply, for the transistors or the model."""
     osdi = kind == "model"
     header = "\n".join(header_lines(osdi))
-    device, instance, cell = device_lines(kind, params)
+    device, instance, cell, pins = device_lines(kind, params)
     tag = f"{prefix}{kind}_"
     supply_sweep = f"dc vsupply {supply[0]} {supply[1]} {supply[2]}"
     loaded = [("supply", supply_sweep), ("temp", f"dc temp {temps[0]} {temps[1]} {temps[2]}")]
     run_deck(folder, f"{tag}loaded", LOADED_DECK.format(
         title=f"{kind}, loaded outputs", header=header, device=device, loads=LOADS, instance=instance,
-        cell=cell, control=control(range_body(tag, loaded), osdi)))
+        cell=cell, pins=pins, control=control(range_body(tag, loaded), osdi)))
     if prefix:
         return
     meters = "\n".join(f"Vmeter{k}  force  pin{k}  0" for k in range(OUTPUTS))
     run_deck(folder, f"{tag}forced", FORCED_DECK.format(
-        title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell,
+        title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell, pins=pins,
         meters=meters, control=control(range_body(tag, [("out", f"dc vforce 0 {vdd} {OUT_STEP}"),
                                                         ("held", supply_sweep)]), osdi)))
 

@@ -16,9 +16,11 @@ Vip      rail         vdd_ip       0
 Vshift   rail         load_supply  0
 Vlp      lp_source    0            0
 Rlp      lp_source    lp           1k
+Vpd      pd_source    0            0
+Rpd      pd_source    pd           1k
 
 * out0 leaves its load, which idles on pin0 with no current.
-Xdut  vdd_ip 0 lp out0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias
+Xdut  vdd_ip 0 lp pd out0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias
 
 * ----------------------------------------------------------------------------
 * Current meter on out0

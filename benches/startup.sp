@@ -9,10 +9,11 @@
 
 * Wired as the top cell, with a 0 V ammeter in the start-up's ground, because
 * its injectors return their current there and not through vdd.
-.subckt metered_bias vdd vss lp out0 out1 out2 out3 out4 out5 out6 out7
-Xcore     vdd vss vr pg pc iref_a iref_b icas icas_sw      sb_core
-Xstartup  vdd startup_ground vr pg pc                      sb_startup
-Xcascode  vdd vss lp icas icas_sw vcn vcn_sw               sb_cascode
+.subckt metered_bias vdd vss lp pd out0 out1 out2 out3 out4 out5 out6 out7
+Xpower    vdd vss pd down down_n                           sb_power
+Xcore     vdd vss vr pg pc iref_a iref_b icas icas_sw down down_n  sb_core
+Xstartup  vdd startup_ground vr pg pc down                 sb_startup
+Xcascode  vdd vss lp icas icas_sw vcn vcn_sw down          sb_cascode
 Xbank_a   vss iref_a vcn vcn_sw out0 out1 out2 out3        sb_bank
 Xbank_b   vss iref_b vcn vcn_sw out4 out5 out6 out7        sb_bank
 Vstartup  startup_ground vss 0
@@ -26,15 +27,18 @@ Xw_icas    icas    vss  cparasitic c=20f
 Xw_icas_sw icas_sw vss  cparasitic c=20f
 Xw_vcn     vcn     vss  cparasitic c=120f
 Xw_vcn_sw  vcn_sw  vss  cparasitic c=120f
+Xw_down    down    vss  cparasitic c=60f
+Xw_down_n  down_n  vss  cparasitic c=20f
 .ends metered_bias
 
-* one device with its loads; lp through rlp from lp_drive
+* one device with its loads; lp through rlp from lp_drive, pd driven low
 .subckt loaded_bias rail lp_drive rlp=1k
 .include loads.inc
 Vip     rail     vdd_ip       0
 Vshift  rail     load_supply  0
 Rlp     lp_drive lp           {rlp}
-Xip     vdd_ip 0 lp pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 metered_bias
+Rpd     pd       0            1k
+Xip     vdd_ip 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 metered_bias
 .ends loaded_bias
 
 * ----------------------------------------------------------------------------
@@ -150,6 +154,15 @@ foreach copy $copies
   meas tran idle_{$copy} avg i(v.x{$copy}.xip.vstartup) from=$&settled_from to=$&stop
   let value = idle_{$copy} * 1e6
   echo "isu_ua = $&value"
+end
+
+* every output of the ramped copies for the ringing figure
+foreach copy ramp_full ramp_low
+  foreach k 0 1 2 3 4 5 6 7
+    let out$k = i(v.x{$copy}.vmeter$k)
+  end
+  set filetype=ascii
+  write ring_{$copy}.raw out0 out1 out2 out3 out4 out5 out6 out7
 end
 
 * waveforms for the datasheet

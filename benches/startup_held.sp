@@ -13,8 +13,8 @@ Vheld      source   0        {vdd}
 Rheld      source   rail     1
 Vip        rail     vdd_ip   0
 
-Xcore      vdd_ip 0 vr pg pc iref_a iref_b icas icas_sw   sb_core
-Xstartup   vdd_ip startup_ground vr pg pc                sb_startup
+Xcore      vdd_ip 0 vr pg pc iref_a iref_b icas icas_sw 0 vdd_ip  sb_core
+Xstartup   vdd_ip startup_ground vr pg pc 0              sb_startup
 Vstartup   startup_ground 0 0
 
 * Each leg sources into a diode-connected nMOS through a 0 V ammeter, as it

@@ -232,3 +232,70 @@ it.
        model bench with its faults: whole circuit 23 min 57 s on 6 cores,
        drawn blocks 20 to 36 s each, the whole run 24 min 30 s (README, CI
        times).
+
+2 Power-down plan
+=================
+
+The power-down plan (power-down pin, power-up without ringing, range
+changes) was read by one reviewer with no part in it, who ran no
+simulation. Its five cases were fixed in the plan and are covered as the
+table gives. Figures are from the schematic runs named in the design note on
+the start-up ringing and in the datasheet, until CI gives them on the drawn
+blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - P1
+     - A ringing fix is a standing path from vdd that no power-down switch
+       cuts, 12 to 15 times the 0.1 uA power-down limit, and a hold outside
+       sb_power would be a second driver on down.
+     - S
+     - The fix chosen is the undervoltage hold. It sits inside sb_power and
+       drives down only through the same gate as pd, and its bias is cut by
+       a pMOS whose gate is pd. The pc leak that was tried first had its
+       gates on down_n; it is dropped (design note on the start-up ringing).
+     - powerdown bench, ipd_ua at every corner with lp low, high and open
+       (0.0071 uA at most, fast_hot, schematic); planted fault
+       sense_not_held_in_power_down on the same row.
+   * - P2
+     - A hold whose falling threshold lies inside the ringing band passes
+       every rising ramp, and a brown-out that stops in the band rings.
+     - M
+     - The hold has no hysteresis, and its trip lies above the band at every
+       corner and below 3.0 V (2.71 V at ss and -40 C, 1.59 V at ff and
+       125 C, DC sweeps of the hold alone).
+     - ``make brownout``: a slow fall of the supply from vdd to 1.2 V in
+       1 ms at slow_cold and fast_hot, outside CI, with its record in
+       ``doc/records/brownout.md``.
+   * - P3
+     - The flat extraction of the whole macro joins the start-up's ground to
+       vss, so the start-up idle row has no current to read on it.
+     - M
+     - Not reached yet: the macro is not drawn. The start-up, loop and model
+       benches keep their copies built from the leaf blocks.
+     - open until the macro is drawn.
+   * - P4
+     - A bench that drives pd from a fixed source while vdd ramps
+       forward-biases the pull-up's last drain into vdd, a negative supply
+       current that passes a "draws nothing" check.
+     - S
+     - Every bench takes pd through 1 kOhm from a source that follows its
+       own rail (a behavioural source of rail times a 0 to 1 control where
+       the supply ramps), so pd never rises above vdd.
+     - wakeup bench (the copy held in power-down through a 10 us ramp),
+       powerdown bench, and every earlier bench with pd driven low.
+   * - P5
+     - The outputs return their current through vss, so an output left
+       conducting in power-down passes a check of the vdd pin.
+     - S
+     - Each output's current in power-down is its own figure, ioff_na, at
+       most 10 nA.
+     - powerdown bench, ioff_na of every output (0.575 nA at most,
+       fast_hot, schematic).

@@ -32,6 +32,8 @@ device core_mpcb    sg13g2::sg13_hv_pmos [concat $mos_common {w 3 l 10 topc 0 bo
 device core_mn1     sg13g2::sg13_hv_nmos [concat $mos_common {w 4 l 4 topc 1 botc 0}]
 device core_mn3     sg13g2::sg13_hv_nmos [concat $mos_common {w 1 l 4 topc 1 botc 0}]
 device core_mn2     sg13g2::sg13_hv_nmos [concat $mos_common {w 40 l 1 topc 1 botc 0}]
+device core_off_pg  sg13g2::sg13_hv_pmos [concat $mos_common {w 1 l 1 topc 0 botc 1}]
+device core_off_g2  sg13g2::sg13_hv_nmos [concat $mos_common {w 1 l 2 topc 1 botc 0}]
 
 # The GDS loses the difference between rppd and rhigh, and the fix-up script
 # restores it from the cell names, which begin with the device name.
@@ -71,7 +73,7 @@ foreach net {xd x1 xa xb xc xs} {
     dict set x_bus $net [expr {-9.5 - 1.4 * [llength [dict keys $x_bus]]}]
 }
 set bus {}
-foreach net {iref_a iref_b icas icas_sw pg g2 pc vr vss} {
+foreach net {iref_a iref_b icas icas_sw pg g2 pc vr vss down down_n} {
     dict set bus $net [expr {$yc - 8.0 - 1.4 * [llength [dict keys $bus]]}]
 }
 
@@ -276,11 +278,35 @@ rect metal4 [expr {$xm - 15.0}] [expr {$ym - 1.0}] [expr {$xm - 14.0}] [dict get
 via_at via3 [expr {$xm - 14.5}] [dict get $bus vss] {0.6 0.6}
 
 # ----------------------------------------------------------------------------
+# Power-down switches
+# ----------------------------------------------------------------------------
+
+# g2 switch under MN1: drain to MN1's drain strap at x = 9.81, source to
+# the tie at x = 3.5
+set x_off_g2 8.0
+set y_off_g2 -56.0
+place core_off_g2 $x_off_g2 $y_off_g2
+strap 9.81 -52.0 $y_off_g2
+rect metal2 [expr {$x_off_g2 + 1.09}] [expr {$y_off_g2 - 0.2}] 10.01 [expr {$y_off_g2 + 0.2}]
+rect metal1 3.5 [expr {$y_off_g2 - 0.2}] [expr {$x_off_g2 - 1.04}] [expr {$y_off_g2 + 0.2}]
+via_at via1 $x_off_g2 [expr {$y_off_g2 + 0.625}] {0.4 0.4} {0.4 0.5}
+rise $x_off_g2 [expr {$y_off_g2 + 0.625}] down
+
+# pg switch in the n-well above the cascode gate pMOS: drain to the pg
+# strap, source up to the vdd tie, gate down to the down_n bus
+set y_off_pg -12.0
+place core_off_pg $x_mpcb $y_off_pg
+rect metal2 [expr {$x_pg - 0.2}] [expr {$y_off_pg - 0.2}] [expr {$x_mpcb - 0.59}] [expr {$y_off_pg + 0.2}]
+strap [expr {$x_mpcb + 0.69}] $y_off_pg 10.0
+via_at via1 $x_mpcb [expr {$y_off_pg - 0.625}] {0.4 0.4} {0.4 0.5}
+rise $x_mpcb [expr {$y_off_pg - 0.625}] down_n
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
 port_label vdd metal2 [expr {$x0 - 9.5}] 9.1 [expr {$x0 - 9.5}] 9.1
-foreach net {iref_a iref_b icas icas_sw pg pc vr vss} {
+foreach net {iref_a iref_b icas icas_sw pg pc vr vss down down_n} {
     set y [dict get $bus $net]
     port_label $net metal3 2.5 $y 2.5 $y
 }

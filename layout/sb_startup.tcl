@@ -44,6 +44,8 @@ set contact 5.06
 set strap   5.64
 set sense_y -5.9
 set kick_y  [list [expr {$sense_y - 2.2}] [expr {$sense_y - 4.4}]]
+set cut_y   -3.6
+set hold_y  -6.6
 
 proc row_y {row} { return [expr {$row * $::pitch}] }
 
@@ -67,11 +69,18 @@ proc strap {x side y0 y1} {
 # ----------------------------------------------------------------------------
 
 # Column A holds devices 1 to 12 upwards, column B devices 13 to 24
-# downwards, so vdd and sense both end at the bottom of the gap.
+# downwards, so vdd and sense both end at the bottom of the gap. Device 0,
+# the power-down cut, sits under column A below the n-well tie.
 for {set row 0} {$row < 12} {incr row} {
     place sb_startup_pullup 0 [row_y $row]
     place sb_startup_pullup $column [row_y $row]
 }
+place sb_startup_pullup 0 $cut_y
+
+# device 0 to device 1 on the right, past the end of the tie
+jog 0 $cut_y 1
+jog 0 0 1
+strap 0 1 $cut_y 0
 
 # column A, device k to k+1: odd k on the left, even k on the right
 for {set k 1} {$k < 12} {incr k} {
@@ -109,15 +118,18 @@ for {set row 0} {$row < 12} {incr row} {
 # N-well and its tie
 # ----------------------------------------------------------------------------
 
+# The well steps down around device 0 under column A only, and keeps
+# clear of the sense device.
 rect nwell -6.6 -3.4 [expr {$column + 6.6}] [expr {[row_y 11] + 1.3}]
+rect nwell -6.6 [expr {$cut_y - 1.4}] 6.6 -3.4
 
 set tie_y -2.0
-rect hvnsd -4.97 [expr {$tie_y - 0.2}] 5.97 [expr {$tie_y + 0.2}]
-rect hvnsc -4.9 [expr {$tie_y - 0.13}] 5.9 [expr {$tie_y + 0.13}]
+rect hvnsd -5.97 [expr {$tie_y - 0.2}] 4.97 [expr {$tie_y + 0.2}]
+rect hvnsc -5.9 [expr {$tie_y - 0.13}] 4.9 [expr {$tie_y + 0.13}]
 
-# source of device 1 down to the tie
-jog 0 0 1
-rect m1 $strap [expr {$tie_y - 0.13}] [expr {$strap + 0.26}] 0.04
+# source of device 0 up to the tie
+jog 0 $cut_y -1
+rect m1 [expr {-$strap - 0.26}] [expr {$cut_y - 0.22}] [expr {-$strap}] [expr {$tie_y + 0.13}]
 port_label vdd m1 -4.9 [expr {$tie_y - 0.13}] -3.9 [expr {$tie_y + 0.13}]
 
 # ----------------------------------------------------------------------------
@@ -173,6 +185,34 @@ via_at via1 $ptap_x [expr {$ptap_top - 0.2}] {0.3 0.21} {0.2 0.29}
 rect m2 $bus_left [expr {$ptap_top - 0.3}] $bus_right [expr {[row_y 11] + 0.495}]
 rect m2 $bus_left [expr {$ptap_top - 0.345}] $bus_right [expr {$ptap_top - 0.055}]
 port_label vss m1 $ptap_left $ptap_foot $ptap_right [expr {$ptap_foot + 1.0}]
+
+# ----------------------------------------------------------------------------
+# Power-down hold
+# ----------------------------------------------------------------------------
+
+# sense hold device under the well foot, drain to the sense strap
+place sb_startup_kick 0 $hold_y
+rect m1 $contact [expr {$hold_y - 0.22}] [expr {$column - $strap}] [expr {$hold_y + 0.04}]
+rect m1 [expr {$column - $strap - 0.26}] [expr {$hold_y - 0.22}] [expr {$column - $strap}] [expr {$sense_y - 0.5}]
+
+# The far end of the hold device lies more than 20 um from the vss tie on
+# the right, so its source gets a tie of its own, joined on Metal2 to the
+# vss gates of row 0.
+set hold_tap_x   -6.13
+set hold_tap_top [expr {$hold_y + 0.5}]
+set hold_tap_low [expr {$hold_y - 0.5}]
+rect hvpsd [expr {$hold_tap_x - 0.2}] [expr {$hold_tap_low - 0.07}] [expr {$hold_tap_x + 0.2}] [expr {$hold_tap_top + 0.07}]
+rect hvpsc [expr {$hold_tap_x - 0.13}] $hold_tap_low [expr {$hold_tap_x + 0.13}] $hold_tap_top
+rect m1 [expr {$hold_tap_x - 0.13}] [expr {$hold_y - 0.22}] [expr {-$contact}] [expr {$hold_y + 0.04}]
+
+via_at via1 $hold_tap_x [expr {$hold_y - 0.09}] {0.3 0.21} {0.2 0.29}
+rect m2 [expr {$hold_tap_x - 0.18}] [expr {$hold_y - 0.235}] [expr {$hold_tap_x + 0.18}] 0.495
+rect m2 [expr {$hold_tap_x - 0.18}] 0.205 -4.89 0.495
+
+# down on Metal2 from the hold gate up to the gate of device 0
+set down_x -4.6
+rect m2 [expr {$down_x - 0.15}] [expr {$hold_y + 0.205}] [expr {$down_x + 0.15}] [expr {$cut_y + 0.495}]
+port_label down m2 [expr {$down_x - 0.15}] [expr {$hold_y + 0.205}] [expr {$down_x + 0.15}] [expr {$hold_y + 0.705}]
 
 # ----------------------------------------------------------------------------
 # Output

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# measure.py   box TC and supply change from dc raw files
+# measure.py   box TC, supply change and ringing from raw files
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -186,13 +186,50 @@ def line_change(voltage, current):
     return 100.0 * (current.max() - current.min()) / nominal
 
 
+# Largest fall of an output after it first reached half its final value, in
+# % of that final value. A steady rise gives zero.
+def ring(time, current):
+    final = current[-1]
+    first = np.flatnonzero(current >= 0.5 * final)[0]
+    after = current[first:]
+    return 100.0 * float(np.max(np.maximum.accumulate(after) - after)) / final
+
+
+def select_ring(path, names, data):
+    """Return the time scale and a list of (output, current) pairs."""
+    if names[0] != "time":
+        raise MeasureError(f"{path}: scale {names[0]!r} is not time")
+    time = data[:, 0]
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError(f"{path}: scale time is not increasing")
+
+    outputs = {}
+    for column, name in enumerate(names[1:], start=1):
+        match = OUTPUT_NAME.fullmatch(name)
+        if not match:
+            continue
+        index = int(match.group(1) or match.group(2))
+        if index in outputs:
+            raise MeasureError(f"{path}: output {index} is given twice")
+        if data[-1, column] <= 0:
+            raise MeasureError(f"{path}: output {name} ends at {data[-1, column]:.4g} A, "
+                               f"not running")
+        outputs[index] = (name, data[:, column])
+    if len(outputs) != 8:
+        raise MeasureError(f"{path}: has {len(outputs)} of the outputs out0 to out7")
+    return time, [outputs[index] for index in sorted(outputs)]
+
+
 def measure(kind, paths, min_supply):
     """Return (path, output, figure) for every output of every file."""
-    figure = box_tc if kind == "tc" else line_change
+    figure = {"tc": box_tc, "line": line_change, "ring": ring}[kind]
     results = []
     for path in paths:
         names, data = read_raw(path)
-        scale, outputs = select(path, names, data, kind, min_supply)
+        if kind == "ring":
+            scale, outputs = select_ring(path, names, data)
+        else:
+            scale, outputs = select(path, names, data, kind, min_supply)
         for name, current in outputs:
             results.append((path, name, float(figure(scale, current))))
     return results
@@ -204,12 +241,15 @@ def measure(kind, paths, min_supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py")
-    parser.add_argument("kind", choices=("tc", "line"))
-    parser.add_argument("--min-supply", type=float, required=True, metavar="AMPS")
+    parser.add_argument("kind", choices=("tc", "line", "ring"))
+    parser.add_argument("--min-supply", type=float, metavar="AMPS")
     parser.add_argument("files", nargs="+", metavar="FILE")
     arguments = parser.parse_args(argv)
-    if not (math.isfinite(arguments.min_supply) and arguments.min_supply > 0):
-        parser.error("--min-supply must be a positive current")
+    if arguments.kind != "ring":
+        if arguments.min_supply is None:
+            parser.error(f"{arguments.kind} needs --min-supply")
+        if not (math.isfinite(arguments.min_supply) and arguments.min_supply > 0):
+            parser.error("--min-supply must be a positive current")
 
     try:
         results = measure(arguments.kind, arguments.files, arguments.min_supply)
@@ -217,7 +257,7 @@ def main(argv=None):
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
 
-    label = "tc_ppm" if arguments.kind == "tc" else "line_pct"
+    label = {"tc": "tc_ppm", "line": "line_pct", "ring": "ring_pct"}[arguments.kind]
     for _, _, value in results:
         print(f"{label} = {value:.6g}")
 

@@ -2,7 +2,7 @@
 * sb_core.spice   threshold-referenced self-biased current core
 * ----------------------------------------------------------------------------
 
-.subckt sb_core vdd vss vr pg pc iref_a iref_b icas icas_sw
+.subckt sb_core vdd vss vr pg pc iref_a iref_b icas icas_sw down down_n
 
 * ----------------------------------------------------------------------------
 * Threshold reference
@@ -59,5 +59,14 @@ Xmpsc  icas_sw pc xs  vdd  sg13_hv_pmos w=15u l=1u  as=5.1p  ad=5.1p  ps=30.7u p
 * MN3 copies a quarter of MN1's current, so this branch is dead in the zero state
 Xmn3   pc   vr   vss  vss  sg13_hv_nmos w=1u  l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; W/L a quarter of MN1, 2.5 uA
 Xmpcb  pc   pc   vdd  vdd  sg13_hv_pmos w=3u  l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; sets about 0.45 V across the mirror
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* pg to vdd turns every mirror leg off. g2 must go low too, or MN2 would
+* carry the switch's current into the resistor.
+Xoff_pg  pg   down_n  vdd  vdd  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; only gate charge to move
+Xoff_g2  g2   down    vss  vss  sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; L 2 for low leakage on g2 when hot
 
 .ends sb_core

@@ -2,7 +2,7 @@
 * sb_startup.spice   zero-state sense and kick for sb_core
 * ----------------------------------------------------------------------------
 
-.subckt sb_startup vdd vss vr pg pc
+.subckt sb_startup vdd vss vr pg pc down
 
 * ----------------------------------------------------------------------------
 * Weak pull-up
@@ -10,7 +10,7 @@
 
 * 24 long devices in series hold the idle current near 0.2 uA, 0.28 uA at
 * ff and -40 C, where one short device would draw several microamps.
-Xmpu1  u1     vss  vdd    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, 1/24 of the pull-up
+Xmpu1  u1     vss  u0     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, 1/24 of the pull-up
 Xmpu2  u2     vss  u1     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu3  u3     vss  u2     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu4  u4     vss  u3     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
@@ -35,6 +35,9 @@ Xmpu22 u22    vss  u21    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps
 Xmpu23 u23    vss  u22    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu24 sense  vss  u23    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
+* power-down cut at the top of the chain
+Xmpu0  u0     down vdd    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; as a chain device, 4 % less idle current
+
 * ----------------------------------------------------------------------------
 * Sense and injectors
 * ----------------------------------------------------------------------------
@@ -46,5 +49,9 @@ Xmns   sense  vr     vss  vss  sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68
 * near vr, so MN2 has no drain voltage and vr cannot reach the sense level.
 Xmni1  pg     sense  vss  vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; long, a kick of a few uA
 Xmni2  pc     sense  vss  vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; pulls the cascode gates
+
+* In power-down the sense node is held low, or the injectors would fight the
+* pg switch of the core with a few microamps.
+Xmnh   sense  down   vss  vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as an injector, sinks tens of uA
 
 .ends sb_startup

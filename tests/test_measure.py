@@ -168,3 +168,60 @@ def test_fault_gives_no_figure(kind, files, message):
     error = result.stderr.strip()
     assert len(error.splitlines()) == 1
     assert files[-1] in error and message in error
+
+
+# ----------------------------------------------------------------------------
+# Ringing of a power-up
+# ----------------------------------------------------------------------------
+
+def write_transient(path, time, outputs):
+    names = ["time"] + [f"out{k}" for k in range(len(outputs))]
+    lines = [TITLE_LINE, "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'current'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point, moment in enumerate(time):
+        lines.append(f" {point}\t{moment!r}")
+        lines += [f"\t{float(output[point])!r}" for output in outputs]
+    path.write_text("\n".join(lines) + "\n")
+
+
+TITLE_LINE = "Title: written by test_measure.py"
+
+
+def test_ring_steady_rise_and_known_dip(tmp_path):
+    time = [1e-6 * k for k in range(11)]
+    rise = [1e-6 * k for k in range(11)]
+    # half of 10 uA reached at 5 us, then a peak of 8 and a dip to 6 uA
+    dip = [0, 2, 4, 5, 8, 6, 7, 9, 11, 10, 10]
+    outputs = [rise] * 7 + [[1e-6 * value for value in dip]]
+    write_transient(tmp_path / "ring.raw", time, outputs)
+    results = measure.measure("ring", [str(tmp_path / "ring.raw")], None)
+    assert [value for _, _, value in results[:7]] == [0.0] * 7
+    assert results[7][2] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_ring_fall_before_half_is_not_counted(tmp_path):
+    time = [1e-6 * k for k in range(6)]
+    early = [1e-6 * value for value in (0, 4, 1, 5, 9, 10)]
+    write_transient(tmp_path / "early.raw", time, [early] * 8)
+    results = measure.measure("ring", [str(tmp_path / "early.raw")], None)
+    assert [value for _, _, value in results] == [0.0] * 8
+
+
+@pytest.mark.parametrize("outputs, message", [
+    (7, "has 7 of the outputs"),
+    ("dead", "not running"),
+])
+def test_ring_fault_gives_no_figure(tmp_path, outputs, message):
+    time = [0.0, 1e-6, 2e-6]
+    if outputs == "dead":
+        columns = [[0.0, 1e-6, 1e-6]] * 7 + [[0.0, 1e-6, 0.0]]
+    else:
+        columns = [[0.0, 1e-6, 1e-6]] * outputs
+    write_transient(tmp_path / "fault.raw", time, columns)
+    result = subprocess.run([sys.executable, str(MEASURE), "ring", str(tmp_path / "fault.raw")],
+                            capture_output=True, text=True, timeout=30)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "ring_pct" not in result.stdout

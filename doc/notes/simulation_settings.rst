@@ -16,3 +16,16 @@ were tried on the failing runs and did not help.
 
 Fix. Every simulation has rshunt=1e12 (a 1 TOhm shunt on each node, 3 pA at
 3.3 V), and the startup bench limits its step to 0.1 us on both ramps.
+
+Operating points with the power-down decode. Once sb_power drove the
+power-down switches, the operating point of the whole circuit at tt with lp
+low failed: dynamic and true gmin stepping and source stepping gave up, and
+the transient operating point ended in a time step too small with NaN on
+every node. Removing any one of the core's new devices, or driving down and
+down_n from ideal sources, let it converge, and a transient power-up from
+zero ran cleanly, so the circuit has its operating point and the solver lost
+its way. Nodesets on the top-level nets and pivrel=1e-5 helped at one corner
+and not at the next. A 1 fF capacitor on every node (cshunt=1e-15) carries
+the transient operating point through at every corner; the figures of the
+iout bench did not move in their fourth digit. Every configuration that
+simulates the top cell carries it.

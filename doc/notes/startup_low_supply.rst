@@ -72,7 +72,43 @@ Fixes tried on scratch copies of the schematic:
   passives, 3.0 V and 125 C it lowers the g2 cascode's Vds from 0.298 to
   0.231 V, below the 0.30 V that the cascode gate note keeps.
 
-Status. Not fixed. The leak is the candidate, but it changes the drawn
-core and needs the crossing at ss with low-resistance passives rechecked,
-with the extracted core, the rows and the crossings run again. The item
-stands on the pending list, and the datasheet gives the band.
+Monotonic power-up row. The start-up bench now prints ring_pct, the largest
+fall of any output after it first reached half its final value, in % of that
+final value, and the row holds it to 5 % on the 1 ms ramps. On the circuit of
+the last landing (commit 68eda03, schematic, ``signoff sim
+signoff/spindle_bias.toml startup --corner tt --schematic --at ramp=1e-3 --at
+temp=-40,27,125`` with the figure added to the bench) it was 36.8 to 42.2 %
+at -40 C, 39.3 to 45.0 % at 27 C and 33.3 to 38.0 % at 125 C.
+
+The leak, applied. With its gates on down_n and the pc diode widened to
+W 4 um to keep 0.33 V on the g2 cascode, the same run gave 14.6 to 14.8 % at
+-40 C, 7.2 to 7.3 % at 27 C and 0.01 % at 125 C. The ringing was gone, but
+the power-up was not monotonic: out0 rose to 7.80 uA at 1.64 V under the
+start-up's control, fell to 6.57 uA at 1.72 V where the start-up let go and
+the core's own state took over, and then rose with the supply. Scratch 1 ms
+ramps at tt and -40 C with other leaks and diodes gave 12.8 % (twelve
+devices, W 3 um), 11.6 % (six devices, W 4 um), 12.4 % (six, W 5 um), 11.7 %
+(four, W 6 um) and 14.8 % (twelve, W 4 um). The dip stays because the core's
+own current at that supply lies below what the start-up drives.
+
+Fix. The leak is dropped, and an undervoltage hold in sb_power keeps the IP
+powered down until the supply has cleared the band. It is a pMOS diode, a
+limiter of ten long nMOS with their gates on vdd and an nMOS diode in series,
+mirrored against a reference current of about 0.1 uA, so it trips at a pMOS
+and an nMOS threshold plus some overdrive and follows the band over process
+and temperature. Its bias is cut while pd is high. DC sweeps of the hold
+alone put the trip at 2.28 V at tt and 27 C, 2.71 V at ss and -40 C, 2.01 V
+at ss and 125 C, 2.33 V at ff and -40 C and 1.59 V at ff and 125 C: above
+the band at each corner and below 3.0 V. It has no hysteresis, so the
+falling threshold is the rising one. When the hold lets go, the IP wakes as
+it does from pd. Scratch 1 ms ramps of the schematic gave ring_pct of 3.66 %
+at tt and -40 C, 3.00 % at ss and -40 C (3.0 V), 2.61 % at ff and -40 C,
+1.56 % at tt and 27 C and 0.005 % at ff and 125 C. What remains is the
+overshoot of the wake-up itself (out7 peaks at 10.18 uA and settles at
+9.82 uA at tt and -40 C). The hold costs about 0.9 uA of quiescent current
+at tt, less than the leak, and the pc diode is back at W 3 um.
+
+Status. Fixed. The start-up bench's 1 ms runs at every corner and both
+temperature ends carry the ringing row in CI. A slow fall of the supply
+through the band at slow_cold and fast_hot is kept outside CI (``make
+brownout``, record in ``doc/records/brownout.md``).

@@ -1,0 +1,104 @@
+* wakeup bench, pd released on a powered-down IP
+* ----------------------------------------------------------------------------
+* wakeup.sp   wake-up time after pd falls, both ranges and lp open
+* ----------------------------------------------------------------------------
+
+.include powered.inc
+
+* ----------------------------------------------------------------------------
+* Full supply
+* ----------------------------------------------------------------------------
+
+* pd falls at 10 us with a 1 ns edge. The pulsed copy runs until pd rises
+* for 0.5 us at 9.5 us.
+Vsupply   rail_source  0          {vdd}
+Rsupply   rail_source  rail       1
+Vheld     held         0          PWL(0 1 10u 1 10.001u 0)
+Vpulse    pulse        0          PWL(0 0 9.5u 0 9.501u 1 10u 1 10.001u 0)
+Bheld     held_drive   0          V = v(rail) * v(held)
+Bpulse    pulse_drive  0          V = v(rail) * v(pulse)
+
+Xfull     rail  0     held_drive   powered_bias
+Xlow      rail  rail  held_drive   powered_bias
+Xopen     rail  0     held_drive   powered_bias rlp=1e12
+Xpulsed   rail  0     pulse_drive  powered_bias
+
+* ----------------------------------------------------------------------------
+* Ramped supply
+* ----------------------------------------------------------------------------
+
+* pd follows the ramp up to vdd and falls 20 us after the ramp ends
+Vramp     ramp_source  0          PWL(0 0 10u {vdd})
+Rramp     ramp_source  ramp_rail  1
+Vramped   ramped       0          PWL(0 1 30u 1 30.001u 0)
+Bramped   ramped_drive 0          V = v(ramp_rail) * v(ramped)
+
+Xramped   ramp_rail  0  ramped_drive  powered_bias
+
+.csparam supply_level={vdd}
+.tran 10n 45u 0 0.1u
+
+.control
+set num_threads=1
+run
+let stop = time[length(time) - 1]
+let half = supply_level / 2
+
+* twake is the last time any output was outside 90 to 110 % of its final
+* value, from pd falling through vdd/2. A copy that is not running at the
+* end prints the run length after the edge, which fails the row. The copy
+* with lp open is held to the final currents of the copy driven low.
+foreach copy full low open pulsed ramped
+  strcmp open $copy open
+  if $open = 0
+    set reference = full
+  else
+    set reference = $copy
+  end
+
+  let pin = v(x{$copy}.pd)
+  let late = time gt 9u
+  let edge = vecmin(time + 1 * ((pin gt half) + (late eq 0)))
+  if edge gt 1
+    echo "{$copy}: pd never fell, no figure"
+    quit 1
+  end
+
+  let range = v(x{$copy}.lp)
+  if range[length(range) - 1] gt 1.5
+    let least = 0.5e-6
+  else
+    let least = 5e-6
+  end
+  let supply = i(v.x{$copy}.vip)
+  let running = supply[length(supply) - 1] gt 25e-6
+  let last = 0
+  foreach k 0 1 2 3 4 5 6 7
+    let current = i(v.x{$copy}.vmeter$k)
+    let reached = current[length(current) - 1]
+    let target = i(v.x{$reference}.vmeter$k)
+    let final = target[length(target) - 1]
+    if reached lt least
+      let running = 0
+    end
+    let outside = abs(current / final - 1) gt 0.1
+    let moment = vecmax(time * outside)
+    if moment gt last
+      let last = moment
+    end
+  end
+
+  if running
+    let value = (last - edge) * 1e6
+    if value lt 0
+      let value = 0
+    end
+  else
+    let value = (stop - edge) * 1e6
+    echo "{$copy}: core not running at the end, twake_us is a lower bound"
+  end
+  echo "twake_us = $&value"
+end
+.endc
+
+.end
