@@ -63,10 +63,12 @@ crossings:
 # doc/records
 brownout:
 	@mkdir -p doc/records build
-	@set -o pipefail; \
-	signoff sim crossings/brownout.toml brownout --corner slow_cold,fast_hot -j 2 --out build/brownout \
-	  | tee build/brownout.log; status=$$?; \
-	cp build/brownout/spec/table.md doc/records/brownout.md && exit $$status
+	@set -o pipefail; status=0; \
+	for corner in slow_cold fast_hot; do \
+	  signoff sim crossings/brownout.toml brownout --corner $$corner -j 1 --out build/brownout/$$corner \
+	    | tee build/brownout/$$corner.log || status=1; \
+	  cp build/brownout/$$corner/spec/table.md doc/records/brownout_$$corner.md || status=1; \
+	done; exit $$status
 
 mismatch-300:
 	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 -j 3 --out build/mismatch-300

@@ -12,6 +12,7 @@ Rsupply   rail_source  rail   1
 Xfull     rail  0     0  powered_bias
 Xlow      rail  rail  0  powered_bias
 
+.csparam band_top={band_top}
 .option gmin=1e-11
 .tran 10n 1.08m 0 0.1u
 
@@ -44,10 +45,10 @@ foreach copy full low
       let rebound = value
     end
   end
-  let value = supply[0]
-  let index = 0
   let level = vecmax(supply * (time ge cut) * (time le cut + 0.2u))
   echo "cut_v = $&level"
+  let margin = level - band_top
+  echo "cut_margin_v = $&margin"
   echo "rebound_pct = $&rebound"
 end
 

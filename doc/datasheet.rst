@@ -31,6 +31,13 @@ is a thick-oxide sg13_hv device, and the IP needs no clock or logic supply.
                         | out0..3 |  | out4..7 |  | vcn vcn_sw |
                         +---------+  +---------+  +------------+
 
+    +---------------+
+    | sb_power      |  down, down_n
+    | pull-up,      |=================> sb_startup, sb_core, sb_cascode
+    | supply hold,  |
+    | decode        |<-- pd
+    +---------------+
+
 The start-up senses the zero-current state at ``vr`` and pulls both mirror
 gate lines until the core runs, then leaves only a weak pull-up current.
 Each output is ten identical unit sinks. One unit always conducts, and the
@@ -49,7 +56,7 @@ figures marked *model* from the Verilog-A model of section 11.
 2 Pins
 ======
 
-The IP has eleven pins.
+The IP has twelve pins.
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +76,13 @@ The IP has eleven pins.
      - Range select, a static CMOS level. Low or open gives full rate
        (10 uA), high gives low power (1 uA). A weak pull-down of about
        0.26 uA holds an open pin low once the core runs.
+   * - pd
+     - input
+     - Power-down, a static CMOS level. High or open powers the IP down,
+       low runs it. A pull-up of about 0.2 uA, which flows only while the
+       pin is driven low, makes an open pin a power-down. The pin must
+       never rise above vdd, because the pull-up ends in a p+ drain in the
+       vdd n-well. Drive it from the IP's own supply.
    * - out0 to out7
      - output
      - Current sinks. Each load draws its current from its own supply into
@@ -113,13 +127,25 @@ The figures of section 4 hold over these conditions.
      -
      - vdd
      - V
+   * - pd input level, low
+     - 0
+     -
+     - 0.3 vdd
+     - V
+   * - pd input level, high
+     - 0.7 vdd
+     -
+     - vdd
+     - V
    * - Supply ramp, 0 V to 3.0 V or more
      - 10 us
      -
      - 1 ms
      -
 
-The lp levels leave margin to the decode's trip point, taken from the bank
+The pd decode trips at 48 to 49 % of vdd: 1.465 V at ss and 3.0 V, 1.600 V
+at tt and 1.750 V at ff and 3.6 V, at -40 and 125 C alike (dc sweeps of
+sb_power alone, schematic). The lp levels leave margin to the decode's trip point, taken from the bank
 and cascode blocks in the model bench: 1.46 V at slow_cold, 1.59 V at tt
 and 1.75 V at fast_hot. Process corners are the locked tt, slow_cold (ss,
 resistors and capacitors at their high-value corner, 3.0 V, -40 C) and
@@ -232,8 +258,8 @@ When lp changes, the switched cascode gates move through an rhigh filter of
 about 1.6 MOhm, and the full-rate outputs overshoot briefly when lp falls.
 The table gives the lp toggle run at the locked corners (``signoff sim
 signoff/spindle_bias.toml toggle --corner tt,slow_cold,fast_hot``,
-extracted). lp rises at 40 us and falls at 100 us, with 1 ns edges through
-1 kOhm.
+drawn blocks extracted, on commit 0028079). lp rises from 0 V to vdd at
+40 us and falls at 100 us, with 1 ns edges through 1 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -242,24 +268,29 @@ extracted). lp rises at 40 us and falls at 100 us, with 1 ns edges through
      - Ratio after the toggle
      - Overshoot when lp falls
      - Undershoot when lp rises
+     - Settling to 1 %, worst edge
    * - tt
      - 0.10002
      - 2.35 %
      - 0.99 %
+     - 5.02 us
    * - slow_cold
      - 0.10000
      - 0.65 %
      - 1.08 %
+     - 6.09 us
    * - fast_hot
      - 0.10015
      - 7.25 %
      - 0.24 %
+     - 3.57 us
 
-The overshoot grows with temperature and with low-resistance passives. In
-the crossing record it reaches 13.2 % at tt with low-resistance passives,
-125 C and 3.6 V, with an undershoot of at most 7.9 % (ss with low-resistance
-passives, -40 C). No row of the specification limits either. Figure 1 shows
-the toggle at tt.
+Every output is within 1 % of its final value no later than 20 us after
+either lp edge at every corner (the project's own row). The overshoot grows
+with temperature and with low-resistance passives. In the crossing record it
+reaches 13.2 % at tt with low-resistance passives, 125 C and 3.6 V, with an
+undershoot of at most 7.9 % (ss with low-resistance passives, -40 C). No row
+limits either. Figure 1 shows the toggle at tt.
 
 .. figure:: toggle.png
 
@@ -315,15 +346,21 @@ ramp length, so they run with the 10 us ramp only. Once the core runs the
 start-up draws 0.178 uA at tt and 27 C and at most 0.283 uA at any corner
 (fast_hot, -40 C), against the limit of 0.5 uA.
 
-On a slow ramp the outputs ring while the supply is below the specified
-range. Between 1.60 and 1.73 V at tt the core has no running state of its
-own, the start-up regulates it, and that loop oscillates: out0 swings
-between about 3.9 and 8.9 uA at 3 to 9 us a cycle (Figure 2, 1 ms ramp).
-Over the corners and temperature ends the band lies between 1.37 and
-1.91 V (schematic). It ends long before the supply reaches 3.0 V, so no
-row is affected, but a load sees a modulated bias during a slow power-up.
-A fix is proposed and not yet applied (design note on the start-up
-ringing at low supply).
+Below the specified range the core has no running state of its own, and a
+start-up that regulated it there would ring. A supply hold in sb_power keeps
+the IP powered down until the supply has cleared that band, and then the IP
+wakes as it does from pd. The hold trips at 1.59 V at ff and 125 C, 2.28 V at
+tt and 27 C and 2.71 V at ss and -40 C (dc sweeps of the hold alone,
+schematic), without hysteresis, so the IP also powers down when the supply
+falls below the same level. Its bias is cut while pd is high. The power-up
+is monotonic: after an output first reaches half its final value, it never
+falls by more than 5 % of that value on the 1 ms ramps at any corner and
+temperature end. The largest fall is 1.62 % (fast_hot, -40 C), the
+overshoot of the wake-up once the hold lets go. A slow fall of the supply
+from vdd to 1.2 V in 1 ms cuts every output below 10 % at 2.70 V at
+slow_cold and 1.54 V at fast_hot, above the band at each, with no output
+rising again by more than 0.18 % of its value (``make brownout``, drawn
+blocks extracted).
 
 .. figure:: startup.png
 

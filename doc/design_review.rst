@@ -273,7 +273,7 @@ blocks.
        125 C, DC sweeps of the hold alone).
      - ``make brownout``: a slow fall of the supply from vdd to 1.2 V in
        1 ms at slow_cold and fast_hot, outside CI, with its record in
-       ``doc/records/brownout.md``.
+       ``doc/records/brownout_slow_cold.md`` and ``brownout_fast_hot.md``.
    * - P3
      - The flat extraction of the whole macro joins the start-up's ground to
        vss, so the start-up idle row has no current to read on it.

@@ -111,4 +111,4 @@ at tt, less than the leak, and the pc diode is back at W 3 um.
 Status. Fixed. The start-up bench's 1 ms runs at every corner and both
 temperature ends carry the ringing row in CI. A slow fall of the supply
 through the band at slow_cold and fast_hot is kept outside CI (``make
-brownout``, record in ``doc/records/brownout.md``).
+brownout``, records in ``doc/records/brownout_slow_cold.md`` and ``brownout_fast_hot.md``).

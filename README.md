@@ -21,6 +21,13 @@ rhigh so that its drift follows the gate-source voltage it converts.
                       | sb_bank |  | sb_bank |<-| sb_cascode |<-- lp
                       | out0..3 |  | out4..7 |  | vcn vcn_sw |
                       +---------+  +---------+  +------------+
+
+  +---------------+
+  | sb_power      |  down, down_n
+  | pull-up,      |=================> sb_startup, sb_core, sb_cascode
+  | supply hold,  |
+  | decode        |<-- pd
+  +---------------+
 ```
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
