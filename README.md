@@ -151,7 +151,8 @@ module and `signoff` installed):
 | `make layout` | builds the GDS of the drawn blocks under `build/layout/` |
 | `make layout-check` | checks the matching of the core and the bank on Magic's extraction |
 | `make pictures` | draws the layout pictures in `doc/` |
-| `make crossings` | the crossing record, outside CI (its last run took 34 min with `-j 3`) |
+| `make crossings` | the crossing record, outside CI (its last run took 34 min with `-j 3`, before the power-down pin) |
+| `make brownout` | a slow fall of the supply through the start-up band at slow_cold and fast_hot, outside CI, kept in `doc/records/` |
 | `make mismatch-300` | the mismatch row with 300 samples at tt, outside CI |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/spindle_bias.osdi` |
 | `make model-records` | the model over temperature in 1 C steps and supply from 2.7 V at each corner, with transistor points, kept in `doc/records/` |
@@ -186,8 +187,8 @@ OPEN means that everything that failed is on the pending list,
 | `model/` | the Verilog-A model |
 | `plots/` | the scripts that draw the datasheet's curves |
 | `layout/` | one Magic Tcl script a drawn block, their shared procedures, the matching checks with their reader of Magic's extraction, the rules script and the picture script |
-| `crossings/` | the configuration of the crossing record, kept outside CI |
-| `measure/` | box TC and supply change from raw files |
+| `crossings/` | the configurations of the crossing and brownout records, kept outside CI |
+| `measure/` | box TC, supply change and the ringing of a power-up from raw files |
 | `tests/` | pytest tests, `cases/` self-written inputs, `faults/` planted faults |
 | `signoff/` | the whole circuit's configuration, the drawn blocks' configurations, the copied limits file and the pending list |
 | `doc/` | the datasheet with its curves and layout pictures, the design review table, the design notes, and `records/` with the model records |
