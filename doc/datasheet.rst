@@ -45,6 +45,14 @@ other nine have their cascode gates on a line that ``lp`` pulls to vss, so
 the ratio of the two ranges is set by unit count with no switch in the
 current path.
 
+sb_power decodes the power-down pin ``pd`` into the lines down and down_n.
+In power-down the core's mirror gates go to vdd, the start-up is cut, and
+the cascode gate lines of both banks go to vss, so the outputs stop within
+a microsecond and the IP draws a few nA. A supply hold in the same block
+keeps the IP powered down while the supply is too low for the core to run on
+its own. Section 4 gives the power-down and wake-up figures and section 6
+the power-up. The Verilog-A model of section 11 has no pd pin and no hold.
+
 Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
 layouts and sb_cascode and the top cell from the schematic, in the sign-off

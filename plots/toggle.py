@@ -43,13 +43,14 @@ def lp_edges(deck, path):
     match = re.search(r"^Vlp\s+\S+\s+\S+\s+PULSE\s*\(([^)]*)\)", deck, re.M | re.I)
     if not match:
         raise PlotError(f"{path}: no PULSE source Vlp")
+    # the levels may be parameters such as {vdd}, so only the times are read
+    fields = match.group(1).split()
+    if len(fields) < 6:
+        raise PlotError(f"{path}: Vlp PULSE({match.group(1)}) has no width")
     try:
-        values = [spice_number(field) for field in match.group(1).split()]
+        delay, rise, width = (spice_number(fields[index]) for index in (2, 3, 5))
     except ValueError:
         raise PlotError(f"{path}: unreadable Vlp PULSE({match.group(1)})")
-    if len(values) < 6:
-        raise PlotError(f"{path}: Vlp PULSE({match.group(1)}) has no width")
-    delay, rise, width = values[2], values[3], values[5]
     return delay, delay + rise + width
 
 
