@@ -155,6 +155,17 @@ def select(path, names, data, kind, min_supply):
                            f"min-supply {min_supply:.4g} A at {scale_name} = "
                            f"{scale[point]:g}, zero-current state")
 
+    outputs = output_columns(path, names, data)
+    for name, current in outputs.values():
+        if np.any(current <= 0):
+            raise MeasureError(f"{path}: output {name} is not positive at every point")
+    if not outputs:
+        raise MeasureError(f"{path}: no output vector out0 to out7")
+    return scale, [outputs[index] for index in sorted(outputs)]
+
+
+def output_columns(path, names, data):
+    """Return {index: (name, column)} for the vectors named out0 to out7."""
     outputs = {}
     for column, name in enumerate(names[1:], start=1):
         match = OUTPUT_NAME.fullmatch(name)
@@ -163,12 +174,8 @@ def select(path, names, data, kind, min_supply):
         index = int(match.group(1) or match.group(2))
         if index in outputs:
             raise MeasureError(f"{path}: output {index} is given twice")
-        if np.any(data[:, column] <= 0):
-            raise MeasureError(f"{path}: output {name} is not positive at every point")
         outputs[index] = (name, data[:, column])
-    if not outputs:
-        raise MeasureError(f"{path}: no output vector out0 to out7")
-    return scale, [outputs[index] for index in sorted(outputs)]
+    return outputs
 
 
 # ----------------------------------------------------------------------------
@@ -203,18 +210,10 @@ def select_ring(path, names, data):
     if not np.all(np.diff(time) > 0):
         raise MeasureError(f"{path}: scale time is not increasing")
 
-    outputs = {}
-    for column, name in enumerate(names[1:], start=1):
-        match = OUTPUT_NAME.fullmatch(name)
-        if not match:
-            continue
-        index = int(match.group(1) or match.group(2))
-        if index in outputs:
-            raise MeasureError(f"{path}: output {index} is given twice")
-        if data[-1, column] <= 0:
-            raise MeasureError(f"{path}: output {name} ends at {data[-1, column]:.4g} A, "
-                               f"not running")
-        outputs[index] = (name, data[:, column])
+    outputs = output_columns(path, names, data)
+    for name, current in outputs.values():
+        if current[-1] <= 0:
+            raise MeasureError(f"{path}: output {name} ends at {current[-1]:.4g} A, not running")
     if len(outputs) != 8:
         raise MeasureError(f"{path}: has {len(outputs)} of the outputs out0 to out7")
     return time, [outputs[index] for index in sorted(outputs)]
