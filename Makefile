@@ -6,7 +6,7 @@ SHELL         := /bin/bash
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG   := signoff/spindle_bias.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-MAIN_CORES    := 6
+MAIN_CORES    := 8
 BENCHES       := iout line tc compliance mismatch iq startup loop model rules powerdown wakeup toggle
 TYPICAL       := build/typical
 PDK_ROOT      ?= /opt/pdk
@@ -121,7 +121,9 @@ unit:
 	python3 -m pytest -q tests
 
 # The drawn blocks' configurations take a core each beside the whole
-# circuit's, and every configuration prints its time.
+# circuit's. They end within a minute, so the whole circuit takes every core
+# and shares three of them only at the start. Every configuration prints its
+# time.
 signoff:
 	@mkdir -p build/ci
 	@pids=""; \

@@ -29,3 +29,17 @@ and not at the next. A 1 fF capacitor on every node (cshunt=1e-15) carries
 the transient operating point through at every corner; the figures of the
 iout bench did not move in their fourth digit. Every configuration that
 simulates the top cell carries it.
+
+A transient operating point too short to settle. The first CI run with the
+power-down pin (commit e4f6ed9) missed one row: the model's supply change
+from the transistors at slow_cold differed by -0.0388 % (limit 0.005 %).
+The point at 3.0 V of the transistors' supply sweep gave 9.1306 uA where the
+iout bench gives 9.1236 uA. Cause: at that corner the direct and gmin
+stepping operating points fail, and ngspice's transient operating point,
+10 us long by default, ended before the core had settled; the dc sweep then
+started from that state. Fix: every simulation of the top cell runs the
+transient operating point for 100 us (``optran 1 1 1 100n 100u 0``: the
+direct, gmin and source stepping tries stay first, with a 100 ns step). The
+model bench at slow_cold (``signoff sim signoff/spindle_bias.toml model
+--corner slow_cold``, drawn blocks extracted) then gives a line difference
+of -0.00099 % and the iout bench 9.1236 uA, as before.
