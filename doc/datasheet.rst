@@ -480,8 +480,8 @@ on the 300-sample mismatch run). The limit applies to sigma, and 24 of the
 sb_core, sb_startup and one sb_bank are drawn by Magic Tcl scripts, each
 with zero DRC errors and an LVS match. The table gives their sizes and
 matching, read from Magic's extraction of the built layouts (``make
-layout-check``). sb_cascode and the wiring of the top cell are not drawn
-yet.
+layout-check``). sb_cascode, sb_power and the wiring of the top cell are
+not drawn yet, so the IP has no macro layout and no LEF.
 
 .. list-table::
    :header-rows: 1

@@ -84,11 +84,15 @@ mismatch-300`) gives 0.603 % (design note on the 300-sample mismatch run).
 
 The start-up row covers 10 us and 1 ms ramps at -40 and 125 C in both
 ranges, a copy with lp open through 1 TOhm on the 10 us ramp, and a start
-from the zero-current state at full supply with pg and pc held at vdd. On
-a 1 ms ramp the outputs ring while the supply is between 1.37 and 1.91 V,
-below the specified range. A fix is proposed and not applied, and the item
-stands on the pending list (design note on the start-up ringing at low
-supply).
+from the zero-current state at full supply with pg and pc held at vdd. The
+supply hold in sb_power keeps the IP powered down until the supply has
+cleared the band where the core has no running state of its own (1.37 to
+1.91 V at tt), so the 1 ms ramps no longer ring: the monotonic power-up row
+holds the largest fall of any output after it first reached half its final
+value to 5 %. Before the hold that fall was 33 to 45 % (design note on the
+start-up ringing at low supply). `make brownout` lets the supply fall
+slowly through that band at slow_cold and fast_hot and keeps the record in
+`doc/records/`.
 
 The lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`)
 shows an overshoot of 2.35 % when lp falls and an undershoot of 0.99 % when
@@ -111,7 +115,9 @@ design note on the crossings.
 sb_core, sb_startup and one sb_bank are drawn by short Magic Tcl scripts in
 `layout/`, which place the kit's device generators and draw the wires, with
 their drawing procedures in `layout/common.tcl`. `make layout` builds their
-GDS under `build/layout/`; nothing built is committed.
+GDS under `build/layout/`; nothing built is committed. sb_cascode, sb_power
+and the top cell's wiring are not drawn yet, so there is no macro layout and
+no LEF; the item stands on the pending list.
 
 | Block | Size | Matching |
 |---|---|---|
@@ -141,7 +147,7 @@ module and `signoff` installed):
 
 | Command | What it does |
 |---|---|
-| `make characterise` | runs every bench once at the typical corner and prints its rows |
+| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. On a fresh clone of commit 2e0a431, which has this release's circuits and a transient operating point of 10 us instead of 100 us, it took 8 min 30 s on 8 cores |
 | `bash .ci/run` | installs pytest and matplotlib, runs the unit tests, builds the layouts and checks their matching, compiles the model, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`, the project's test command. Other targets:
@@ -159,7 +165,8 @@ module and `signoff` installed):
 | `make curves` | runs the datasheet's benches and draws its curves in `doc/` (needs matplotlib) |
 
 `make signoff` runs the three drawn blocks' configurations, one core each,
-beside the whole circuit's on six, and prints the time of each.
+beside the whole circuit's on all eight, and prints the time of each. The
+blocks end within a minute, so three cores are shared only at the start.
 
 | Run | Whole circuit | sb_core | sb_startup | sb_bank | Whole CI run |
 |---|---|---|---|---|---|
