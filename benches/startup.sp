@@ -9,7 +9,11 @@
 
 * Wired as the top cell, with a 0 V ammeter in the start-up's ground, because
 * its injectors return their current there and not through vdd.
-.subckt metered_bias vdd vss lp pd out0 out1 out2 out3 out4 out5 out6 out7
+* The clamps hold pg and pc at vdd while hold is high, for the copies that
+* start from the zero state; the ramped copies tie hold to vss.
+.subckt metered_bias vdd vss lp pd hold out0 out1 out2 out3 out4 out5 out6 out7
+Sclamp_pg pg vdd hold vss zero_state_clamp
+Sclamp_pc pc vdd hold vss zero_state_clamp
 Xpower    vdd vss pd down down_n                           sb_power
 Xcore     vdd vss vr pg pc iref_a iref_b icas icas_sw down down_n  sb_core
 Xstartup  vdd startup_ground vr pg pc down                 sb_startup
@@ -32,14 +36,17 @@ Xw_down_n  down_n  vss  cparasitic c=20f
 .ends metered_bias
 
 * one device with its loads; lp through rlp from lp_drive, pd driven low
-.subckt loaded_bias rail lp_drive rlp=1k
+.subckt loaded_bias rail lp_drive hold rlp=1k
 .include loads.inc
 Vip     rail     vdd_ip       0
 Vshift  rail     load_supply  0
 Rlp     lp_drive lp           {rlp}
 Rpd     pd       0            1k
-Xip     vdd_ip 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 metered_bias
+Xip     vdd_ip 0 lp pd hold pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 metered_bias
 .ends loaded_bias
+
+* 1 Ohm on, 1e15 Ohm off: a bench fixture, not part of the IP
+.model zero_state_clamp sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * ----------------------------------------------------------------------------
 * Ramped supply and held zero state
@@ -48,26 +55,30 @@ Xip     vdd_ip 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 metered_bias
 * Low-power copies take lp from their own supply, as a driving gate would.
 Vramp       ramp_source  0          PWL(0 0 {ramp} {vdd})
 Rramp       ramp_source  ramp_rail  1
-Xramp_full  ramp_rail    0          loaded_bias
-Xramp_low   ramp_rail    ramp_rail  loaded_bias
+Xramp_full  ramp_rail    0          0        loaded_bias
+Xramp_low   ramp_rail    ramp_rail  0        loaded_bias
 
 * The held copies and the copy with lp open do not depend on the ramp
 * length, so they ride the 10 us ramp only and keep the 1 ms run short.
 .if (ramp < 1e-4)
-Xramp_open  ramp_rail    0          loaded_bias rlp=1e12
+Xramp_open  ramp_rail    0          0        loaded_bias rlp=1e12
 
+* The clamps hold pg and pc of the held copies at vdd, the zero-current state
+* at full supply, through the operating point and let go at 1.5 ns. An
+* initial condition did the same only while the direct or stepped operating
+* point converged: at ff and -40 C ngspice fell back to its transient
+* operating point, which does not keep initial conditions, and the held
+* copies started the run already running (design note on the start-up
+* bench).
 Vheld       held_source  0          {vdd}
 Rheld       held_source  held_rail  1
-Xheld_full  held_rail    0          loaded_bias
-Xheld_low   held_rail    held_rail  loaded_bias
+Vrelease    release      0          PWL(0 1 1n 1 2n 0)
+Xheld_full  held_rail    0          release  loaded_bias
+Xheld_low   held_rail    held_rail  release  loaded_bias
 
-* The operating point holds pg and pc of the held copies at vdd, which is the
-* zero-current state at full supply, and the transient releases them.
 .ic v(held_source)={vdd} v(held_rail)={vdd}
 +   v(xheld_full.vdd_ip)={vdd} v(xheld_full.load_supply)={vdd}
 +   v(xheld_low.vdd_ip)={vdd}  v(xheld_low.load_supply)={vdd}
-+   v(xheld_full.xip.pg)={vdd} v(xheld_full.xip.pc)={vdd}
-+   v(xheld_low.xip.pg)={vdd}  v(xheld_low.xip.pc)={vdd}
 .endif
 .csparam ramp={ramp}
 
@@ -111,8 +122,10 @@ foreach copy $copies
   let range = v(x{$copy}.lp)
   if rail[0] lt 1
     let start = crossing_at[0]
+    let held = 0
   else
     let start = 0
+    let held = 1
   end
   if range[length(range) - 1] gt 1.5
     let least = 0.5e-6
@@ -123,6 +136,7 @@ foreach copy $copies
   let supply = i(v.x{$copy}.vip)
   let running = supply[length(supply) - 1] gt 25e-6
   let last = 0
+  let zero_start = 1
   foreach k 0 1 2 3 4 5 6 7
     let current = i(v.x{$copy}.vmeter$k)
     let reached = current[length(current) - 1]
@@ -131,6 +145,9 @@ foreach copy $copies
     if reached lt least
       let running = 0
     end
+    if held and abs(current[0] / final) gt 0.1
+      let zero_start = 0
+    end
     let outside = abs(current / final - 1) gt 0.1
     let edge = vecmax(time * outside)
     if edge gt last
@@ -138,17 +155,26 @@ foreach copy $copies
     end
   end
 
-* t90 is the last time any output was outside 90 to 110 % of its final value
-  if running
-    let t90 = (last - start) * 1e6
-    if t90 lt 0
-      let t90 = 0
-    end
+* t90 is the last time any output was outside 90 to 110 % of its final value.
+* A held copy with an output above 10 % of its final value at the start did
+* not start from the zero state, so it prints the run length, which fails the
+* row.
+  if zero_start = 0
+    let t90 = stop * 1e6
+    echo "{$copy}: not in the zero state at the start, t90_us is the run length"
     echo "t90_us = $&t90"
   else
-    let t90 = (stop - start) * 1e6
-    echo "{$copy}: core not running at the end, t90_us is a lower bound"
-    echo "t90_us = $&t90"
+    if running
+      let t90 = (last - start) * 1e6
+      if t90 lt 0
+        let t90 = 0
+      end
+      echo "t90_us = $&t90"
+    else
+      let t90 = (stop - start) * 1e6
+      echo "{$copy}: core not running at the end, t90_us is a lower bound"
+      echo "t90_us = $&t90"
+    end
   end
 
   meas tran idle_{$copy} avg i(v.x{$copy}.xip.vstartup) from=$&settled_from to=$&stop

@@ -46,10 +46,18 @@ def metered_and_top(bench_text, top_text):
     return top_ports, top_body, bench_ports, bench_body, meters
 
 
+# The metered copy has one port more than the top cell, hold, which drives
+# the two clamps that keep pg and pc at vdd for the copies that start from
+# the zero state.
+CLAMPS = [["Sclamp_pg", "pg", "vdd", "hold", "vss", "zero_state_clamp"],
+          ["Sclamp_pc", "pc", "vdd", "hold", "vss", "zero_state_clamp"]]
+
+
 def compare(bench_text, top_text):
     top_ports, top_body, bench_ports, bench_body, meters = metered_and_top(bench_text, top_text)
-    assert bench_ports[1:] == top_ports[1:]
+    assert [port for port in bench_ports[1:] if port != "hold"] == top_ports[1:]
     assert [line.split() for line in meters] == [["Vstartup", "startup_ground", "vss", "0"]]
+    assert [line.split() for line in bench_body if line.upper().startswith("S")] == CLAMPS
     assert instances(bench_body, {"startup_ground": "vss"}) == instances(top_body, {})
 
 
