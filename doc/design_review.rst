@@ -49,7 +49,9 @@ none, and the bench or run that covers it.
      - S
      - The start-up pulls both pg and pc down from one sense node.
      - startup bench, copies started from the zero state at full vdd with
-       pg and pc held at vdd by the operating point; planted fault
+       pg and pc clamped to vdd through the operating point and released at
+       1.5 ns, and a copy not in the zero state at the start failing the
+       row (design note on the start-up bench); planted fault
        no_cascode_gate_injector, which leaves them dead.
    * - S4
      - Unit sinks of 97 um2 met the 1 % mismatch limit with no margin for

@@ -84,7 +84,8 @@ mismatch-300`) gives 0.603 % (design note on the 300-sample mismatch run).
 
 The start-up row covers 10 us and 1 ms ramps at -40 and 125 C in both
 ranges, a copy with lp open through 1 TOhm on the 10 us ramp, and a start
-from the zero-current state at full supply with pg and pc held at vdd. The
+from the zero-current state at full supply with pg and pc clamped to vdd
+until 1.5 ns into the run. The
 supply hold in sb_power keeps the IP powered down until the supply has
 cleared the band where the core has no running state of its own (1.37 to
 1.91 V at tt), so the 1 ms ramps no longer ring: the monotonic power-up row
