@@ -85,12 +85,17 @@ Xheld_low   held_rail    held_rail  release  loaded_bias
 * crossing of 3.0 V, computed from the ramp itself
 Vcrossing  crossing  0  {ramp * 3.0 / vdd}
 
-* Steps of at most 0.1 us carry the 1 ms ramp through the core's turn-on near
-* 1 V, where longer steps end in a time step too small. A junction
-* conductance of 10 pS in place of 1 pS carries the extracted circuit through
-* the core's turn-on on the 10 us ramp at ss and -40 C (33 pA at 3.3 V).
+* Steps of at most 0.1 us on the 10 us ramp, and of at most 1 us on the 1 ms
+* ramp. Since the supply hold keeps the core off until about 1.9 V, the 1 ms
+* ramp no longer turns the core on near 1 V, where steps of 0.1 us were once
+* needed, and the 1 us step takes a fifth of the time. It reads the ringing
+* high: 2.05 % at ff and -40 C, against 1.64 % at 0.1 us and 1.57 % at
+* 0.03 us, so the row is judged on the safe side (design note on the CI
+* time). A junction conductance of 10 pS in place of 1 pS carries the
+* extracted circuit through the core's turn-on on the 10 us ramp at ss and
+* -40 C (33 pA at 3.3 V).
 .option gmin=1e-11
-.tran 10n {ramp + 60u} 0 0.1u
+.tran 10n {ramp + 60u} 0 {max(0.1u, ramp / 1000)}
 
 .control
 set num_threads=1

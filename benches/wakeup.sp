@@ -9,12 +9,14 @@
 * Full supply
 * ----------------------------------------------------------------------------
 
-* pd falls at 10 us with a 1 ns edge. The pulsed copy runs until pd rises
-* for 0.5 us at 9.5 us.
+* pd falls at 30 us with a 1 ns edge, when the ramped copy below wakes too:
+* every copy wakes in the same stretch of the run, so its short steps are
+* taken once for all of them. The pulsed copy runs until pd rises for 0.5 us
+* at 29.5 us.
 Vsupply   rail_source  0          {vdd}
 Rsupply   rail_source  rail       1
-Vheld     held         0          PWL(0 1 10u 1 10.001u 0)
-Vpulse    pulse        0          PWL(0 0 9.5u 0 9.501u 1 10u 1 10.001u 0)
+Vheld     held         0          PWL(0 1 30u 1 30.001u 0)
+Vpulse    pulse        0          PWL(0 0 29.5u 0 29.501u 1 30u 1 30.001u 0)
 Bheld     held_drive   0          V = v(rail) * v(held)
 Bpulse    pulse_drive  0          V = v(rail) * v(pulse)
 
@@ -56,11 +58,12 @@ foreach copy full low open pulsed ramped
     set reference = $copy
   end
 
+* The edge is the last time pd was above vdd/2, so the pulsed copy is timed
+* from the end of its pulse and not from before it.
   let pin = v(x{$copy}.pd)
-  let late = time gt 9u
-  let edge = vecmin(time + 1 * ((pin gt half) + (late eq 0)))
-  if edge gt 1
-    echo "{$copy}: pd never fell, no figure"
+  let edge = vecmax(time * (pin gt half))
+  if (edge lt 29u) or (edge gt 31u)
+    echo "{$copy}: pd did not fall at 30 us, no figure"
     quit 1
   end
 
