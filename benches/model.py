@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -571,11 +572,11 @@ def device_lines(kind, params):
     return model_card(params), "Ndut", "sb_model", "lp"
 
 
-def range_body(prefix, sweeps):
-    """Each (sweep, dc command) in both ranges, written to PREFIXsweep_range.raw."""
+def range_body(prefix, sweeps, ranges=RANGES):
+    """Each (sweep, dc command) in each range, written to PREFIXsweep_range.raw."""
     body = []
-    for name, level in zip(RANGES, (0, LP_HIGH)):
-        body.append(f"alter vlp dc = {level}")
+    for name in ranges:
+        body.append(f"alter vlp dc = {dict(zip(RANGES, (0, LP_HIGH)))[name]}")
         for sweep, command in sweeps:
             body += capture(command, f"{prefix}{sweep}_{name}")
     return body
@@ -583,23 +584,32 @@ def range_body(prefix, sweeps):
 
 def run_pair(folder, kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
     """Loaded sweeps of temperature and supply, and with the outputs forced,
-    sweeps of output voltage and supply, for the transistors or the model."""
+    sweeps of output voltage and supply, for the transistors or the model.
+
+    The loaded decks of the two ranges and the forced deck are separate
+    ngspice runs, one thread each, run side by side: at ss and -40 C the
+    first operating point of a loaded deck falls back to ngspice's transient
+    operating point, about two minutes, and the runs side by side keep that
+    from adding to the rest (design note on the CI time)."""
     osdi = kind == "model"
     header = "\n".join(header_lines(osdi))
     device, instance, cell, pins = device_lines(kind, params)
     tag = f"{prefix}{kind}_"
     supply_sweep = f"dc vsupply {supply[0]} {supply[1]} {supply[2]}"
     loaded = [("supply", supply_sweep), ("temp", f"dc temp {temps[0]} {temps[1]} {temps[2]}")]
-    run_deck(folder, f"{tag}loaded", LOADED_DECK.format(
-        title=f"{kind}, loaded outputs", header=header, device=device, loads=LOADS, instance=instance,
-        cell=cell, pins=pins, control=control(range_body(tag, loaded), osdi)))
-    if prefix:
-        return
-    meters = "\n".join(f"Vmeter{k}  force  pin{k}  0" for k in range(OUTPUTS))
-    run_deck(folder, f"{tag}forced", FORCED_DECK.format(
-        title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell, pins=pins,
-        meters=meters, control=control(range_body(tag, [("out", f"dc vforce 0 {vdd} {OUT_STEP}"),
-                                                        ("held", supply_sweep)]), osdi)))
+    decks = [(f"{tag}loaded_{name}", LOADED_DECK.format(
+        title=f"{kind}, loaded outputs, {name}", header=header, device=device, loads=LOADS, instance=instance,
+        cell=cell, pins=pins, control=control(range_body(tag, loaded, (name,)), osdi))) for name in RANGES]
+    if not prefix:
+        meters = "\n".join(f"Vmeter{k}  force  pin{k}  0" for k in range(OUTPUTS))
+        decks.append((f"{tag}forced", FORCED_DECK.format(
+            title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell,
+            pins=pins, meters=meters, control=control(range_body(tag, [("out", f"dc vforce 0 {vdd} {OUT_STEP}"),
+                                                                        ("held", supply_sweep)]), osdi))))
+    with ThreadPoolExecutor(len(decks)) as pool:
+        runs = [pool.submit(run_deck, folder, name, text) for name, text in decks]
+    for run in runs:
+        run.result()
 
 
 def read_outputs(path, scale):

@@ -19,6 +19,17 @@ Xfull     rail  0     pd_drive  powered_bias
 Xlow      rail  rail  pd_drive  powered_bias
 Xopen     rail  0     pd_drive  powered_bias rlp=1e12
 
+* The open copy's lp is held only by the pull-down inside the IP, whose
+* current at ss and -40 C is too small for the operating point to find: gmin
+* and source stepping fail there, and ngspice falls back to its transient
+* operating point, about four of the run's five minutes. A switch holds that
+* lp at vss through the operating point and lets go at 1.5 ns, the level at
+* which the pull-down keeps it once the core runs (design note on the CI
+* time).
+Vrelease  release   0  PWL(0 1 1n 1 2n 0)
+Sopen_lp  xopen.lp  0  release  0  lp_open_clamp
+.model lp_open_clamp sw vt=0.5 vh=0 ron=1 roff=1e15
+
 .csparam supply_level={vdd}
 .tran 10n 45u 0 0.1u
 

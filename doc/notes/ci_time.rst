@@ -43,8 +43,7 @@ Fix. Two changes to the benches, no change to the circuit or to a limit:
 - The wake-up bench lowers pd on every copy at 30 us, when the ramped copy is
   released, so the short steps of the wake-ups are taken once. At tt and
   125 C the run took 347 s in place of 405 s (each beside two other runs),
-  with the twake figures within
-  0.07 us of the old ones.
+  with the twake figures within 0.07 us of the old ones.
 
 The wake-up change also mended a slip of the bench: the edge of pd was the
 first time after 9 us at which pd was below vdd/2, which for the pulsed copy
@@ -52,3 +51,45 @@ first time after 9 us at which pd was below vdd/2, which for the pulsed copy
 1 us long (4.68 us in place of 3.67 us at tt and 125 C). The edge is now the
 last time pd was above vdd/2. The row's worst figure came from the other
 copies and did not change.
+
+Second CI run. With these two changes the CI run of commit 7965605 (clean
+clone, empty HOME, the machine to itself) passed in 32 min 34 s: rows
+1412 s, planted faults 496 s, whole circuit 1908 s. The run folders' times
+showed three runs whose operating point fell back to ngspice's transient
+operating point after gmin and source stepping had failed:
+
+- powerdown at slow_cold, 339 s, the last run of the rows to end. Run alone
+  with time stamps: the failed stepping took 100 s and the transient
+  operating point 132 s of 290 s. Without the copy with lp open, dynamic
+  gmin stepping converged in 21 s; a nodeset of that copy's lp at 0 V did
+  not help.
+- model at slow_cold: the first sweep of the loaded deck, 168 s against
+  24 s at tt. The planted faults on the model and on the power-down rerun
+  their bench at the three corners one after the other (model 140, 248 and
+  107 s; powerdown 113, 278 and 100 s), so these two runs set the 496 s of
+  the faults. Nodesets of the eight pins let an op converge by gmin stepping
+  in 15 s, but ngspice's dc sweep does not use nodesets and its first point
+  still fell back.
+- startup at fast_hot, 10 us ramp, -40 C: 1008 s against 400 to 530 s for
+  the other 10 us runs. The copies held in the zero state cause it: without
+  them the direct operating point converged in 7.5 s. Nodesets of their
+  pins at 3.2 V, and of vr, iref_a, iref_b, vcn and icas, did not help.
+  This run is left as it is.
+
+Fix, again in the benches only:
+
+- The powerdown bench holds the lp of the open copy at vss with a switch
+  through the operating point and lets go at 1.5 ns, as the start-up bench
+  does with pg and pc of its held copies. At slow_cold dynamic gmin stepping
+  then converges and the run took 158 s beside other runs. The running
+  state before pd rises is the same to 10 ppm, the off currents within 3 %,
+  the off time 0.630 us in place of 0.640 us, and the supply current in
+  power-down 2.30 nA in place of 3.93 nA: at ss and -40 C that current has
+  not settled 35 us after pd rises and keeps a trace of the state before.
+  The row's worst value, 5.4 nA at fast_hot, comes from a corner whose
+  operating point converged by gmin stepping before and after.
+- The model bench runs the loaded deck of each range and the forced deck
+  as three ngspice runs side by side, one thread each. At slow_cold the
+  bench took 162 s alone, and printed the same figures to the last digit as
+  in the CI run; the loaded deck at full rate took 138 s of it, the one at
+  low power 26 s and the forced deck 51 s.
