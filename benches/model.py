@@ -99,8 +99,12 @@ def read_sweep(path, scale, columns):
 
 # A dc sweep accepts a point while the last Newton step still carries up to
 # about reltol of linearisation error, which is larger than the ionisation
-# terms being fitted. Every deck of this bench tightens it.
-TIGHT = ".option reltol=1e-6"
+# terms being fitted. Every deck of this bench tightens it. gmin falls by a
+# factor of 3 a step in place of 10 in ngspice's dynamic gmin stepping: with
+# the factor of 10 the first operating point of the loaded sweeps at ss and
+# -40 C fell back to the transient operating point, two minutes of the bench
+# and 10 ppm short of settled (design note on the CI time).
+TIGHT = ".option reltol=1e-6 gminfactor=3"
 
 
 def header_lines(osdi=False):

@@ -30,6 +30,14 @@ Vrelease  release   0  PWL(0 1 1n 1 2n 0)
 Sopen_lp  xopen.lp  0  release  0  lp_open_clamp
 .model lp_open_clamp sw vt=0.5 vh=0 ron=1 roff=1e15
 
+* gmin falls by a factor of 6 a step in place of 10 in ngspice's dynamic gmin
+* stepping. With the planted power-down fault, the operating point at ss and
+* -40 C still fell back to the transient one with the clamp above. Of the
+* factors 2 to 8 tried there, 6 was the one with which both this circuit and
+* the faulted one converged (design note on the CI time). The option changes
+* the way to the operating point, not the point itself.
+.option gminfactor=6
+
 .csparam supply_level={vdd}
 .tran 10n 45u 0 0.1u
 

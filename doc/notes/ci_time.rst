@@ -93,3 +93,33 @@ Fix, again in the benches only:
   bench took 162 s alone, and printed the same figures to the last digit as
   in the CI run; the loaded deck at full rate took 138 s of it, the one at
   low power 26 s and the forced deck 51 s.
+
+Third CI run. With these changes the CI run of commit 2693d4b (clean clone,
+empty HOME, the machine to itself) passed in 30 min 24 s: rows 1333 s,
+planted faults 441 s. The planted power-down fault set the faults' time:
+with the sense node's hold device taken out, the operating point of the
+powerdown bench at slow_cold fell back again (277 s of the fault's 440 s),
+clamp or no clamp. Each of its copies alone converged, and so did all three
+with gmin falling by a factor of 3 a step in place of ngspice's 10 in
+dynamic gmin stepping (``.option gminfactor=3``, 24 s). The operating point
+at that corner is a matter of the solver's path, not of the circuit: of the
+factors 2 to 8, tried on op runs at slow_cold, the unfaulted circuit (with
+the clamp) converged with 4, 6 and 10 and fell back with 2, 3, 5, 7 and 8,
+and the faulted one converged with 2, 3, 5, 6 and 7 and fell back with 4, 8
+and 10. The powerdown bench takes 6. The option changes the way to the
+operating point, not the point. The factor of 3 let every loaded sweep of
+the model bench at slow_cold converge by gmin stepping: the deck took 43 s
+in place of about 170 s, and its output currents moved by at most 10 ppm,
+on the first point of the full-rate supply sweep, which the transient
+operating point had left 10 ppm short of settled; the other sweeps agreed
+within 1e-10. The model bench at slow_cold then printed the same figures
+except the transistors' line change with loads, 0.04113 % in place of
+0.04133 %, which moves the model_line figure there from -0.00099 % to
+-0.00079 %. Every deck of the model bench carries the factor of 3.
+
+Tried and dropped: a step of at most 1 us in the powerdown bench moved the
+off time at fast_hot from 0.947 to 0.848 us, because the figure is the last
+time point above 1 %; and a transient operating point of 10 us given in
+that bench's control section moved the off time at tt by 0.008 us though
+its operating point had converged by gmin stepping. The startup run at
+fast_hot, 10 us ramp and -40 C still falls back with the factor of 3.
