@@ -55,9 +55,10 @@ the power-up. The Verilog-A model of section 11 has no pd pin and no hold.
 
 Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
-layouts and sb_cascode and the top cell from the schematic, in the sign-off
-run of the whole circuit (``signoff run signoff/spindle_bias.toml``, the
-last CI run on commit cbccf88, whose circuits are those of this release).
+layouts and sb_cascode, sb_power and the top cell from the schematic, in the
+sign-off run of the whole circuit (``signoff run
+signoff/spindle_bias.toml``, the last CI run on commit 1bf2d27, whose circuits
+are those of this release).
 Figures marked *schematic* come from every block's SPICE netlist, and
 figures marked *model* from the Verilog-A model of section 11.
 
@@ -164,8 +165,12 @@ fast_hot (ff, low-value corner, 3.6 V, 125 C).
 
 The table gives every row of the specification with its limit, its worst
 value over the corners where it applies, both ranges and all eight outputs,
-and where that value was found. The source is *extracted* for the sign-off
-run named in section 1.
+and where that value was found, then the rows that the project adds for the
+power-down pin, the power-up and the range changes (own row). The source is
+*extracted* for the sign-off run named in section 1. The 1 ms start-up runs
+of that run take steps of at most 1 us, which read the largest fall high;
+steps of at most 0.1 us give 1.64 % at the same corner (drawn blocks
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -208,23 +213,29 @@ run named in section 1.
      - extracted
    * - Mismatch of two 1 uA outputs, sigma
      - 1 %
-     - 0.598 % (schematic 0.675 %)
+     - 0.612 % (schematic 0.535 %)
      - tt, 40 samples
      - extracted
    * - Quiescent current, outputs excluded
      - 80 uA
-     - 51.74 uA
+     - 52.86 uA
      - tt, 3.3 V, both ranges
      - extracted
    * - Start-up, vdd crossing 3.0 V to 90 %
      - 20 us
-     - 5.03 us
-     - slow_cold, 10 us ramp, 125 C
+     - 8.45 us
+     - slow_cold, 10 us ramp, -40 C
      - extracted
    * - Start-up current once the core runs
      - 0.5 uA
-     - 0.283 uA
+     - 0.272 uA
      - fast_hot, -40 C
+     - extracted
+   * - Wake-up, pd falling through vdd/2 to every output within 90 to
+       110 %
+     - 10 us
+     - 8.17 us
+     - slow_cold, 125 C
      - extracted
    * - Phase margin of the core loop
      - 60 deg
@@ -236,6 +247,33 @@ run named in section 1.
      - 0.037 %
      - fast_hot
      - model and extracted
+   * - Supply current with pd high, lp low, high or open (own row)
+     - 0.1 uA
+     - 0.0054 uA
+     - fast_hot
+     - extracted
+   * - Current of each output with pd high (own row)
+     - 10 nA
+     - 0.70 nA
+     - fast_hot
+     - extracted
+   * - Off time, pd rising through vdd/2 to every output below 1 % (own
+       row)
+     - 5 us
+     - 0.95 us
+     - fast_hot
+     - extracted
+   * - Largest fall of an output after it first reached half its final
+       value, 1 ms ramp (own row)
+     - 5 %
+     - 2.05 % (1.64 % with finer steps)
+     - fast_hot, -40 C
+     - extracted
+   * - lp settling, each lp edge to every output within 1 % (own row)
+     - 20 us
+     - 6.09 us
+     - slow_cold
+     - extracted
 
 The stretch rows (supply change within 0.7 % and TC within 100 ppm/C) are
 met as well. Two rules of the kit that the specification asks the project
@@ -259,8 +297,9 @@ carries one tenth. The decode is two long-channel inverters, so a slowly
 moving lp draws little crowbar current. The pull-down on lp has its gate on
 the cascode bias line, so it conducts only once the core runs. An open lp
 therefore means full rate once the core runs, and a copy of the start-up
-bench with lp open through 1 TOhm settled at full rate within 5.54 us of the
-3.0 V crossing at every locked corner and temperature end (schematic).
+bench with lp open through 1 TOhm settled at full rate within 8.45 us of the
+3.0 V crossing at every locked corner and temperature end (slow_cold,
+-40 C, the slowest copy of the start-up row).
 
 When lp changes, the switched cascode gates move through an rhigh filter of
 about 1.6 MOhm, and the full-rate outputs overshoot briefly when lp falls.
@@ -329,30 +368,32 @@ had settled before the crossing.
      - 1 ms ramp, tt
      - Worst, every corner
    * - full rate, ramped
-     - 2.93 us
+     - 4.36 us
      - 0
-     - 5.03 us (slow_cold, 125 C, 10 us ramp)
+     - 7.35 us (slow_cold, -40 C, 10 us ramp)
    * - low power, ramped
-     - 3.13 us
+     - 4.46 us
      - 0
-     -
+     - 5.85 us (slow_cold, -40 C, 10 us ramp)
    * - lp open through 1 TOhm, ramped
-     - 4.03 us
+     - 5.36 us
      - not run
-     -
+     - 8.45 us (slow_cold, -40 C)
    * - full rate, from the zero state at 3.3 V
      - 3.08 us
      - not run
-     -
+     - 4.70 us (slow_cold, -40 C)
    * - low power, from the zero state at 3.3 V
      - 2.83 us
      - not run
-     -
+     - 3.40 us (slow_cold, 125 C)
 
 The copies started from the zero state and the open-lp copy depend on no
 ramp length, so they run with the 10 us ramp only. Once the core runs the
-start-up draws 0.178 uA at tt and 27 C and at most 0.283 uA at any corner
-(fast_hot, -40 C), against the limit of 0.5 uA.
+start-up draws 0.171 uA at tt and 27 C and at most 0.272 uA at any corner
+(fast_hot, -40 C), against the limit of 0.5 uA. On the 1 ms ramps every
+output has settled before the supply crosses 3.0 V, because the supply hold
+releases the IP at about 2.3 V at tt and 27 C.
 
 Below the specified range the core has no running state of its own, and a
 start-up that regulated it there would ring. A supply hold in sb_power keeps
@@ -363,7 +404,8 @@ schematic), without hysteresis, so the IP also powers down when the supply
 falls below the same level. Its bias is cut while pd is high. The power-up
 is monotonic: after an output first reaches half its final value, it never
 falls by more than 5 % of that value on the 1 ms ramps at any corner and
-temperature end. The largest fall is 1.62 % (fast_hot, -40 C), the
+temperature end. The largest fall is 1.64 % (fast_hot, -40 C, steps of at
+most 0.1 us; the sign-off run's steps of at most 1 us read 2.05 %), the
 overshoot of the wake-up once the hold lets go. A slow fall of the supply
 from vdd to 1.2 V in 1 ms cuts every output below 10 % at 2.70 V at
 slow_cold and 1.54 V at fast_hot, above the band at each, with no output
@@ -447,8 +489,8 @@ extracted).
 At full rate MN1 is about a quarter of the noise power at 10 Hz and 1 kHz,
 followed by the pMOS mirror. In the low-power range the always-on unit of
 out0 dominates. At slow_cold the rms noise is 3.22 and 1.03 nA, and at
-fast_hot 3.99 and 1.30 nA (the same bench at those corners, on commit
-2882383, whose circuits are the same).
+fast_hot 3.99 and 1.30 nA (the same bench at those corners, drawn blocks
+extracted, on commit 1bf2d27).
 
 .. figure:: noise.png
 
@@ -750,13 +792,13 @@ reversing the term behind it makes (design note on the model terms).
      - 0.61 %
      - 0.95 %
    * - Box TC, full rate (ppm/C)
-     - 22.84 / 23.04
+     - 22.85 / 23.05
      - 25.53 / 25.26
-     - 28.51 / 29.60
+     - 28.52 / 29.62
    * - Box TC, low power (ppm/C)
-     - 21.90 / 21.51
+     - 21.91 / 21.52
      - 25.73 / 25.31
-     - 26.14 / 25.80
+     - 26.15 / 25.81
    * - Supply change, outputs held (%)
      - 0.00229 / 0.00246
      - 0.00218 / 0.00223
@@ -770,17 +812,17 @@ reversing the term behind it makes (design note on the model terms).
      - 0.0894 / 0.0897
      - 0.1407 / 0.1419
    * - Compliance spread, full rate (%)
-     - 0.4750 / 0.4757
+     - 0.4750 / 0.4759
      - 0.2191 / 0.2196
      - 0.8013 / 0.8011
    * - Compliance spread, low power (%)
      - 0.4754 / 0.4758
      - 0.2195 / 0.2197
-     - 0.8082 / 0.8080
+     - 0.8082 / 0.8081
    * - Quiescent current (uA)
-     - 51.74 / 51.74
-     - 47.98 / 47.98
-     - 56.01 / 56.02
+     - 51.74 / 52.86
+     - 47.97 / 48.85
+     - 56.01 / 57.27
 
 The limits of the project's own rows are 2 ppm/C on the TC difference,
 0.001 % on the difference of the supply change with outputs held, 0.005 %
@@ -789,8 +831,10 @@ on those of the supply change with loads and of the compliance spread, and
 ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
 about 1 % of their value above those of the compliance bench (design note
 on the model's dc sweeps). The figures come from ``signoff sim
-signoff/spindle_bias.toml model`` at each corner, and the last CI run gave
-the same.
+signoff/spindle_bias.toml model`` at each corner in the last CI run named in
+section 1. The model has no pd pin and no supply hold yet, so its quiescent
+current lacks that of sb_power, 0.9 to 1.3 uA; the quiescent current is no
+row of the model.
 
 The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures

@@ -230,10 +230,10 @@ it.
      - M
      - As R4, and the small configurations of the drawn blocks run beside
        the main one, one core each.
-     - the last CI run, with all three blocks drawn and extracted and the
-       model bench with its faults: whole circuit 23 min 57 s on 6 cores,
-       drawn blocks 20 to 36 s each, the whole run 24 min 30 s (README, CI
-       times).
+     - the last CI run, on commit 1bf2d27 with the power-down pin, its
+       benches and five planted faults, a clean clone with an empty HOME
+       and the machine to itself: 28 min 57 s, whole circuit 28 min 9 s on 8 cores (rows 1304 s, planted faults 385 s), drawn blocks 41 to 78 s each (README, CI times; design note
+       on the CI time).
 
 2 Power-down plan
 =================
@@ -241,9 +241,9 @@ it.
 The power-down plan (power-down pin, power-up without ringing, range
 changes) was read by one reviewer with no part in it, who ran no
 simulation. Its five cases were fixed in the plan and are covered as the
-table gives. Figures are from the schematic runs named in the design note on
-the start-up ringing and in the datasheet, until CI gives them on the drawn
-blocks.
+table gives. Figures are from the sign-off run of the whole circuit in the
+CI run of commit 1bf2d27, with sb_core, sb_startup and sb_bank extracted and
+sb_cascode and sb_power from the schematic, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ blocks.
        a pMOS whose gate is pd. The pc leak that was tried first had its
        gates on down_n; it is dropped (design note on the start-up ringing).
      - powerdown bench, ipd_ua at every corner with lp low, high and open
-       (0.0071 uA at most, fast_hot, schematic); planted fault
+       (0.0054 uA at most, fast_hot); planted fault
        sense_not_held_in_power_down on the same row.
    * - P2
      - A hold whose falling threshold lies inside the ringing band passes
@@ -299,5 +299,5 @@ blocks.
      - S
      - Each output's current in power-down is its own figure, ioff_na, at
        most 10 nA.
-     - powerdown bench, ioff_na of every output (0.575 nA at most,
-       fast_hot, schematic).
+     - powerdown bench, ioff_na of every output (0.70 nA at most,
+       fast_hot).

@@ -184,7 +184,7 @@ def main(argv=None):
         for axis, run in zip(axes, runs):
             lines = draw_panel(axis, run)
 
-        figure.suptitle(f"Start-up at {runs[0]['corner']}\n{runs[0]['source']}", fontsize=9)
+        figure.suptitle(f"Start-up at {runs[0]['corner']}\n{runs[0]['source']}", fontsize=8)
         figure.tight_layout(rect=(0, FOOTER, 1, 1 - LEGEND))
         figure.legend(lines, [line.get_label() for line in lines], fontsize=8, ncol=3,
                       loc="upper center", bbox_to_anchor=(0.5, 1 - TITLE), frameon=False)

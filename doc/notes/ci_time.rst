@@ -123,3 +123,13 @@ time point above 1 %; and a transient operating point of 10 us given in
 that bench's control section moved the off time at tt by 0.008 us though
 its operating point had converged by gmin stepping. The startup run at
 fast_hot, 10 us ramp and -40 C still falls back with the factor of 3.
+
+Result. The CI run of commit 1bf2d27 (clean clone, empty HOME, the machine
+to itself, load average 1.50 before and 1.77 after) passed in 28 min 57 s,
+every configuration SIGNOFF PASS: whole circuit 1689 s (rows 1304 s,
+planted faults 385 s), the drawn blocks 41 to 78 s beside it. The longest
+run of the rows is still the startup run at fast_hot, 10 us ramp and
+-40 C, 1017 s, whose held copies make ngspice fall back to its transient
+operating point. The margin to 30 minutes is one minute, so the next
+copy or bench added to the whole circuit's configuration needs time taken
+from elsewhere first; that run is the first place to look.

@@ -39,23 +39,27 @@ Verilog-A model.
 Each figure is the worst value over the corners where the row applies, both
 ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
 (ss, resistors and capacitors wcs, 3.0 V, -40 C) and fast_hot (ff, bcs,
-3.6 V, 125 C). Two runs give the two columns:
+3.6 V, 125 C). Two runs of commit 1bf2d27 give the two columns:
 
 - Schematic: `signoff sim signoff/spindle_bias.toml iout line tc compliance
-  mismatch iq startup loop --schematic`, every block from its SPICE
-  netlist, with the top cell's wire loads between blocks.
+  mismatch iq startup loop model powerdown wakeup toggle --schematic`, every
+  block from its SPICE netlist, with the top cell's wire loads between
+  blocks.
 - Extracted: `signoff run signoff/spindle_bias.toml` in the last CI run,
   with sb_core, sb_startup and sb_bank simulated from the C-only extraction
-  of their drawn layouts, and sb_cascode and the top cell from the
-  schematic.
+  of their drawn layouts, and sb_cascode, sb_power and the top cell from the
+  schematic. `signoff` labels these rows "met on the schematic", because
+  two blocks and the top cell have no layout yet; the three drawn blocks are
+  extracted all the same.
 
 The extraction is C-only, so the dc rows (current, ratio, supply change,
-TC, compliance, quiescent current) move only in their fourth or fifth digit;
-the start-up time, a transient, moves from 4.34 to 5.03 us. The last CI run
-was on commit cbccf88 (the same figures as on 4f83939, and the same
-transistor figures as on fdc4eff and bb52329), and the schematic run on b939037, whose circuits and benches are
-the same. The model row compares
-the Verilog-A model with the transistors (section 11 of the datasheet).
+TC, compliance, quiescent current) move only in their fourth or fifth digit,
+while the transients are slower extracted: start-up 7.15 to 8.45 us,
+wake-up 7.66 to 8.17 us, lp settling 5.07 to 6.09 us and the off time 0.14
+to 0.95 us. The Where column is that of the extracted figure. The model
+rows compare the Verilog-A model with the transistors
+(section 11 of the datasheet); the model has no pd pin yet, and its bench
+drives pd low.
 
 | Row | Limit | Schematic | Extracted | Where |
 |---|---|---|---|---|
@@ -65,14 +69,32 @@ the Verilog-A model with the transistors (section 11 of the datasheet).
 | Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | 0.142 % | fast_hot |
 | Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | 29.6 ppm/C | fast_hot |
 | Compliance, 0.8 V to VDD | 1 % | 0.217 % | 0.217 % | slow_cold |
-| Mismatch of two 1 uA outputs, sigma | 1 % | 0.675 % | 0.598 % | tt, 40 samples |
-| Quiescent current | 80 uA | 51.75 uA | 51.74 uA | tt, both ranges |
-| Start-up, crossing of 3.0 V to 90 % | 20 us | 4.34 us | 5.03 us | slow_cold, 10 us ramp, 125 C |
-| Start-up current once running | 0.5 uA | 0.283 uA | 0.283 uA | fast_hot, -40 C |
-| Phase margin of the core loop | 60 deg | 89.2 deg | 89.1 deg | tt |
+| Mismatch of two 1 uA outputs, sigma | 1 % | 0.535 % | 0.612 % | tt, 40 samples |
+| Quiescent current | 80 uA | 52.87 uA | 52.86 uA | tt, both ranges |
+| Start-up, crossing of 3.0 V to 90 % | 20 us | 7.15 us | 8.45 us | slow_cold, 10 us ramp, -40 C |
+| Start-up current once running | 0.5 uA | 0.272 uA | 0.272 uA | fast_hot, -40 C |
+| Wake-up, pd falling to 90 % | 10 us | 7.66 us | 8.17 us | slow_cold, 125 C |
+| Phase margin of the core loop | 60 deg | 89.1 deg | 89.1 deg | tt |
 | LU.b: N+ to the nearest substrate tie | 20 um | drawn only | 15.5 um | sb_core |
 | Wide-metal space margin, Metal1 to TopMetal2 | 0 um | drawn only | 0.050 um | sb_core, Metal2 |
-| Model agreement, output current at 0.8 V and above | 2 % | | 0.037 % | fast_hot |
+| Model agreement, output current at 0.8 V and above | 2 % | 0.013 % at tt and slow_cold; not measured at fast_hot (below) | 0.037 % | fast_hot |
+| Power-down supply current (own row) | 0.1 uA | 0.0071 uA | 0.0054 uA | fast_hot |
+| Output current in power-down (own row) | 10 nA | 0.57 nA | 0.70 nA | fast_hot |
+| Off time, pd rising to every output below 1 % (own row) | 5 us | 0.14 us | 0.95 us | fast_hot |
+| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 4.24 % (tt) | 2.05 % | fast_hot, 1 ms ramp, -40 C |
+| lp settling to 1 % (own row) | 20 us | 5.07 us | 6.09 us | slow_cold |
+
+Two schematic figures need a word. The schematic run of the model bench at
+fast_hot stopped: the first point of the loaded temperature sweep, ff at
+-40 C and 3.6 V, found no operating point, gmin and source stepping and the
+transient fallback all failing, with ngspice's own gmin factor as with the
+bench's factor of 3. The extracted runs of the same bench converge at every
+corner, so the model rows are met in sign-off; the schematic failure is not
+traced yet (design note on the model bench on the schematic at ff and
+-40 C). The monotonic power-up figure of the schematic, 4.24 % at tt and
+-40 C, is the largest fall read with the 1 ms runs' steps of at most 1 us;
+with steps of at most 0.1 us that schematic run stopped with a time step too
+small at 0.77 ms.
 
 The two mismatch figures come from the same 40 seeds drawn on different
 netlists: the extracted ones hold the dummy units too and list their devices
@@ -91,7 +113,10 @@ cleared the band where the core has no running state of its own (1.37 to
 1.91 V at tt), so the 1 ms ramps no longer ring: the monotonic power-up row
 holds the largest fall of any output after it first reached half its final
 value to 5 %. Before the hold that fall was 33 to 45 % (design note on the
-start-up ringing at low supply). `make brownout` lets the supply fall
+start-up ringing at low supply). The 1 ms runs take steps of at most 1 us,
+which read the fall high: 2.05 % at fast_hot and -40 C, against 1.64 % with
+steps of at most 0.1 us and 1.57 % with 0.03 us (drawn blocks extracted,
+design note on the CI time). `make brownout` lets the supply fall
 slowly through that band at slow_cold and fast_hot and keeps the record in
 `doc/records/`.
 
@@ -148,7 +173,7 @@ module and `signoff` installed):
 
 | Command | What it does |
 |---|---|
-| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. On a fresh clone of commit 2e0a431, which has this release's circuits and a transient operating point of 10 us instead of 100 us, it took 8 min 30 s on 8 cores |
+| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. On a fresh clone of commit 1bf2d27 with an empty HOME and the machine to itself it took 12 min 1 s on 8 cores and exited 0; the mismatch bench, 40 samples on one core, took 719 s of it |
 | `bash .ci/run` | installs pytest and matplotlib, runs the unit tests, builds the layouts and checks their matching, compiles the model, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`, the project's test command. Other targets:
@@ -176,7 +201,11 @@ blocks end within a minute, so three cores are shared only at the start.
 | CI run on commit bb52329: all three drawn, clean clone with an empty HOME, 8 cores | 14 min 42 s (6 cores) | 19 s | 25 s | 33 s | 14 min 58 s |
 | CI run on commit fdc4eff: the same, with the locked limits beside the clone | 17 min 40 s (6 cores) | 15 s | 21 s | 29 s | 17 min 52 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS |
 | CI run on commit 4f83939: the model bench at three corners, its six rows and two more faults added; for its first six minutes two other ngspice runs shared the machine | 25 min 16 s (6 cores) | 29 s | 40 s | 53 s | 25 min 54 s, every configuration SIGNOFF PASS |
-| Last CI run, on commit cbccf88: the same, with the machine to itself | 23 min 57 s (6 cores) | 20 s | 27 s | 36 s | 24 min 30 s, every configuration SIGNOFF PASS |
+| CI run on commit cbccf88: the same; other work shared the machine. A clean clone with an empty HOME and the machine to itself took 15 min 25 s, whole circuit 893 s (Power-down pin with a defined wake-up time, a monotonic power-up, and range changes that settle, section 0) | 23 min 57 s (6 cores) | 20 s | 27 s | 36 s | 24 min 30 s, every configuration SIGNOFF PASS |
+| CI run on commit 07d03cc: the power-down pin, the supply hold, the powerdown, wakeup and toggle benches and a fifth planted fault; clean clone, empty HOME, the machine to itself (load average 0.93 before, 1.89 after) | 35 min 44 s (8 cores) | 33 s | 45 s | 69 s | 36 min 28 s, every configuration SIGNOFF PASS |
+| CI run on commit 7965605: 1 ms start-up runs with steps of at most 1 us, every wake-up copy waking at 30 us; the same conditions (load 1.05 before, 1.94 after) | 31 min 48 s | 39 s | 54 s | 73 s | 32 min 34 s, every configuration SIGNOFF PASS |
+| CI run on commit 2693d4b: the open copy of the powerdown bench clamped through the operating point, the model bench's decks side by side; the same conditions (load 0.69 before, 1.14 after) | 29 min 35 s | 42 s | 59 s | 79 s | 30 min 24 s, every configuration SIGNOFF PASS |
+| Last CI run, on commit 1bf2d27: dynamic gmin stepping by a factor of 6 in the powerdown bench and of 3 in the model bench; the same conditions (load 1.50 before, 1.77 after); rows 1304 s, planted faults 385 s, 161 unit tests | 28 min 9 s | 41 s | 57 s | 78 s | 28 min 57 s, every configuration SIGNOFF PASS |
 
 ## Sign-off
 
