@@ -578,9 +578,10 @@ def device_lines(kind, params):
 
 def range_body(prefix, sweeps, ranges=RANGES):
     """Each (sweep, dc command) in each range, written to PREFIXsweep_range.raw."""
+    level = dict(zip(RANGES, (0, LP_HIGH)))
     body = []
     for name in ranges:
-        body.append(f"alter vlp dc = {dict(zip(RANGES, (0, LP_HIGH)))[name]}")
+        body.append(f"alter vlp dc = {level[name]}")
         for sweep, command in sweeps:
             body += capture(command, f"{prefix}{sweep}_{name}")
     return body

@@ -86,9 +86,10 @@ Xheld_low   held_rail    held_rail  release  loaded_bias
 Vcrossing  crossing  0  {ramp * 3.0 / vdd}
 
 * Steps of at most 0.1 us on the 10 us ramp, and of at most 1 us on the 1 ms
-* ramp. Since the supply hold keeps the core off until about 1.9 V, the 1 ms
-* ramp no longer turns the core on near 1 V, where steps of 0.1 us were once
-* needed, and the 1 us step takes a fifth of the time. It reads the ringing
+* ramp. Since the supply hold keeps the core off until its trip (2.28 V at tt
+* and 27 C, 1.59 to 2.71 V over the corners), the 1 ms ramp no longer turns
+* the core on near 1 V, where steps of 0.1 us were once needed, and the 1 us
+* step takes about a quarter of the time. It reads the ringing
 * high: 2.05 % at ff and -40 C, against 1.64 % at 0.1 us and 1.57 % at
 * 0.03 us, so the row is judged on the safe side (design note on the CI
 * time). A junction conductance of 10 pS in place of 1 pS carries the

@@ -30,7 +30,8 @@ Fix. Two changes to the benches, no change to the circuit or to a limit:
 - The 1 ms start-up runs take steps of at most 1 us. The 0.1 us step was
   chosen for the core's turn-on near 1 V of supply on the slow ramp (design
   note on the operating points that did not converge); the supply hold now
-  keeps the core off until about 1.9 V. The coarse step reads the ringing
+  keeps the core off until its trip, 2.28 V at tt and 27 C and 1.59 to
+  2.71 V over the corners. The coarse step reads the ringing
   high and changes no other figure of these runs (start-up time 0 us from the
   3.0 V crossing and start-up current to the last digit, every corner).
   Ringing at -40 C, in %, steps of at most 1 us / 0.1 us (``signoff sim
