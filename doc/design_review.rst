@@ -230,10 +230,12 @@ it.
      - M
      - As R4, and the small configurations of the drawn blocks run beside
        the main one, one core each.
-     - the last CI run, on commit 1bf2d27 with the power-down pin, its
-       benches and five planted faults, a clean clone with an empty HOME
-       and the machine to itself: 28 min 57 s, whole circuit 28 min 9 s on 8 cores (rows 1304 s, planted faults 385 s), drawn blocks 41 to 78 s each (README, CI times; design note
-       on the CI time).
+     - the CI runs of this release, clean clone, empty HOME, the machine to
+       itself: commit 1bf2d27 in 28 min 57 s, and the last, 037e9f1 with
+       the same circuits and benches, in 30 min 31 s (whole circuit 29 min
+       40 s). Not met: the run time varies by about a minute about the
+       30-minute line, and ci_time stands in the pending list (README, CI
+       times; design note on the CI time).
 
 2 Power-down plan
 =================

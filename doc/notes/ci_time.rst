@@ -131,6 +131,12 @@ every configuration SIGNOFF PASS: whole circuit 1689 s (rows 1304 s,
 planted faults 385 s), the drawn blocks 41 to 78 s beside it. The longest
 run of the rows is still the startup run at fast_hot, 10 us ramp and
 -40 C, 1017 s, whose held copies make ngspice fall back to its transient
-operating point. The margin to 30 minutes is one minute, so the next
-copy or bench added to the whole circuit's configuration needs time taken
-from elsewhere first; that run is the first place to look.
+operating point. The last CI run, on commit 037e9f1 with the same circuits and benches
+(a comment and a refactor of the model bench's range loop), took 30 min
+31 s under the same conditions (load 1.59 before, 1.63 after): rows 1379 s,
+planted faults 401 s, every figure as on 1bf2d27. The run time varies by
+about a minute about the 30-minute line, so the aim is not met; ci_time
+stands in the pending list. The startup run at fast_hot, 10 us ramp and
+-40 C is the first place to look.
+
+Status. Open.

@@ -205,7 +205,8 @@ blocks end within a minute, so three cores are shared only at the start.
 | CI run on commit 07d03cc: the power-down pin, the supply hold, the powerdown, wakeup and toggle benches and a fifth planted fault; clean clone, empty HOME, the machine to itself (load average 0.93 before, 1.89 after) | 35 min 44 s (8 cores) | 33 s | 45 s | 69 s | 36 min 28 s, every configuration SIGNOFF PASS |
 | CI run on commit 7965605: 1 ms start-up runs with steps of at most 1 us, every wake-up copy waking at 30 us; the same conditions (load 1.05 before, 1.94 after) | 31 min 48 s | 39 s | 54 s | 73 s | 32 min 34 s, every configuration SIGNOFF PASS |
 | CI run on commit 2693d4b: the open copy of the powerdown bench clamped through the operating point, the model bench's decks side by side; the same conditions (load 0.69 before, 1.14 after) | 29 min 35 s | 42 s | 59 s | 79 s | 30 min 24 s, every configuration SIGNOFF PASS |
-| Last CI run, on commit 1bf2d27: dynamic gmin stepping by a factor of 6 in the powerdown bench and of 3 in the model bench; the same conditions (load 1.50 before, 1.77 after); rows 1304 s, planted faults 385 s, 161 unit tests | 28 min 9 s | 41 s | 57 s | 78 s | 28 min 57 s, every configuration SIGNOFF PASS |
+| CI run on commit 1bf2d27: dynamic gmin stepping by a factor of 6 in the powerdown bench and of 3 in the model bench; the same conditions (load 1.50 before, 1.77 after); rows 1304 s, planted faults 385 s, 161 unit tests | 28 min 9 s | 41 s | 57 s | 78 s | 28 min 57 s, every configuration SIGNOFF PASS |
+| Last CI run, on commit 037e9f1: the same benches and circuits, a comment and a refactor of the model bench's range loop; the same conditions (load 1.59 before, 1.63 after); rows 1379 s, planted faults 401 s; every figure as on 1bf2d27 | 29 min 40 s | 44 s | 57 s | 81 s | 30 min 31 s, every configuration SIGNOFF PASS, over the 30 minutes: `ci_time` stands in `signoff/pending` |
 
 ## Sign-off
 
