@@ -6,8 +6,8 @@ SHELL         := /bin/bash
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG   := signoff/spindle_bias.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-MAIN_CORES    := 8
-BENCHES       := iout line tc compliance mismatch iq startup loop model rules powerdown wakeup toggle
+MAIN_CORES    ?= $(shell nproc)
+BENCHES       := startup wakeup mismatch model powerdown toggle iout line tc compliance iq loop rules
 TYPICAL       := build/typical
 PDK_ROOT      ?= /opt/pdk
 PYTHON_EXE    ?= python3
@@ -26,9 +26,10 @@ JOBS    ?= $(shell nproc)
 SIGNOFF ?= signoff
 
 # Every bench once at tt, side by side, one ngspice thread and one folder
-# each. The startup and wakeup benches sweep both temperature ends (and the
-# startup both ramps), so their runs get cores of their own. Make goes on past
-# a failed bench and exits 2 at the end.
+# each. The benches with many runs (mismatch samples, both temperature ends
+# and both ramps) get cores of their own, so the target ends soon after its
+# longest single run. BENCHES lists the longest first, so that they start
+# first. Make goes on past a failed bench and exits 2 at the end.
 characterise: layout model
 	@mkdir -p $(TYPICAL)
 	@echo "characterise: $(BENCHES) at tt, $(JOBS) jobs"
@@ -37,6 +38,7 @@ characterise: layout model
 .PHONY: $(BENCHES:%=typical-%)
 
 BENCH_JOBS         = 1
+typical-mismatch:  BENCH_JOBS = 4
 typical-startup:   BENCH_JOBS = 4
 typical-wakeup:    BENCH_JOBS = 2
 

@@ -140,3 +140,108 @@ stands in the pending list. The startup run at fast_hot, 10 us ramp and
 -40 C is the first place to look.
 
 Status. Open.
+
+History of the CI runs
+======================
+
+Each run below is a CI run of ``.ci/run`` on the machine of its session, with
+the whole circuit's configuration given the machine's cores and the drawn
+blocks' configurations one core each beside it. The times are wall times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Whole circuit
+     - sb_core
+     - sb_startup
+     - sb_bank
+     - Whole CI run
+   * - Last run before the layout: schematic only, one configuration
+     - 
+     - 
+     - 
+     - 
+     - 27 min 17 s
+   * - First layout key (sb_core and sb_startup extracted), whole circuit
+       alone on 4 cores, planted faults not caught then
+     - 11 min 0 s
+     - 
+     - 
+     - 
+     - not run
+   * - CI run on commit bb52329: all three drawn, clean clone with an empty
+       HOME, 8 cores
+     - 14 min 42 s (6 cores)
+     - 19 s
+     - 25 s
+     - 33 s
+     - 14 min 58 s
+   * - CI run on commit fdc4eff: the same, with the locked limits beside the
+       clone
+     - 17 min 40 s (6 cores)
+     - 15 s
+     - 21 s
+     - 29 s
+     - 17 min 52 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS
+   * - CI run on commit 4f83939: the model bench at three corners, its six
+       rows and two more faults added; for its first six minutes two other
+       ngspice runs shared the machine
+     - 25 min 16 s (6 cores)
+     - 29 s
+     - 40 s
+     - 53 s
+     - 25 min 54 s, every configuration SIGNOFF PASS
+   * - CI run on commit cbccf88: the same; other work shared the machine. A
+       clean clone with an empty HOME and the machine to itself took 15 min
+       25 s, whole circuit 893 s (Power-down pin with a defined wake-up time,
+       a monotonic power-up, and range changes that settle, section 0)
+     - 23 min 57 s (6 cores)
+     - 20 s
+     - 27 s
+     - 36 s
+     - 24 min 30 s, every configuration SIGNOFF PASS
+   * - CI run on commit 07d03cc: the power-down pin, the supply hold, the
+       powerdown, wakeup and toggle benches and a fifth planted fault; clean
+       clone, empty HOME, the machine to itself (load average 0.93 before,
+       1.89 after)
+     - 35 min 44 s (8 cores)
+     - 33 s
+     - 45 s
+     - 69 s
+     - 36 min 28 s, every configuration SIGNOFF PASS
+   * - CI run on commit 7965605: 1 ms start-up runs with steps of at most 1
+       us, every wake-up copy waking at 30 us; the same conditions (load 1.05
+       before, 1.94 after)
+     - 31 min 48 s
+     - 39 s
+     - 54 s
+     - 73 s
+     - 32 min 34 s, every configuration SIGNOFF PASS
+   * - CI run on commit 2693d4b: the open copy of the powerdown bench clamped
+       through the operating point, the model bench's decks side by side; the
+       same conditions (load 0.69 before, 1.14 after)
+     - 29 min 35 s
+     - 42 s
+     - 59 s
+     - 79 s
+     - 30 min 24 s, every configuration SIGNOFF PASS
+   * - CI run on commit 1bf2d27: dynamic gmin stepping by a factor of 6 in
+       the powerdown bench and of 3 in the model bench; the same conditions
+       (load 1.50 before, 1.77 after); rows 1304 s, planted faults 385 s, 161
+       unit tests
+     - 28 min 9 s
+     - 41 s
+     - 57 s
+     - 78 s
+     - 28 min 57 s, every configuration SIGNOFF PASS
+   * - CI run on commit 037e9f1: the same benches and circuits, a
+       comment and a refactor of the model bench's range loop; the same
+       conditions (load 1.59 before, 1.63 after); rows 1379 s, planted faults
+       401 s; every figure as on 1bf2d27
+     - 29 min 40 s
+     - 44 s
+     - 57 s
+     - 81 s
+     - 30 min 31 s, every configuration SIGNOFF PASS, over the 30 minutes:
+       ``ci_time`` stands in ``signoff/pending``
