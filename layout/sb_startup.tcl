@@ -70,7 +70,8 @@ proc strap {x side y0 y1} {
 
 # Column A holds devices 1 to 12 upwards, column B devices 13 to 24
 # downwards, so vdd and sense both end at the bottom of the gap. Device 0,
-# the power-down cut, sits under column A below the n-well tie.
+# the top of the chain, sits under column A below the n-well tie, and
+# device 24, the power-down cut, drives the sense node.
 for {set row 0} {$row < 12} {incr row} {
     place sb_startup_pullup 0 [row_y $row]
     place sb_startup_pullup $column [row_y $row]
@@ -106,10 +107,11 @@ for {set d 13} {$d < 24} {incr d} {
 set top [row_y 11]
 rect m1 $contact [expr {$top - 0.22}] [expr {$column - $contact}] [expr {$top + 0.04}]
 
-# gates of each row to the vss bus on Metal2
+# gates of each row to the vss bus on Metal2, except the cut in row 0 of
+# column B
 set bus_left  [expr {$column + 6.15}]
 set bus_right [expr {$column + 6.51}]
-for {set row 0} {$row < 12} {incr row} {
+for {set row 1} {$row < 12} {incr row} {
     set y [row_y $row]
     rect m2 -4.89 [expr {$y + 0.205}] $bus_right [expr {$y + 0.495}]
 }
@@ -196,8 +198,9 @@ rect m1 $contact [expr {$hold_y - 0.22}] [expr {$column - $strap}] [expr {$hold_
 rect m1 [expr {$column - $strap - 0.26}] [expr {$hold_y - 0.22}] [expr {$column - $strap}] [expr {$sense_y - 0.5}]
 
 # The far end of the hold device lies more than 20 um from the vss tie on
-# the right, so its source gets a tie of its own, joined on Metal2 to the
-# vss gates of row 0.
+# the right, so its source gets a tie of its own. Its Metal2 takes the gates
+# of device 0 and of row 0 in column A, and joins row 1 so that this ground
+# reaches the vss bus on metal and not only through the substrate.
 set hold_tap_x   -6.13
 set hold_tap_top [expr {$hold_y + 0.5}]
 set hold_tap_low [expr {$hold_y - 0.5}]
@@ -206,12 +209,20 @@ rect hvpsc [expr {$hold_tap_x - 0.13}] $hold_tap_low [expr {$hold_tap_x + 0.13}]
 rect m1 [expr {$hold_tap_x - 0.13}] [expr {$hold_y - 0.22}] [expr {-$contact}] [expr {$hold_y + 0.04}]
 
 via_at via1 $hold_tap_x [expr {$hold_y - 0.09}] {0.3 0.21} {0.2 0.29}
-rect m2 [expr {$hold_tap_x - 0.18}] [expr {$hold_y - 0.235}] [expr {$hold_tap_x + 0.18}] 0.495
-rect m2 [expr {$hold_tap_x - 0.18}] 0.205 -4.89 0.495
+rect m2 [expr {$hold_tap_x - 0.18}] [expr {$hold_y - 0.235}] [expr {$hold_tap_x + 0.18}] [expr {[row_y 1] + 0.495}]
+foreach y [list $cut_y 0 [row_y 1]] {
+    rect m2 [expr {$hold_tap_x - 0.18}] [expr {$y + 0.205}] -4.89 [expr {$y + 0.495}]
+}
 
-# down on Metal2 from the hold gate up to the gate of device 0
+# down on Metal2 from the hold gate, under device 0 and up the gap to the
+# gate of device 24
 set down_x -4.6
-rect m2 [expr {$down_x - 0.15}] [expr {$hold_y + 0.205}] [expr {$down_x + 0.15}] [expr {$cut_y + 0.495}]
+set down_y -4.5
+set gap_x  [expr {$column / 2}]
+rect m2 [expr {$down_x - 0.15}] [expr {$hold_y + 0.205}] [expr {$down_x + 0.15}] [expr {$down_y + 0.15}]
+rect m2 [expr {$down_x - 0.15}] [expr {$down_y - 0.15}] [expr {$gap_x + 0.15}] [expr {$down_y + 0.15}]
+rect m2 [expr {$gap_x - 0.15}] [expr {$down_y - 0.15}] [expr {$gap_x + 0.15}] 0.495
+rect m2 [expr {$gap_x - 0.15}] 0.205 [expr {$column - 4.89}] 0.495
 port_label down m2 [expr {$down_x - 0.15}] [expr {$hold_y + 0.205}] [expr {$down_x + 0.15}] [expr {$hold_y + 0.705}]
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,8 @@
 
 * 24 long devices in series hold the idle current near 0.2 uA, 0.28 uA at
 * ff and -40 C, where one short device would draw several microamps.
-Xmpu1  u1     vss  u0     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, 1/24 of the pull-up
+Xmpu0  u0     vss  vdd    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, 1/24 of the pull-up
+Xmpu1  u1     vss  u0     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu2  u2     vss  u1     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu3  u3     vss  u2     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu4  u4     vss  u3     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
@@ -33,10 +34,10 @@ Xmpu20 u20    vss  u19    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps
 Xmpu21 u21    vss  u20    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu22 u22    vss  u21    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmpu23 u23    vss  u22    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-Xmpu24 sense  vss  u23    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* power-down cut at the top of the chain
-Xmpu0  u0     down vdd    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; as a chain device, 4 % less idle current
+* The power-down cut sits at the bottom of the chain, so the chain stays
+* charged to vdd in power-down and a wake-up charges only the sense node.
+Xmpu24 sense  down u23    vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; as a chain device, 4 % less idle current
 
 * ----------------------------------------------------------------------------
 * Sense and injectors
