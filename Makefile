@@ -15,7 +15,7 @@ MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tec
 LAYOUTS       := sb_core sb_startup sb_bank
 CORNERS       := tt slow_cold fast_hot
 
-.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings brownout mismatch-300 model \
+.PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings brownout hold-thresholds mismatch-300 model \
         model-records curves
 
 # ----------------------------------------------------------------------------
@@ -69,6 +69,15 @@ brownout:
 	    | tee build/brownout/$$corner.log || status=1; \
 	  cp build/brownout/$$corner/spec/table.md doc/records/brownout_$$corner.md || status=1; \
 	done; exit $$status
+
+# the supply hold's thresholds on dc sweeps at the corners and crossings,
+# kept in doc/records
+hold-thresholds:
+	@mkdir -p doc/records
+	@status=0; \
+	signoff sim crossings/hold.toml hold_thresholds -j 2 --out build/hold-thresholds || status=1; \
+	cp build/hold-thresholds/spec/table.md doc/records/hold_thresholds.md || status=1; \
+	exit $$status
 
 mismatch-300:
 	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 -j 3 --out build/mismatch-300

@@ -43,8 +43,10 @@ Xpull24     pd        vss       u23       vdd  sg13_hv_pmos w=0.45u l=10u as=0.1
 
 * Below about 1.9 V the core has no running state of its own and the start-up
 * loop rings, so hold keeps the IP powered down until the supply clears a
-* pMOS and an nMOS threshold with some overdrive, about 1.6 V at ff and
-* 125 C and 2.7 V at ss and -40 C. Its bias is cut while pd is high.
+* pMOS and an nMOS threshold with some overdrive, 1.65 V at fs and 125 C to
+* 2.82 V at sf and -40 C. The short last device of the reference raises the
+* trip so that the falling threshold stays above 1.58 V at fs and 125 C. Its
+* bias is cut while pd is high.
 Xhold_cut   hold_top  pd        vdd       vdd  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; only a switch
 Xhold_p     hold_p    hold_p    hold_top  vdd  sg13_hv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; pMOS threshold of the trip
 Xhold_r1    hold_p    vdd       hold_r1   vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, 1/10 of the limiter
@@ -61,7 +63,7 @@ Xhold_n     hold_n    hold_n    vss       vss  sg13_hv_nmos w=1u l=4u as=0.34p a
 Xhold_m     hold      hold_n    vss       vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sinks the stack current
 
 * reference current of about 0.1 uA into hold
-Xhold_u1    hold_u1   vss       hold_top  vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, 1/12 of the reference
+Xhold_u1    hold_u1   vss       hold_u0   vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; W 0.45 L 10, one of eleven
 Xhold_u2    hold_u2   vss       hold_u1   vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xhold_u3    hold_u3   vss       hold_u2   vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xhold_u4    hold_u4   vss       hold_u3   vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
@@ -72,20 +74,44 @@ Xhold_u8    hold_u8   vss       hold_u7   vdd  sg13_hv_pmos w=0.45u l=10u as=0.1
 Xhold_u9    hold_u9   vss       hold_u8   vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xhold_u10   hold_u10  vss       hold_u9   vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xhold_u11   hold_u11  vss       hold_u10  vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-Xhold_u12   hold      vss       hold_u11  vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+Xhold_u12   hold      vss       hold_u11  vdd  sg13_hv_pmos w=0.45u l=2u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 2 sets the trip
+
+* Supply hysteresis. While the IP runs, the segment below lengthens the
+* reference chain by about 3 %, so the hold lets go 29 to 38 mV of supply
+* lower than it trips. Its own output cannot carry this hysteresis, because
+* it moves about 13 V per volt of supply at the trip, and 10 % of vdd in the
+* supply would reach into the ringing band at ff and 125 C.
+Xhold_seg   hold_u0   vss       hold_top  vdd  sg13_hv_pmos w=0.45u l=3.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 3.5 beside 112 um of chain sets the hysteresis
+Xhold_skip  hold_u0   down_n    hold_top  vdd  sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; shorts the segment while powered down
 
 * ----------------------------------------------------------------------------
 * Decode
 * ----------------------------------------------------------------------------
 
-* down is high while pd or hold is. The first gate is long, so a slow or
-* mid-level input draws little crowbar current.
-Xnor_pd     nor_p     pd        vdd       vdd  sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; trip near mid-supply
+* pd enters through a Schmitt trigger, so a slow or noisy pin switches the
+* IP once each way. The feedback pairs set 0.32 to 0.39 V of hysteresis over
+* the corners, about 10 % of vdd. Every device is long and narrow, so a
+* mid-level pd draws a few microamps at most.
+Xpd_p1      pd_p      pd        vdd       vdd  sg13_hv_pmos w=0.45u l=3.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; against the p feedback sets the falling threshold
+Xpd_p2      pd_n      pd        pd_p      vdd  sg13_hv_pmos w=0.45u l=3.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 7 in two keeps a mid-level pd near 3 uA
+Xpd_pf1     pd_p      pd_n      pd_pf     vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 20 in two, weak enough for 10 % of vdd
+Xpd_pf2     pd_pf     pd_n      vss       vdd  sg13_hv_pmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 20 in two, weak enough for 10 % of vdd
+Xpd_n1      pd_m      pd        vss       vss  sg13_hv_nmos w=0.45u l=8u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; against the n feedback sets the rising threshold
+Xpd_n2      pd_n      pd        pd_m      vss  sg13_hv_nmos w=0.45u l=8u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 16 in two keeps a mid-level pd near 3 uA
+Xpd_nf1     pd_m      pd_n      pd_nf     vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 20 in two, weak enough for 10 % of vdd
+Xpd_nf2     pd_nf     pd_n      vdd       vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; L 20 in two, weak enough for 10 % of vdd
+
+Xbuf_n      pd_buf    pd_n      vss       vss  sg13_hv_nmos w=0.45u l=8u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; a few uA at mid-level, 60 fF of NOR gates
+Xbuf_p      pd_buf    pd_n      vdd       vdd  sg13_hv_pmos w=0.45u l=4u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; a few uA at mid-level, 60 fF of NOR gates
+
+* down is high while pd or hold is. The hold follows the supply slowly, so
+* the NOR is long as well.
+Xnor_pd     nor_p     pd_buf    vdd       vdd  sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; trip near mid-supply
 Xnor_ph     down_n    hold      nor_p     vdd  sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; trip near mid-supply
-Xnor_nd     down_n    pd        vss       vss  sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 10 limits crowbar
+Xnor_nd     down_n    pd_buf    vss       vss  sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 10 limits crowbar
 Xnor_nh     down_n    hold      vss       vss  sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 10 limits crowbar
 
-Xinv_n      down      down_n    vss       vss  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; full-swing input, drives six gates
-Xinv_p      down      down_n    vdd       vdd  sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; full-swing input, drives six gates
+Xinv_n      down      down_n    vss       vss  sg13_hv_nmos w=0.45u l=8u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; a few uA at mid-level, 110 fF of gates and wire in 20 ns
+Xinv_p      down      down_n    vdd       vdd  sg13_hv_pmos w=0.45u l=4u as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; a few uA at mid-level, 110 fF of gates and wire in 20 ns
 
 .ends sb_power
