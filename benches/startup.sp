@@ -86,8 +86,8 @@ Xheld_low   held_rail    held_rail  release  loaded_bias
 Vcrossing  crossing  0  {ramp * 3.0 / vdd}
 
 * Steps of at most 0.1 us on the 10 us ramp, and of at most 1 us on the 1 ms
-* ramp. Since the supply hold keeps the core off until its trip (2.28 V at tt
-* and 27 C, 1.59 to 2.71 V over the corners), the 1 ms ramp no longer turns
+* ramp. Since the supply hold keeps the core off until its trip (2.37 V at tt
+* and 27 C, 1.68 to 2.80 V over the corners), the 1 ms ramp no longer turns
 * the core on near 1 V, where steps of 0.1 us were once needed, and the 1 us
 * step takes about a quarter of the time. It reads the ringing
 * high: 2.05 % at ff and -40 C, against 1.64 % at 0.1 us and 1.57 % at
@@ -96,10 +96,20 @@ Vcrossing  crossing  0  {ramp * 3.0 / vdd}
 * extracted circuit through the core's turn-on on the 10 us ramp at ss and
 * -40 C (33 pA at 3.3 V).
 .option gmin=1e-11
-.tran 10n {ramp + 60u} 0 {max(0.1u, ramp / 1000)}
 
+* Every copy has settled within 10 us of the 3.0 V crossing, so 30 us after
+* the ramp leaves 15 us or more of steady state before the idle current is
+* read over the last 5 us.
+.tran 10n {ramp + 30u} 0 {max(0.1u, ramp / 1000)}
+
+* KLU takes about a quarter less time than Sparse on the 10 us ramp, for the
+* same steps, but four times the Newton iterations on the 1 ms ramp, where
+* Sparse stays.
 .control
 set num_threads=1
+if ramp < 1e-4
+  option klu
+end
 run
 let stop = time[length(time) - 1]
 let settled_from = stop - 5u

@@ -9,14 +9,14 @@
 * Full supply
 * ----------------------------------------------------------------------------
 
-* pd falls at 30 us with a 1 ns edge, when the ramped copy below wakes too:
+* pd falls at 20 us with a 1 ns edge, when the ramped copy below wakes too:
 * every copy wakes in the same stretch of the run, so its short steps are
 * taken once for all of them. The pulsed copy runs until pd rises for 0.5 us
-* at 29.5 us.
+* at 19.5 us.
 Vsupply   rail_source  0          {vdd}
 Rsupply   rail_source  rail       1
-Vheld     held         0          PWL(0 1 30u 1 30.001u 0)
-Vpulse    pulse        0          PWL(0 0 29.5u 0 29.501u 1 30u 1 30.001u 0)
+Vheld     held         0          PWL(0 1 20u 1 20.001u 0)
+Vpulse    pulse        0          PWL(0 0 19.5u 0 19.501u 1 20u 1 20.001u 0)
 Bheld     held_drive   0          V = v(rail) * v(held)
 Bpulse    pulse_drive  0          V = v(rail) * v(pulse)
 
@@ -29,19 +29,24 @@ Xpulsed   rail  0     pulse_drive  powered_bias
 * Ramped supply
 * ----------------------------------------------------------------------------
 
-* pd follows the ramp up to vdd and falls 20 us after the ramp ends
+* pd follows the ramp up to vdd and falls 10 us after the ramp ends
 Vramp     ramp_source  0          PWL(0 0 10u {vdd})
 Rramp     ramp_source  ramp_rail  1
-Vramped   ramped       0          PWL(0 1 30u 1 30.001u 0)
+Vramped   ramped       0          PWL(0 1 20u 1 20.001u 0)
 Bramped   ramped_drive 0          V = v(ramp_rail) * v(ramped)
 
 Xramped   ramp_rail  0  ramped_drive  powered_bias
 
 .csparam supply_level={vdd}
-.tran 10n 45u 0 0.1u
 
+* Every copy is in its final band within 6 us of the edge at every corner,
+* so the run ends 12 us after it.
+.tran 10n 32u 0 0.1u
+
+* KLU takes about a fifth less time than Sparse here, for the same steps
 .control
 set num_threads=1
+option klu
 run
 let stop = time[length(time) - 1]
 let half = supply_level / 2
@@ -62,8 +67,8 @@ foreach copy full low open pulsed ramped
 * from the end of its pulse and not from before it.
   let pin = v(x{$copy}.pd)
   let edge = vecmax(time * (pin gt half))
-  if (edge lt 29u) or (edge gt 31u)
-    echo "{$copy}: pd did not fall at 30 us, no figure"
+  if (edge lt 19u) or (edge gt 21u)
+    echo "{$copy}: pd did not fall at 20 us, no figure"
     quit 1
   end
 
