@@ -237,7 +237,7 @@ it.
        30-minute line, and ci_time stands in the pending list (README, CI
        times; design note on the CI time).
 
-2 Power-down plan
+3 Power-down plan
 =================
 
 The power-down plan (power-down pin, power-up without ringing, range
@@ -267,7 +267,7 @@ sb_cascode and sb_power from the schematic, unless a row says otherwise.
        gates on down_n; it is dropped (design note on the start-up ringing).
      - powerdown bench, ipd_ua at every corner with lp low, high and open
        (0.0054 uA at most, fast_hot); planted fault
-       sense_not_held_in_power_down on the same row.
+       power_down_cut_gate_on_vss on the same row (section 4, W2).
    * - P2
      - A hold whose falling threshold lies inside the ringing band passes
        every rising ramp, and a brown-out that stops in the band rings.
@@ -303,3 +303,59 @@ sb_cascode and sb_power from the schematic, unless a row says otherwise.
        most 10 nA.
      - powerdown bench, ioff_na of every output (0.70 nA at most,
        fast_hot).
+
+4 Wake-up path and decode
+=========================
+
+After the power-down landed, its wake-up was 7.7 to 8.2 us at slow_cold and
+125 C, about 3 us of it spent recharging the start-up's pull-up chain, and
+its decode sat at mid-level on a slow pd. The revised plan (the pull-up's
+cut at the bottom of the chain, a Schmitt trigger on pd, a small hysteresis
+in the supply hold) was read by one reviewer with no part in it, who ran no
+simulation. The cases of this step are covered as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - W1
+     - A Schmitt trigger of 10 % of vdd on the decode gives the supply hold
+       only a few tens of mV of supply hysteresis, because the hold's output
+       moves about 13 V per volt of supply at its trip, and 10 % of vdd in
+       the supply would let the IP run inside the ringing band at fast_hot
+       and 125 C.
+     - M
+     - The hold has its own hysteresis: a segment of its reference chain is
+       shorted while the IP is powered down, 29 to 38 mV of supply. Its
+       trip was raised by about 85 mV so that the falling threshold clears
+       the band at fs and 125 C (design note on the decode at mid-level).
+     - ``make hold-thresholds``: dc sweeps up and down at the locked
+       corners and the crossings, both temperature ends, record in
+       ``doc/records/hold_thresholds.md`` (rising 2.819 V at most, falling
+       35 mV above the band top at least); ``make brownout``.
+   * - W2
+     - With the cut at the bottom of the chain, the planted fault that
+       removes the sense node's hold device no longer shows: the cut
+       isolates the chain and the sense node stays low.
+     - M
+     - The hold device stays. The fault is replaced by the cut's gate tied
+       to vss, in the netlist and the drawn layout, which leaves the
+       pull-up's current flowing in power-down.
+     - planted fault power_down_cut_gate_on_vss on the row
+       power_down_current: 0.158 to 0.175 uA against 0.1 uA at the three
+       locked corners (``signoff sim ... powerdown`` on a patched copy).
+   * - D1
+     - pd moved slowly or with noise on it left the plain NOR and its short
+       inverter at mid-level: 82 to 87 uA of supply at tt and fast_hot, and
+       a simulation that stopped at the trip at slow_cold.
+     - M
+     - pd enters through a Schmitt trigger of about 0.35 V of hysteresis
+       with long devices, and the inverters after it are long and narrow.
+     - pd_slow bench at every corner: down switches exactly twice and the
+       supply stays under 80 uA on the rising edge; planted fault
+       schmitt_feedback_left_out, which switches six times.
