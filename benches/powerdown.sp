@@ -19,24 +19,13 @@ Xfull     rail  0     pd_drive  powered_bias
 Xlow      rail  rail  pd_drive  powered_bias
 Xopen     rail  0     pd_drive  powered_bias rlp=1e12
 
-* The open copy's lp is held only by the pull-down inside the IP, whose
-* current at ss and -40 C is too small for the operating point to find: gmin
-* and source stepping fail there, and ngspice falls back to its transient
-* operating point, about four of the run's five minutes. A switch holds that
-* lp at vss through the operating point and lets go at 1.5 ns, the level at
-* which the pull-down keeps it once the core runs (design note on the CI
-* time).
+* The open copy's lp is held only by the pull-down inside the IP, which is
+* biased from the core. A switch holds that lp at vss through the operating
+* point and lets go at 1.5 ns, the level at which the pull-down keeps it once
+* the core runs.
 Vrelease  release   0  PWL(0 1 1n 1 2n 0)
 Sopen_lp  xopen.lp  0  release  0  lp_open_clamp
 .model lp_open_clamp sw vt=0.5 vh=0 ron=1 roff=1e15
-
-* gmin falls by a factor of 6 a step in place of 10 in ngspice's dynamic gmin
-* stepping. With the planted power-down fault, the operating point at ss and
-* -40 C still fell back to the transient one with the clamp above. Of the
-* factors 2 to 8 tried there, 6 was the one with which both this circuit and
-* the faulted one converged (design note on the CI time). The option changes
-* the way to the operating point, not the point itself.
-.option gminfactor=6
 
 .csparam supply_level={vdd}
 .tran 10n 45u 0 0.1u
