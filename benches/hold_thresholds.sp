@@ -12,7 +12,7 @@
 Xw_down     down      vss  cparasitic c=60f
 Xw_down_n   down_n    vss  cparasitic c=20f
 Xoff_g2     vss  down    vss  vss  sg13_hv_nmos w=1u    l=2u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-Xmpu0       vdd  down    vdd  vdd  sg13_hv_pmos w=0.45u l=10u  as=0.153p ad=0.153p ps=1.58u pd=1.58u
+Xmpu24      vdd  down    vdd  vdd  sg13_hv_pmos w=0.45u l=10u  as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xmnh        vss  down    vss  vss  sg13_hv_nmos w=0.45u l=10u  as=0.153p ad=0.153p ps=1.58u pd=1.58u
 Xoff_vcn    vss  down    vss  vss  sg13_hv_nmos w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 Xoff_vcn_sw vss  down    vss  vss  sg13_hv_nmos w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -30,8 +30,9 @@ Xoff_pg     vdd  down_n  vdd  vdd  sg13_hv_pmos w=1u    l=1u   as=0.34p  ad=0.34
 * so a transient reads the lag as hysteresis: a 12 ms triangle gave 53 mV at
 * tt and 125 C where these sweeps give 34 mV. Below 1.2 V the decode has no
 * defined level.
-Vsupply   vdd  0    1.2
-Rpd       pd   0    1k
+Vsupply   vdd        0    1.2
+Vpd       pd_source  0    0
+Rpd       pd_source  pd   1k
 Xpower    vdd  0    pd  down  down_n  sb_power
 Xloads    vdd  0    down  down_n  decode_loads
 
@@ -40,6 +41,7 @@ Btemp     temperature  0  V = temper
 Rtemp     temperature  0  1k
 
 .csparam top={max(vdd, 3.6)}
+.csparam supply_level={vdd}
 .csparam band_cold={band_cold}
 .csparam band_typical={band_typical}
 .csparam band_hot={band_hot}
@@ -96,6 +98,28 @@ echo "rising_v = $&rising_v"
 echo "falling_v = $&falling_v"
 echo "hysteresis_mv = $&hysteresis"
 echo "falling_margin_v = $&clearance"
+
+* pd trigger at the corner's supply, swept up and back through 1 kOhm
+alter vsupply dc = $&supply_level
+dc vpd 0 $&supply_level 0.5m
+let margin = v(down) - v(vdd) / 2
+let pd_rising_v = -1
+meas dc pd_rising_v when margin=0 rise=1
+set pd_rising = "$&pd_rising_v"
+
+dc vpd $&supply_level 0 -0.5m
+let margin = v(down) - v(vdd) / 2
+let pd_falling_v = -1
+meas dc pd_falling_v when margin=0 fall=1
+let pd_rising_v = $pd_rising
+if (pd_rising_v lt 0) or (pd_falling_v lt 0)
+  echo "no edge of down on a pd sweep, no pd figures"
+  quit 1
+end
+let pd_hysteresis = pd_rising_v - pd_falling_v
+echo "pd_rising_v = $&pd_rising_v"
+echo "pd_falling_v = $&pd_falling_v"
+echo "pd_hysteresis_v = $&pd_hysteresis"
 .endc
 
 .end
