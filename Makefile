@@ -16,7 +16,7 @@ LAYOUTS       := sb_core sb_startup sb_bank
 CORNERS       := tt slow_cold fast_hot
 
 .PHONY: characterise test unit layout layout-check pictures signoff pending clean crossings brownout mismatch-300 model \
-        model-records curves
+        model-records curves wakeup-path
 
 # ----------------------------------------------------------------------------
 # Typical corner
@@ -75,6 +75,14 @@ brownout:
 mismatch-300:
 	signoff sim signoff/spindle_bias.toml mismatch --corner tt --samples 300 -j 3 --out build/mismatch-300
 	python3 plots/mismatch.py build/mismatch-300 doc/mismatch.png
+
+# The wake-up path at slow_cold and 125 C against BEFORE, the
+# wakeup_trace.raw of a run of the earlier circuit with this bench.
+wakeup-path: layout
+	@test -f "$(BEFORE)" || { echo "wakeup-path: BEFORE=path to the earlier wakeup_trace.raw" >&2; exit 1; }
+	rm -rf build/wakeup_path
+	signoff sim $(MAIN_CONFIG) wakeup_trace --corner slow_cold --at temp=125 -j 1 --out build/wakeup_path
+	python3 plots/wakeup_path.py $(BEFORE) build/wakeup_path/spec/wakeup_trace/*/wakeup_trace.raw doc/wakeup_path.png
 
 # the fitted model over temperature in 1 C steps and supply from 2.7 V, with
 # the transistors at a few of its points; each corner's table and model card

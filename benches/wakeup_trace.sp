@@ -9,16 +9,16 @@
 * Supply and copy
 * ----------------------------------------------------------------------------
 
-* pd falls at 30 us with a 1 ns edge, as in the wakeup bench
+* pd falls at 20 us with a 1 ns edge
 Vsupply   rail_source  0           {vdd}
 Rsupply   rail_source  rail        1
-Vheld     held         0           PWL(0 1 30u 1 30.001u 0)
+Vheld     held         0           PWL(0 1 20u 1 20.001u 0)
 Bheld     held_drive   0           V = v(rail) * v(held)
 
 Xfull     rail  0  held_drive  powered_bias
 
 .csparam supply_level={vdd}
-.tran 10n 45u 0 0.1u
+.tran 10n 32u 0 0.1u
 
 .control
 set num_threads=1
@@ -61,6 +61,17 @@ let final = current[length(current) - 1]
 let outside = abs(current / final - 1) gt 0.1
 let value = (vecmax(time * outside) - edge) * 1e6
 echo "tout0_us = $&value"
+
+* waveforms for the wake-up path plot
+let pd     = v(xfull.pd)
+let down   = v(xfull.xip.down)
+let sense  = v(xfull.xip.xstartup.sense)
+let pg     = v(xfull.xip.pg)
+let pc     = v(xfull.xip.pc)
+let vcn_sw = v(xfull.xip.vcn_sw)
+let out0   = i(v.xfull.vmeter0)
+set filetype=ascii
+write wakeup_trace.raw pd down sense pg pc vcn_sw supply out0
 .endc
 
 .end

@@ -184,3 +184,58 @@ def test_toggle_refuses_a_garbled_raw_file(tmp_path):
     (folder / "toggle.raw").write_text("Title: toggle\nNo. Variables: x\n")
     done = draw("toggle.py", folder / "toggle.raw", tmp_path / "picture.png")
     assert done.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Wake-up path
+# ----------------------------------------------------------------------------
+
+TRACE_NAMES = ("v(pd)", "v(down)", "v(sense)", "v(pg)", "v(pc)", "v(vcn_sw)", "v(supply)", "i(out0)")
+
+
+def write_trace_run(folder, settle_us):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at ss, 3 V, 125 C\n")
+    (folder / "cells.spice").write_text("* The cells of bench wakeup_trace\n* sb_startup, extracted by Magic\n")
+    (folder / "run.log").write_text(f"tout0_us = {settle_us}\n")
+
+    # pd falls at 20 us and out0 rises from settle_us - 1 us to settle_us after it
+    times = [step * 0.1e-6 for step in range(321)]
+    lines = ["Title: * run at ss, 3 v, 125 c", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(TRACE_NAMES) + 1}", f"No. Points: {len(times)}", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(TRACE_NAMES, start=1)]
+    lines.append("Values:")
+    for point, time in enumerate(times):
+        after = (time - 20e-6) * 1e6
+        high = 3.0 if after < 0 else 0.0
+        rising = min(1.0, max(0.0, after - settle_us + 1))
+        values = (high, high, 0.0, 3.0 - rising, 3.0 - 1.5 * rising, 1.2 * rising, 3.0, 9.2e-6 * rising)
+        lines.append(f" {point}\t{time:.6e}")
+        lines += [f"\t{value:.6e}" for value in values]
+    (folder / "wakeup_trace.raw").write_text("\n".join(lines) + "\n")
+    return folder / "wakeup_trace.raw"
+
+
+def test_wakeup_path_is_drawn(tmp_path):
+    before = write_trace_run(tmp_path / "before" / "slow_cold", 7.6)
+    after = write_trace_run(tmp_path / "after" / "slow_cold", 3.6)
+    done = draw("wakeup_path.py", before, after, tmp_path / "wakeup_path.png")
+    assert done.returncode == 0, done.stderr
+    assert 10000 < (tmp_path / "wakeup_path.png").stat().st_size < 80000
+
+
+def test_wakeup_path_refuses_a_missing_run(tmp_path):
+    after = write_trace_run(tmp_path / "after" / "slow_cold", 3.6)
+    done = draw("wakeup_path.py", tmp_path / "absent" / "wakeup_trace.raw", after, tmp_path / "wakeup_path.png")
+    assert done.returncode != 0
+    assert not (tmp_path / "wakeup_path.png").exists()
+
+
+def test_wakeup_path_refuses_a_garbled_raw_file(tmp_path):
+    before = write_trace_run(tmp_path / "before" / "slow_cold", 7.6)
+    after = write_trace_run(tmp_path / "after" / "slow_cold", 3.6)
+    after.write_text(after.read_text().replace("v(vcn_sw)", "v(vcn)"))
+    done = draw("wakeup_path.py", before, after, tmp_path / "wakeup_path.png")
+    assert done.returncode != 0
+    assert "no vector v(vcn_sw)" in done.stderr
