@@ -9,7 +9,7 @@
 * Supply and copy
 * ----------------------------------------------------------------------------
 
-* pd falls at 20 us with a 1 ns edge
+* pd falls at 20 us with a 1 ns edge, as in the wakeup bench
 Vsupply   rail_source  0           {vdd}
 Rsupply   rail_source  rail        1
 Vheld     held         0           PWL(0 1 20u 1 20.001u 0)
