@@ -7,6 +7,9 @@
 
 .control
 set num_threads=1
+
+* operating point as a power-up of 40 us (design note on the CI time)
+optran 0 0 0 100n 40u 10u
 let running = 25e-6
 
 * full rate, lp driven low

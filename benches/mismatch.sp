@@ -7,6 +7,9 @@
 
 .control
 set num_threads=1
+
+* operating point as a power-up of 40 us (design note on the CI time)
+optran 0 0 0 100n 40u 10u
 alter vlp dc = 3.3
 op
 let pair = 200 * (i(vmeter0) - i(vmeter7)) / (i(vmeter0) + i(vmeter7))

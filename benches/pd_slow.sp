@@ -27,6 +27,9 @@ Xdriven   rail  0  pd_drive  powered_bias
 
 .control
 set num_threads=1
+
+* operating point as a power-up of 40 us (design note on the CI time)
+optran 0 0 0 100n 40u 10u
 run
 let half = supply_level / 2
 

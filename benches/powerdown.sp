@@ -32,6 +32,9 @@ Sopen_lp  xopen.lp  0  release  0  lp_open_clamp
 
 .control
 set num_threads=1
+
+* operating point as a power-up of 40 us (design note on the CI time)
+optran 0 0 0 100n 40u 10u
 run
 let half = supply_level / 2
 

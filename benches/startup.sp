@@ -105,12 +105,8 @@ Vcrossing  crossing  0  {ramp * 3.0 / vdd}
 * KLU takes about a quarter less time than Sparse on the 10 us ramp, for the
 * same steps, but four times the Newton iterations on the 1 ms ramp, where
 * Sparse stays.
-* gmin stepping finds this bench's operating point at every corner but ff
-* and -40 C, in less time than the power-up of the other benches takes with
-* five copies, so the bench keeps it, with the transient of 100 us behind.
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
 if ramp < 1e-4
   option klu
 end

@@ -24,6 +24,9 @@ Xdut  vdd_ip 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 spindle_bias
 
 .control
 set num_threads=1
+
+* operating point as a power-up of 40 us (design note on the CI time)
+optran 0 0 0 100n 40u 10u
 tran 10n 160u 0 0.1u
 
 * settle_us runs from each edge to the last time any output was outside 1 %

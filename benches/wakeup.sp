@@ -43,9 +43,13 @@ Xramped   ramp_rail  0  ramped_drive  powered_bias
 * so the run ends 12 us after it.
 .tran 10n 32u 0 0.1u
 
-* KLU takes about a fifth less time than Sparse here, for the same steps
 .control
 set num_threads=1
+
+* operating point as a power-up of 40 us (design note on the CI time)
+optran 0 0 0 100n 40u 10u
+
+* KLU takes about a fifth less time than Sparse here, for the same steps
 option klu
 run
 let stop = time[length(time) - 1]

@@ -24,6 +24,7 @@ foreach {cell kind size} {
     sb_startup_pullup  pmos  {w 0.45 l 10}
     sb_startup_sense   nmos  {w 1    l 10}
     sb_startup_kick    nmos  {w 0.45 l 10}
+    sb_startup_inject  nmos  {w 0.45 l 3}
 } {
     device $cell sg13g2::sg13_hv_$kind [dict merge $size $common]
     save $cell
@@ -37,10 +38,12 @@ box values 0 0 0 0
 # ----------------------------------------------------------------------------
 
 # Device origin is the gate centre. Contacts sit at x = +-5.19, so every
-# strap first steps out to x = +-5.77, clear of the gate contact strip.
+# strap first steps out to x = +-5.77, clear of the gate contact strip. The
+# L 3 injectors have theirs at x = +-1.69.
 set pitch   1.6
 set column  13.0
 set contact 5.06
+set inject  1.56
 set strap   5.64
 set sense_y -5.9
 set kick_y  [list [expr {$sense_y - 2.2}] [expr {$sense_y - 4.4}]]
@@ -139,8 +142,8 @@ port_label vdd m1 -4.9 [expr {$tie_y - 0.13}] -3.9 [expr {$tie_y + 0.13}]
 # ----------------------------------------------------------------------------
 
 place sb_startup_sense $column $sense_y
-place sb_startup_kick  $column [lindex $kick_y 0]
-place sb_startup_kick  $column [lindex $kick_y 1]
+place sb_startup_inject $column [lindex $kick_y 0]
+place sb_startup_inject $column [lindex $kick_y 1]
 
 # drain of device 24 down to the sense drain
 set sense_x [expr {$column - $strap - 0.13}]
@@ -153,13 +156,13 @@ via_at via1 $sense_x [expr {$sense_y - 0.37}] {0.3 0.21} {0.2 0.29}
 set lowest [lindex $kick_y end]
 rect m2 [expr {$sense_x - 0.15}] [expr {$lowest + 0.205}] [expr {$sense_x + 0.15}] [expr {$sense_y - 0.3}]
 foreach y $kick_y {
-    rect m2 [expr {$sense_x - 0.15}] [expr {$y + 0.205}] [expr {$column - 4.5}] [expr {$y + 0.495}]
+    rect m2 [expr {$sense_x - 0.15}] [expr {$y + 0.205}] [expr {$column - 1.0}] [expr {$y + 0.495}]
 }
 
 # injector drains and the sense gate out to the left edge
 set edge [expr {$column - 9.0}]
 foreach name {pg pc} y $kick_y {
-    rect m1 $edge [expr {$y - 0.22}] [expr {$column - $contact}] [expr {$y + 0.04}]
+    rect m1 $edge [expr {$y - 0.22}] [expr {$column - $inject}] [expr {$y + 0.04}]
     port_label $name m1 $edge [expr {$y - 0.22}] [expr {$edge + 0.5}] [expr {$y + 0.04}]
 }
 rect m2 $edge [expr {$sense_y + 0.48}] [expr {$column - 4.5}] [expr {$sense_y + 0.77}]
@@ -179,7 +182,7 @@ rect hvpsc $ptap_left $ptap_foot $ptap_right $ptap_top
 
 rect m1 [expr {$column + $contact}] [expr {$sense_y - 0.3}] $ptap_right [expr {$sense_y - 0.04}]
 foreach y $kick_y {
-    rect m1 [expr {$column + $contact}] [expr {$y - 0.22}] $ptap_right [expr {$y + 0.04}]
+    rect m1 [expr {$column + $inject}] [expr {$y - 0.22}] $ptap_right [expr {$y + 0.04}]
 }
 
 set ptap_x [expr {($ptap_left + $ptap_right) / 2}]

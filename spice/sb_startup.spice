@@ -48,8 +48,8 @@ Xmns   sense  vr     vss  vss  sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68
 * pg alone is not enough, because pc sits near vdd in the zero state and the
 * cascodes would block the injected current. A strong injector holds pg down
 * near vr, so MN2 has no drain voltage and vr cannot reach the sense level.
-Xmni1  pg     sense  vss  vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; long, a kick of a few uA
-Xmni2  pc     sense  vss  vss  sg13_hv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; pulls the cascode gates
+Xmni1  pg     sense  vss  vss  sg13_hv_nmos w=0.45u l=3u  as=0.153p ad=0.153p ps=1.58u pd=1.58u ; L 3 for a quick kick after pd falls
+Xmni2  pc     sense  vss  vss  sg13_hv_nmos w=0.45u l=3u  as=0.153p ad=0.153p ps=1.58u pd=1.58u ; pulls the cascode gates
 
 * In power-down the sense node is held low, or the injectors would fight the
 * pg switch of the core with a few microamps.
