@@ -8,8 +8,9 @@
 .control
 set num_threads=1
 
-* operating point as a power-up of 40 us (design note on the CI time)
-optran 0 0 0 100n 40u 10u
+* Operating point as a power-up of 15 us. Each run settles the IP for 30 us
+* before the current is read (design note on the CI time).
+optran 0 0 0 100n 15u 5u
 
 * a failed operating point would leave the loop anywhere, so settle first
 foreach shift 0 -0.5

@@ -28,8 +28,9 @@ Xdriven   rail  0  pd_drive  powered_bias
 .control
 set num_threads=1
 
-* operating point as a power-up of 40 us (design note on the CI time)
-optran 0 0 0 100n 40u 10u
+* Operating point as a power-up of 15 us. The run itself settles the IP
+* before its first edge (design note on the CI time).
+optran 0 0 0 100n 15u 5u
 run
 let half = supply_level / 2
 

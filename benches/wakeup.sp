@@ -46,8 +46,9 @@ Xramped   ramp_rail  0  ramped_drive  powered_bias
 .control
 set num_threads=1
 
-* operating point as a power-up of 40 us (design note on the CI time)
-optran 0 0 0 100n 40u 10u
+* Operating point as a power-up of 15 us. The run itself settles the IP
+* before its first edge (design note on the CI time).
+optran 0 0 0 100n 15u 5u
 
 * KLU takes about a fifth less time than Sparse here, for the same steps
 option klu

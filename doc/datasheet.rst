@@ -88,10 +88,12 @@ The IP has twelve pins.
    * - pd
      - input
      - Power-down, a static CMOS level. High or open powers the IP down,
-       low runs it. A pull-up of about 0.2 uA, which flows only while the
-       pin is driven low, makes an open pin a power-down. The pin must
-       never rise above vdd, because the pull-up ends in a p+ drain in the
-       vdd n-well. Drive it from the IP's own supply.
+       low runs it. The pin enters through a Schmitt trigger with 0.29 to
+       0.37 V of hysteresis, so a slow or noisy level switches the IP once
+       each way. A pull-up of about 0.2 uA, which flows only while the pin
+       is driven low, makes an open pin a power-down. The pin must never
+       rise above vdd, because the pull-up ends in a p+ drain in the vdd
+       n-well. Drive it from the IP's own supply.
    * - out0 to out7
      - output
      - Current sinks. Each load draws its current from its own supply into
@@ -152,9 +154,12 @@ The figures of section 4 hold over these conditions.
      - 1 ms
      -
 
-The pd decode trips at 48 to 49 % of vdd: 1.465 V at ss and 3.0 V, 1.600 V
-at tt and 1.750 V at ff and 3.6 V, at -40 and 125 C alike (dc sweeps of
-sb_power alone, schematic). The lp levels leave margin to the decode's trip point, taken from the bank
+The pd trigger switches the IP down when pd rises through 1.62 to 1.97 V
+and wakes it when pd falls through 1.31 to 1.61 V, with a hysteresis of
+0.288 to 0.367 V, over the locked corners and the crossings at both
+temperature ends (dc sweeps of sb_power with its loads, schematic, ``make
+hold-thresholds``, record in ``doc/records/hold_thresholds.md``). At tt and
+27 C the levels are 1.816 and 1.474 V. The lp levels leave margin to the decode's trip point, taken from the bank
 and cascode blocks in the model bench: 1.46 V at slow_cold, 1.59 V at tt
 and 1.75 V at fast_hot. Process corners are the locked tt, slow_cold (ss,
 resistors and capacitors at their high-value corner, 3.0 V, -40 C) and
@@ -393,24 +398,27 @@ ramp length, so they run with the 10 us ramp only. Once the core runs the
 start-up draws 0.171 uA at tt and 27 C and at most 0.272 uA at any corner
 (fast_hot, -40 C), against the limit of 0.5 uA. On the 1 ms ramps every
 output has settled before the supply crosses 3.0 V, because the supply hold
-releases the IP at about 2.3 V at tt and 27 C.
+releases the IP at about 2.4 V at tt and 27 C.
 
 Below the specified range the core has no running state of its own, and a
 start-up that regulated it there would ring. A supply hold in sb_power keeps
 the IP powered down until the supply has cleared that band, and then the IP
-wakes as it does from pd. The hold trips at 1.59 V at ff and 125 C, 2.28 V at
-tt and 27 C and 2.71 V at ss and -40 C (dc sweeps of the hold alone,
-schematic), without hysteresis, so the IP also powers down when the supply
-falls below the same level. Its bias is cut while pd is high. The power-up
+wakes as it does from pd. The hold releases the IP at 1.68 V at ff and
+125 C, 2.37 V at tt and 27 C and 2.80 V at ss and -40 C, and powers it down
+again 29 to 38 mV of supply lower (dc sweeps of sb_power with its loads up
+and down, schematic, ``make hold-thresholds``). The highest release over the
+crossings is 2.82 V (sf, -40 C), and every falling threshold lies above the
+top of the ringing band at its corner, by 35 mV at least (fs, 125 C). The
+hold's bias is cut while pd is high. The power-up
 is monotonic: after an output first reaches half its final value, it never
 falls by more than 5 % of that value on the 1 ms ramps at any corner and
 temperature end. The largest fall is 1.64 % (fast_hot, -40 C, steps of at
 most 0.1 us; the sign-off run's steps of at most 1 us read 2.05 %), the
 overshoot of the wake-up once the hold lets go. A slow fall of the supply
-from vdd to 1.2 V in 1 ms cuts every output below 10 % at 2.70 V at
-slow_cold and 1.54 V at fast_hot, above the band at each, with no output
+from vdd to 1.2 V in 1 ms cuts every output below 10 % at 2.75 V at
+slow_cold and 1.59 V at fast_hot, above the band at each, with no output
 rising again by more than 0.18 % of its value (``make brownout``, drawn
-blocks extracted).
+blocks extracted, before the start-up injectors were shortened to L 3 um).
 
 .. figure:: startup.png
 
