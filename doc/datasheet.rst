@@ -57,8 +57,12 @@ Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
 layouts and sb_cascode, sb_power and the top cell from the schematic, in the
 sign-off run of the whole circuit (``signoff run
-signoff/spindle_bias.toml``, the last CI run on commit 1bf2d27, whose circuits
-are those of this release).
+signoff/spindle_bias.toml``) in the CI run of commit 1bf2d27. That circuit
+had the start-up's power-down cut at the top of its pull-up chain, longer
+injectors and a plain pd decode. The table of section 4 gives the figures of
+the present circuit, from the CI run of commit 00713e0, and the levels of
+the pd pin and of the supply hold come from ``make hold-thresholds`` on the
+present circuit.
 Figures marked *schematic* come from every block's SPICE netlist, and
 figures marked *model* from the Verilog-A model of section 11.
 
@@ -172,10 +176,11 @@ The table gives every row of the specification with its limit, its worst
 value over the corners where it applies, both ranges and all eight outputs,
 and where that value was found, then the rows that the project adds for the
 power-down pin, the power-up and the range changes (own row). The source is
-*extracted* for the sign-off run named in section 1. The 1 ms start-up runs
-of that run take steps of at most 1 us, which read the largest fall high;
-steps of at most 0.1 us give 1.64 % at the same corner (drawn blocks
-extracted).
+*extracted*, from the sign-off run of the whole circuit in the CI run of
+commit 00713e0. The 1 ms start-up runs take steps of at most 1 us, which
+read the largest fall high; on commit 1bf2d27 steps of at most 0.1 us gave
+1.64 % at fast_hot and -40 C where the sign-off run read 2.05 % (drawn
+blocks extracted).
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +215,7 @@ extracted).
      - 300 ppm/C (stretch 100)
      - 29.6 ppm/C
      - fast_hot
-     - extracted and schematic
+     - extracted
    * - Compliance, each output from 0.8 V to vdd
      - 1 %
      - 0.217 %
@@ -218,29 +223,29 @@ extracted).
      - extracted
    * - Mismatch of two 1 uA outputs, sigma
      - 1 %
-     - 0.612 % (schematic 0.535 %)
+     - 0.686 %
      - tt, 40 samples
      - extracted
    * - Quiescent current, outputs excluded
      - 80 uA
-     - 52.86 uA
+     - 52.87 uA
      - tt, 3.3 V, both ranges
      - extracted
    * - Start-up, vdd crossing 3.0 V to 90 %
      - 20 us
-     - 8.45 us
+     - 5.52 us
      - slow_cold, 10 us ramp, -40 C
      - extracted
    * - Start-up current once the core runs
      - 0.5 uA
      - 0.272 uA
-     - fast_hot, -40 C
+     - fast_hot, 1 ms ramp, -40 C
      - extracted
    * - Wake-up, pd falling through vdd/2 to every output within 90 to
        110 %
      - 10 us
-     - 8.17 us
-     - slow_cold, 125 C
+     - 5.26 us
+     - slow_cold, -40 C
      - extracted
    * - Phase margin of the core loop
      - 60 deg
@@ -249,12 +254,12 @@ extracted).
      - extracted
    * - Model against transistors
      - 2 %
-     - 0.037 %
+     - 0.036 %
      - fast_hot
      - model and extracted
    * - Supply current with pd high, lp low, high or open (own row)
      - 0.1 uA
-     - 0.0054 uA
+     - 0.0049 uA
      - fast_hot
      - extracted
    * - Current of each output with pd high (own row)
@@ -265,19 +270,30 @@ extracted).
    * - Off time, pd rising through vdd/2 to every output below 1 % (own
        row)
      - 5 us
-     - 0.95 us
+     - 1.04 us
      - fast_hot
      - extracted
    * - Largest fall of an output after it first reached half its final
        value, 1 ms ramp (own row)
      - 5 %
-     - 2.05 % (1.64 % with finer steps)
+     - 2.66 %
      - fast_hot, -40 C
      - extracted
    * - lp settling, each lp edge to every output within 1 % (own row)
      - 20 us
-     - 6.09 us
+     - 6.08 us
      - slow_cold
+     - extracted
+   * - Crossings of down through vdd/2 while pd moves slowly with noise on
+       it (own row)
+     - exactly 2
+     - 2
+     - every corner
+     - extracted
+   * - Supply current while that pd rises (own row)
+     - 80 uA
+     - 69.3 uA
+     - fast_hot
      - extracted
 
 The stretch rows (supply change within 0.7 % and TC within 100 ppm/C) are

@@ -337,7 +337,8 @@ simulation. The cases of this step are covered as the table gives.
      - ``make hold-thresholds``: dc sweeps up and down at the locked
        corners and the crossings, both temperature ends, record in
        ``doc/records/hold_thresholds.md`` (rising 2.819 V at most, falling
-       35 mV above the band top at least); ``make brownout``.
+       35 mV above the band top at least); ``make brownout`` (cut at 2.75 V
+       at slow_cold and 1.59 V at fast_hot).
    * - W2
      - With the cut at the bottom of the chain, the planted fault that
        removes the sense node's hold device no longer shows: the cut
@@ -348,7 +349,7 @@ simulation. The cases of this step are covered as the table gives.
        pull-up's current flowing in power-down.
      - planted fault power_down_cut_gate_on_vss on the row
        power_down_current: 0.158 to 0.175 uA against 0.1 uA at the three
-       locked corners (``signoff sim ... powerdown`` on a patched copy).
+       locked corners (CI run of commit 00713e0).
    * - D1
      - pd moved slowly or with noise on it left the plain NOR and its short
        inverter at mid-level: 82 to 87 uA of supply at tt and fast_hot, and

@@ -139,7 +139,102 @@ about a minute about the 30-minute line, so the aim is not met; ci_time
 stands in the pending list. The startup run at fast_hot, 10 us ramp and
 -40 C is the first place to look.
 
-Status. Open.
+Summed run time. The wake-up and decode landing set a second aim beside the
+30 minutes: the sum of the run times of the whole circuit's configuration,
+rows and planted faults, as the run folders record them (from the command
+file that starts each run to the last file it writes), falls by a quarter
+against commit e5d9bb6, measured on one machine. Both sums below come from
+this session's machine. The sum of e5d9bb6 is 6928 s (rows
+5874 s, planted faults 1054 s), from ``signoff run -j 6`` on a
+clone while other simulations shared the machine (load 0.7 before, 7.2
+after, 7 to 10 during the run). The sum of commit 00713e0 is 9225 s (rows 6566 s,
+planted faults 2660 s), from the clean-clone CI run below, which had
+the machine to itself. The ratio is 1.33, so the aim is not met.
+
+Changes to the benches, none to a limit or a copy:
+
+- The 10 us start-up runs use KLU in place of Sparse, which took about a
+  quarter less time for the same Newton iterations; the 1 ms runs keep
+  Sparse, where KLU took four times the iterations (21,803 against 5,053 at
+  tt and -40 C). Both ramps run 30 us past their end in place of 60 us.
+- Every copy of the wakeup bench wakes at 20 us in place of 30 us, and the
+  run ends 12 us after the edge in place of 15 us; the bench uses KLU (about
+  a fifth less time). At slow_cold and -40 C the figures moved by 0.02 us.
+- The benches whose operating point is found once (iout, mismatch, iq,
+  toggle, powerdown, pd_slow, wakeup) take it as a power-up: ngspice's
+  transient operating point with its sources ramped, 40 us with a 10 us
+  ramp, or 15 us with a 5 us ramp where the run settles the IP before its
+  first edge. The other benches keep gmin and source stepping, because with
+  the power-up as the only method every point of a dc sweep was solved as a
+  transient, and with the direct iteration left on the first point of the
+  low-power supply sweep converged into the zero-current state.
+
+Cause of the miss. The Schmitt trigger on pd and the hysteresis of the
+supply hold are folds for gmin and source stepping, which follow a
+continuous path and stop where it turns back. With the decode of this
+landing, gmin and source stepping fail on most operating points of the whole
+circuit. In a run of the configuration before the power-up above, every
+iout and tc run, two of the three line runs, the compliance run and 17 of
+the first 22 mismatch samples fell back to the transient operating point of
+100 us, against 2 of 40 samples on commit e5d9bb6. sb_power alone converges at every corner, so the fold comes
+from the decode together with the switches it drives. A trigger with only
+one of its two feedback pairs let gmin stepping converge on 6 of 10 scratch
+operating points; this was not pursued, because it did not make the
+convergence dependable. The power-up takes 15 to 20 s a mismatch sample
+against about 10 s for a converged gmin stepping and 40 s for the fallback.
+The model bench and its two planted faults keep gmin stepping and its
+fallback, and take 1630 s of the sum, against 851 s before. A power-up as
+the fallback of the dc sweeps was tried on the model bench's deck with held
+outputs at tt: after a transient operating point with ramped sources, the
+dc sweeps that followed it in the same run gave every current and voltage as
+zero, so a ramped power-up is kept away from every bench with a dc sweep.
+
+The largest shares of the sum, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - e5d9bb6 (s)
+     - 00713e0 (s)
+   * - startup bench
+     - 2244
+     - 1615
+   * - wakeup bench
+     - 1915
+     - 1697
+   * - mismatch bench, 40 samples
+     - 469
+     - 702
+   * - model bench
+     - 365
+     - 583
+   * - powerdown bench
+     - 247
+     - 446
+   * - pd_slow bench
+     - 0
+     - 383
+   * - line, tc, iout, compliance and iq benches
+     - 479
+     - 980
+   * - model faults (model_vgs1_drift_dropped, rhigh_drawn_as_rppd_model)
+     - 486
+     - 1047
+   * - power-down faults (sense_not_held_in_power_down before, power_down_cut_gate_on_vss after)
+     - 388
+     - 609
+   * - schmitt_feedback_left_out
+     - 0
+     - 653
+
+The CI run of commit 00713e0 (clean clone, empty HOME, 8 cores, the machine
+to itself but for a few seconds of single-block runs, load 1.99 before and
+2.52 after) passed in 22 min 12 s, every configuration SIGNOFF
+PASS: whole circuit 1282 s (rows 844 s, planted faults 437 s).
+
+Status. Open. The CI run is inside the 30 minutes on this machine, and the
+summed run time is a third over that of e5d9bb6.
 
 History of the CI runs
 ======================
@@ -245,3 +340,22 @@ blocks' configurations one core each beside it. The times are wall times.
      - 81 s
      - 30 min 31 s, every configuration SIGNOFF PASS, over the 30 minutes:
        ``ci_time`` stands in ``signoff/pending``
+   * - CI run of the landing of commit e5d9bb6 (the same circuits and benches
+       as 037e9f1)
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - 29 min 32 s
+   * - CI run on commit 00713e0: the start-up's cut at the bottom of its
+       chain and shorter injectors, the pd trigger and the hold's
+       hysteresis, the pd_slow bench and its fault, KLU and shorter windows
+       in the start-up and wake-up benches, power-up operating points;
+       clean clone, empty HOME, the machine to itself but for a few
+       seconds of single-block runs (load 1.99 before, 2.52 after); rows
+       844 s, planted faults 437 s, 164 unit tests
+     - 21 min 22 s
+     - 32 s
+     - 47 s
+     - 57 s
+     - 22 min 12 s, every configuration SIGNOFF PASS

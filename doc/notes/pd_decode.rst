@@ -35,23 +35,24 @@ the inverters that follow are long and narrow:
      - nMOS 0.45/8, pMOS 0.45/4
      - a few uA at mid-level, 110 fF on down in about 20 ns
 
-The trigger's thresholds, measured in place with the real loads, are 1.65
-to 2.01 V rising and 1.34 to 1.64 V falling, 0.32 to 0.39 V apart over the
-corners. A mid-level pd draws about 2.9 uA at tt and 6.3 uA at ff, -40 C
-and 3.6 V. The decode takes 88 to 183 ns from a pd edge to down crossing
-vdd/2 on a wake-up and 59 to 142 ns on a power-down, slowest at ss and
-125 C.
+Dc sweeps of pd up and down on sb_power with its loads, at each corner's
+supply (``make hold-thresholds``), put the level at which down rises at 1.62
+to 1.97 V and the level at which it falls at 1.31 to 1.61 V, 0.288 to
+0.367 V apart, over the locked corners and the crossings at both temperature
+ends. Scratch runs of sb_power with its loads gave a mid-level pd about
+2.9 uA of supply current at tt and 6.3 uA at ff, -40 C and 3.6 V, and a
+decode delay from a pd edge to down crossing vdd/2 of 88 to 183 ns on a
+wake-up and 59 to 142 ns on a power-down, slowest at ss and 125 C.
 
 The pd_slow bench moves pd from vdd to vss and back, each way over 100 us,
 with 100 mV peak to peak at 1 MHz on it. down now crosses vdd/2 exactly
 twice at every locked corner, and the largest supply current while pd rises
-is 61.3 to 68.2 uA (``signoff sim signoff/spindle_bias.toml pd_slow
---corner tt``, and slow_cold and fast_hot, schematic of sb_power with the
-drawn blocks extracted). That peak is the charging of the switched lines at
-the moment down switches: just before it the current rises only from 54.1 to
-56.2 uA at tt. With the trigger's feedback devices left out, which is the
-planted fault schmitt_feedback_left_out, down crosses six times at each
-corner.
+is 61.5 to 69.3 uA (sign-off run of the CI run of commit 00713e0, schematic
+of sb_power with the drawn blocks extracted). In a scratch run at tt that
+peak was the charging of the switched lines at the moment down switches:
+just before it the current rose only from 54.1 to 56.2 uA. With the
+trigger's feedback devices left out, which is the planted fault
+schmitt_feedback_left_out, down crosses six times at each corner.
 
 Supply hold. The hold's output moves about 13 V per volt of supply at its
 trip, so a trigger on that node would give the supply only a few tens of
@@ -118,8 +119,11 @@ decode showed the step where the core takes over at 1.71 V at fast_hot and
 passives and 125 C, so the band has moved with the circuit since it was
 recorded. This was not traced further. With the hold in place the 1 ms
 ramps of the start-up bench stay monotonic at every corner and temperature
-end (ringing row), and the brown-out record below reads the behaviour on a
-falling supply.
+end (ringing row, 2.66 % at most), and a slow fall of the supply from vdd to
+1.2 V in 1 ms cuts every output below 10 % at 2.75 V at slow_cold and
+1.59 V at fast_hot with no output rising again by more than 0.18 % (``make
+brownout``, before the start-up injectors were shortened to L 3 um, records
+in ``doc/records/``).
 
 Status. Fixed. The pd_slow bench holds the switch count to exactly 2 and the
 supply peak to 80 uA at every locked corner in CI.

@@ -73,13 +73,17 @@ At -40 C pc already sits more than 0.5 V below vdd when pd falls. The
 switched cascode line vcn_sw reaches 90 % of its final value about 3 us
 after out0 has settled, before and after the move, because the sinks'
 current depends little on their cascode gate once they are in saturation.
-Figure 1 shows the waveforms at 125 C.
+On commit 00713e0, with the shorter injectors and the pd trigger described
+below, the same run at 125 C gives down at 0.25 us, the sense node at
+0.31 us, pg at 0.50 us, pc at 0.33 us, vcn_sw at 5.96 us and out0 at
+2.86 us (``make wakeup-path``). Figure 1 shows that circuit against the one
+before the move.
 
 .. figure:: ../wakeup_path.png
 
    Figure 1. pd and down, the sense node, pg and pc, vcn_sw and out0 after
-   pd falls, slow_cold and 125 C, before (dashed) and after (solid) the cut
-   moved.
+   pd falls, slow_cold and 125 C, on commit e5d9bb6 (dashed) and on commit
+   00713e0 (solid).
 
 Wake-up after the move, every copy of the wakeup bench, in us (``signoff sim
 signoff/spindle_bias.toml wakeup``, drawn blocks extracted, with the decode
@@ -132,10 +136,105 @@ of that commit, before the Schmitt trigger on pd):
      - 2.84
 
 The worst, 5.64 us for the copy whose pd pulsed high for 0.5 us at slow_cold
-and -40 C, misses the aim of 5 us by 0.64 us and meets the limit of 10 us.
-At that corner the start-up hands over within about 0.5 us, and the rest is
-the core and the bank lines settling. The figures of the sign-off run, with
-the Schmitt trigger on pd, are in the README.
+and -40 C, missed the aim of 5 us by 0.64 us. At that corner the core has
+settled (vr, pg, pc, icas and vcn) 1.5 us after the edge for the full-rate
+copy and 2.0 us for the pulsed one. The rest is vcn_sw rising through the
+1.6 MOhm filter of the range switch, which the switched nine tenths of each
+output follow. The pulsed copy turns on 0.4 to 0.5 us later, because its
+sense node rises more slowly. Only a harder kick of the core moves that part
+of the time, so the injectors were tried shorter in scratch runs of the
+extracted blocks at slow_cold and -40 C, with the largest fall of the 1 ms
+ramp at fast_hot and -40 C beside them:
 
-Status. Fixed for the limit. The aim of 5 us is not met at slow_cold and
--40 C.
+.. list-table::
+   :header-rows: 1
+
+   * - Injectors (W 0.45 um)
+     - full (us)
+     - pulsed (us)
+     - largest fall, 1 ms ramp (%)
+   * - pg and pc at L 10 um
+     - 5.16
+     - 5.66
+     - 2.21
+   * - pc at L 3 um
+     - 5.09
+     - 5.49
+     - 2.18
+   * - pg at L 5 um, pc at L 3 um
+     - 4.61
+     - 5.01
+     - 2.43
+   * - pg at L 3 um
+     - 4.55
+     - 4.95
+     - 2.61
+   * - pg and pc at L 3 um
+     - 4.47
+     - 4.87
+     - 2.58
+
+Both injectors are now L 3 um. The kick that shortens the wake-up also
+deepens the fall after the hold lets go on a 1 ms ramp, which stays well
+inside its 5 % row. The start-up configuration of the drawn start-up passed
+with the new cell (DRC, LVS, its rows and its planted fault).
+
+With the pd trigger added as well, the sign-off run of the CI run of commit
+00713e0 (drawn blocks extracted) gives these wake-up times, in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - full
+     - low
+     - open
+     - pulsed
+     - ramped
+   * - slow_cold, 125 C
+     - 3.05
+     - 3.15
+     - 3.85
+     - 3.15
+     - 3.05
+   * - slow_cold, -40 C
+     - 4.56
+     - 2.46
+     - 5.26
+     - 4.86
+     - 4.56
+   * - tt, -40 C
+     - 3.44
+     - 2.14
+     - 4.04
+     - 3.74
+     - 3.44
+   * - tt, 125 C
+     - 2.55
+     - 2.85
+     - 3.05
+     - 2.35
+     - 2.55
+   * - fast_hot, -40 C
+     - 2.55
+     - 1.85
+     - 3.05
+     - 2.65
+     - 2.55
+   * - fast_hot, 125 C
+     - 2.00
+     - 2.50
+     - 2.50
+     - 1.70
+     - 2.00
+
+The worst, 5.26 us at slow_cold and -40 C against 8.17 us before the move,
+misses the aim of 5 us by 0.26 us. With the trigger the copy with lp open
+wakes 0.5 to 0.7 us after the copy driven low, where before it woke with it;
+the decode's slower edge on down is a likely cause, but this was not
+traced. Bypassing the vcn_sw
+filter while the IP wakes would shorten the rest, but it touches the lp
+settling and overshoot of sb_cascode and was not tried.
+
+Status. Fixed for the limit, with 4.7 us of margin. The aim of 5 us is not
+met at slow_cold and -40 C.

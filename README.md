@@ -39,64 +39,57 @@ Verilog-A model.
 Each figure is the worst value over the corners where the row applies, both
 ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
 (ss, resistors and capacitors wcs, 3.0 V, -40 C) and fast_hot (ff, bcs,
-3.6 V, 125 C). Two runs of commit 1bf2d27 give the two columns:
+3.6 V, 125 C). The Extracted column comes from `signoff run
+signoff/spindle_bias.toml` in the CI run of commit 00713e0, with sb_core,
+sb_startup and sb_bank simulated from the C-only extraction of their drawn
+layouts and sb_cascode, sb_power and the top cell from the schematic.
+`signoff` labels these rows "met on the schematic", because two blocks and
+the top cell have no layout yet; the three drawn blocks are extracted all the
+same. The column Before gives the same run on commit 1bf2d27, before the
+power-down cut of the start-up moved, the Schmitt trigger on pd and the
+hysteresis of the supply hold. The whole schematic set was not run again on
+this circuit; its last figures, of commit 1bf2d27, stand in this file as it
+was on commit e5d9bb6. The model rows compare the Verilog-A model with
+the transistors (section 11 of the datasheet); the model has no pd pin yet,
+and its bench drives pd low.
 
-- Schematic: `signoff sim signoff/spindle_bias.toml iout line tc compliance
-  mismatch iq startup loop model powerdown wakeup toggle --schematic`, every
-  block from its SPICE netlist, with the top cell's wire loads between
-  blocks.
-- Extracted: `signoff run signoff/spindle_bias.toml` in the last CI run,
-  with sb_core, sb_startup and sb_bank simulated from the C-only extraction
-  of their drawn layouts, and sb_cascode, sb_power and the top cell from the
-  schematic. `signoff` labels these rows "met on the schematic", because
-  two blocks and the top cell have no layout yet; the three drawn blocks are
-  extracted all the same.
-
-The extraction is C-only, so the dc rows (current, ratio, supply change,
-TC, compliance, quiescent current) move only in their fourth or fifth digit,
-while the transients are slower extracted: start-up 7.15 to 8.45 us,
-wake-up 7.66 to 8.17 us, lp settling 5.07 to 6.09 us and the off time 0.14
-to 0.95 us. The Where column is that of the extracted figure. The model
-rows compare the Verilog-A model with the transistors
-(section 11 of the datasheet); the model has no pd pin yet, and its bench
-drives pd low.
-
-| Row | Limit | Schematic | Extracted | Where |
+| Row | Limit | Extracted | Where | Before |
 |---|---|---|---|---|
-| Full-rate current, typical | 9.7 to 10.3 uA | 9.842 uA | 9.842 uA | tt |
-| Full-rate current, corners | 7.5 to 12.5 uA | 9.124 to 10.663 uA | 9.124 to 10.663 uA | slow_cold, fast_hot |
-| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10015 | 0.10000 to 0.10015 | fast_hot worst |
-| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | 0.142 % | fast_hot |
-| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | 29.6 ppm/C | fast_hot |
-| Compliance, 0.8 V to VDD | 1 % | 0.217 % | 0.217 % | slow_cold |
-| Mismatch of two 1 uA outputs, sigma | 1 % | 0.535 % | 0.612 % | tt, 40 samples |
-| Quiescent current | 80 uA | 52.87 uA | 52.86 uA | tt, both ranges |
-| Start-up, crossing of 3.0 V to 90 % | 20 us | 7.15 us | 8.45 us | slow_cold, 10 us ramp, -40 C |
-| Start-up current once running | 0.5 uA | 0.272 uA | 0.272 uA | fast_hot, -40 C |
-| Wake-up, pd falling to 90 % | 10 us | 7.66 us | 8.17 us | slow_cold, 125 C |
-| Phase margin of the core loop | 60 deg | 89.1 deg | 89.1 deg | tt |
-| LU.b: N+ to the nearest substrate tie | 20 um | drawn only | 15.5 um | sb_core |
-| Wide-metal space margin, Metal1 to TopMetal2 | 0 um | drawn only | 0.050 um | sb_core, Metal2 |
-| Model agreement, output current at 0.8 V and above | 2 % | 0.013 % at tt and slow_cold; not measured at fast_hot (below) | 0.037 % | fast_hot |
-| Power-down supply current (own row) | 0.1 uA | 0.0071 uA | 0.0054 uA | fast_hot |
-| Output current in power-down (own row) | 10 nA | 0.57 nA | 0.70 nA | fast_hot |
-| Off time, pd rising to every output below 1 % (own row) | 5 us | 0.14 us | 0.95 us | fast_hot |
-| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 4.24 % (tt) | 2.05 % | fast_hot, 1 ms ramp, -40 C |
-| lp settling to 1 % (own row) | 20 us | 5.07 us | 6.09 us | slow_cold |
+| Full-rate current, typical | 9.7 to 10.3 uA | 9.842 uA | tt | 9.842 uA |
+| Full-rate current, corners | 7.5 to 12.5 uA | 9.124 to 10.663 uA | slow_cold, fast_hot | 9.124 to 10.663 uA |
+| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10015 | fast_hot worst | 0.10000 to 0.10015 |
+| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | fast_hot | 0.142 % |
+| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | fast_hot | 29.6 ppm/C |
+| Compliance, 0.8 V to VDD | 1 % | 0.217 % | slow_cold | 0.217 % |
+| Mismatch of two 1 uA outputs, sigma | 1 % | 0.686 % | tt, 40 samples | 0.612 % |
+| Quiescent current | 80 uA | 52.87 uA | tt, both ranges | 52.86 uA |
+| Start-up, crossing of 3.0 V to 90 % (aim 6 us) | 20 us | 5.52 us | slow_cold, 10 us ramp, -40 C | 8.45 us |
+| Start-up current once running | 0.5 uA | 0.272 uA | fast_hot, 1 ms ramp, -40 C | 0.272 uA |
+| Wake-up, pd falling to 90 % (aim 5 us) | 10 us | 5.26 us | slow_cold, -40 C | 8.17 us |
+| Phase margin of the core loop | 60 deg | 89.1 deg | tt | 89.1 deg |
+| LU.b: N+ to the nearest substrate tie | 20 um | 15.5 um | sb_core | 15.5 um |
+| Wide-metal space margin, Metal1 to TopMetal2 | 0 um | 0.050 um | sb_core, Metal2 | 0.050 um |
+| Model agreement, output current at 0.8 V and above | 2 % | 0.036 % | fast_hot | 0.037 % |
+| Power-down supply current (own row) | 0.1 uA | 0.0049 uA | fast_hot | 0.0054 uA |
+| Output current in power-down (own row) | 10 nA | 0.70 nA | fast_hot | 0.70 nA |
+| Off time, pd rising to every output below 1 % (own row) | 5 us | 1.04 us | fast_hot | 0.95 us |
+| Crossings of down on a slow, noisy pd (own row) | exactly 2 | 2 | every corner | not built |
+| Supply peak while a slow, noisy pd rises (own row) | 80 uA | 69.3 uA | fast_hot | not built |
+| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 2.66 % | fast_hot, 1 ms ramp, -40 C | 2.05 % |
+| lp settling to 1 % (own row) | 20 us | 6.08 us | slow_cold | 6.09 us |
 
-Two schematic figures need a word. The schematic run of the model bench at
-fast_hot stopped: the first point of the loaded temperature sweep, ff at
--40 C and 3.6 V, found no operating point, gmin and source stepping and the
-transient fallback all failing, with ngspice's own gmin factor as with the
-bench's factor of 3. The extracted runs of the same bench converge at every
-corner, so the model rows are met in sign-off; the schematic failure is not
-traced yet (design note on the model bench on the schematic at ff and
--40 C). The monotonic power-up figure of the schematic, 4.24 % at tt and
--40 C, is the largest fall read with the 1 ms runs' steps of at most 1 us;
-with steps of at most 0.1 us that schematic run stopped with a time step too
-small at 0.77 ms.
+The wake-up and start-up rows carry aims of 5 us and 6 us, about half their
+limits. The start-up aim is met. The wake-up aim is missed by 0.26 us, by
+the copy with lp open at slow_cold and -40 C (4.56 us with lp driven low),
+where the start-up hands over within about 0.5 us and the rest is the core
+and the bank lines settling (design note on the dead time in the wake-up). The
+mismatch figure moved from 0.612 to 0.686 % with the same 40 seeds. The
+devices added to sb_power change the netlist that the seeds are drawn on, so
+a seed need not fall on the same device; this was not traced device by
+device.
 
-The two mismatch figures come from the same 40 seeds drawn on different
+The two mismatch figures of commit 1bf2d27, schematic and extracted, came
+from the same 40 seeds drawn on different
 netlists: the extracted ones hold the dummy units too and list their devices
 in another order, so a seed need not fall on the same device. This was not
 traced device by device. A 300-sample run at tt on
@@ -107,21 +100,37 @@ mismatch-300`) gives 0.603 % (design note on the 300-sample mismatch run).
 The start-up row covers 10 us and 1 ms ramps at -40 and 125 C in both
 ranges, a copy with lp open through 1 TOhm on the 10 us ramp, and a start
 from the zero-current state at full supply with pg and pc clamped to vdd
-until 1.5 ns into the run. The
-supply hold in sb_power keeps the IP powered down until the supply has
-cleared the band where the core has no running state of its own (1.37 to
-1.91 V at tt), so the 1 ms ramps no longer ring: the monotonic power-up row
-holds the largest fall of any output after it first reached half its final
-value to 5 %. Before the hold that fall was 33 to 45 % (design note on the
-start-up ringing at low supply). The 1 ms runs take steps of at most 1 us,
-which read the fall high: 2.05 % at fast_hot and -40 C, against 1.64 % with
-steps of at most 0.1 us and 1.57 % with 0.03 us (drawn blocks extracted,
-design note on the CI time). `make brownout` lets the supply fall
-slowly through that band at slow_cold and fast_hot and keeps the record in
-`doc/records/`.
+until 1.5 ns into the run. The supply hold in sb_power keeps the IP powered
+down until the supply has cleared the band where the core has no running
+state of its own (1.37 to 1.91 V over the corners), so the 1 ms ramps no
+longer ring: the monotonic power-up row holds the largest fall of any output
+after it first reached half its final value to 5 %. Before the hold that
+fall was 33 to 45 % (design note on the start-up ringing at low supply). The
+1 ms runs take steps of at most 1 us, which read the fall high (2.05 %
+against 1.64 % with steps of at most 0.1 us at fast_hot and -40 C, on
+commit 1bf2d27, design note on the CI time). Most of the rise to the 2.66 %
+of this landing comes with the stronger start-up injectors, which kick the
+core harder when the hold lets go: scratch runs at fast_hot and -40 C gave
+2.21 % before them and 2.63 % after.
 
-The lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`)
-shows an overshoot of 2.35 % when lp falls and an undershoot of 0.99 % when
+The hold releases the IP at 2.37 V at tt and 27 C and 1.65 to 2.82 V over the
+locked corners and the crossings at both temperature ends, and powers it down
+again 29 to 38 mV of supply lower. Every falling threshold lies above the top
+of the ringing band at its corner, by 35 mV at least (fs, 125 C). The pd
+trigger switches the IP down at 1.62 to 1.97 V of pd and wakes it at 1.31 to
+1.61 V, 0.29 to 0.37 V apart (`make hold-thresholds`, dc sweeps of sb_power
+with its loads, record in `doc/records/hold_thresholds.md`; design note on
+the decode at mid-level). With pd moved from vdd to vss and back over 100 us
+each way with 100 mV at 1 MHz on it, down switches exactly twice at every
+corner and the supply peaks at 69.3 uA on the rising edge (pd_slow rows
+above). `make brownout` lets the supply fall slowly through the band at
+slow_cold and fast_hot and keeps the record in `doc/records/`: every output
+is below 10 % at 2.75 V at slow_cold and 1.59 V at fast_hot, and none rises
+again by more than 0.18 % (run before the start-up injectors were
+shortened).
+
+The lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`,
+commit 1bf2d27) shows an overshoot of 2.35 % when lp falls and an undershoot of 0.99 % when
 it rises with the drawn blocks extracted, and 2.9 % and 1.3 % on the
 schematic.
 
@@ -173,7 +182,7 @@ module and `signoff` installed):
 
 | Command | What it does |
 |---|---|
-| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. On a fresh clone of commit 1bf2d27 with an empty HOME and the machine to itself it took 12 min 1 s on 8 cores and exited 0; the mismatch bench, 40 samples on one core, took 719 s of it |
+| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. The benches with many runs get cores of their own (mismatch four, startup four, wakeup two), and the longest start first. On a fresh clone of commit 00713e0 with an empty HOME and the machine to itself it took 6 min 50 s on 8 cores, layouts and model included, and exited 0; the wakeup bench, the last to end, took 408 s of it (12 min 1 s on commit 1bf2d27, when the mismatch bench ran on one core) |
 | `bash .ci/run` | installs pytest and matplotlib, runs the unit tests, builds the layouts and checks their matching, compiles the model, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`, the project's test command. Other targets:
@@ -185,28 +194,29 @@ module and `signoff` installed):
 | `make pictures` | draws the layout pictures in `doc/` |
 | `make crossings` | the crossing record, outside CI (its last run took 34 min with `-j 3`, before the power-down pin) |
 | `make brownout` | a slow fall of the supply through the start-up band at slow_cold and fast_hot, outside CI, kept in `doc/records/` |
+| `make hold-thresholds` | the supply hold's rising and falling thresholds and the pd trigger's levels, dc sweeps of sb_power at the locked corners and the crossings, outside CI, kept in `doc/records/hold_thresholds.md` |
+| `make wakeup-path BEFORE=...` | the wakeup_trace bench at slow_cold and 125 C, drawn against a trace of an earlier circuit into `doc/wakeup_path.png` |
 | `make mismatch-300` | the mismatch row with 300 samples at tt, outside CI |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/spindle_bias.osdi` |
 | `make model-records` | the model over temperature in 1 C steps and supply from 2.7 V at each corner, with transistor points, kept in `doc/records/` |
 | `make curves` | runs the datasheet's benches and draws its curves in `doc/` (needs matplotlib) |
 
 `make signoff` runs the three drawn blocks' configurations, one core each,
-beside the whole circuit's on all eight, and prints the time of each. The
-blocks end within a minute, so three cores are shared only at the start.
+beside the whole circuit's on every core of the machine (`nproc`), and
+prints the time of each. The blocks end within a minute, so three cores are
+shared only at the start. The last CI run is in the table; the earlier ones
+are in the design note on the CI time.
 
 | Run | Whole circuit | sb_core | sb_startup | sb_bank | Whole CI run |
 |---|---|---|---|---|---|
-| Last run before the layout: schematic only, one configuration | | | | | 27 min 17 s |
-| First layout key (sb_core and sb_startup extracted), whole circuit alone on 4 cores, planted faults not caught then | 11 min 0 s | | | | not run |
-| CI run on commit bb52329: all three drawn, clean clone with an empty HOME, 8 cores | 14 min 42 s (6 cores) | 19 s | 25 s | 33 s | 14 min 58 s |
-| CI run on commit fdc4eff: the same, with the locked limits beside the clone | 17 min 40 s (6 cores) | 15 s | 21 s | 29 s | 17 min 52 s, SIGNOFF OPEN; drawn blocks SIGNOFF PASS |
-| CI run on commit 4f83939: the model bench at three corners, its six rows and two more faults added; for its first six minutes two other ngspice runs shared the machine | 25 min 16 s (6 cores) | 29 s | 40 s | 53 s | 25 min 54 s, every configuration SIGNOFF PASS |
-| CI run on commit cbccf88: the same; other work shared the machine. A clean clone with an empty HOME and the machine to itself took 15 min 25 s, whole circuit 893 s (Power-down pin with a defined wake-up time, a monotonic power-up, and range changes that settle, section 0) | 23 min 57 s (6 cores) | 20 s | 27 s | 36 s | 24 min 30 s, every configuration SIGNOFF PASS |
-| CI run on commit 07d03cc: the power-down pin, the supply hold, the powerdown, wakeup and toggle benches and a fifth planted fault; clean clone, empty HOME, the machine to itself (load average 0.93 before, 1.89 after) | 35 min 44 s (8 cores) | 33 s | 45 s | 69 s | 36 min 28 s, every configuration SIGNOFF PASS |
-| CI run on commit 7965605: 1 ms start-up runs with steps of at most 1 us, every wake-up copy waking at 30 us; the same conditions (load 1.05 before, 1.94 after) | 31 min 48 s | 39 s | 54 s | 73 s | 32 min 34 s, every configuration SIGNOFF PASS |
-| CI run on commit 2693d4b: the open copy of the powerdown bench clamped through the operating point, the model bench's decks side by side; the same conditions (load 0.69 before, 1.14 after) | 29 min 35 s | 42 s | 59 s | 79 s | 30 min 24 s, every configuration SIGNOFF PASS |
-| CI run on commit 1bf2d27: dynamic gmin stepping by a factor of 6 in the powerdown bench and of 3 in the model bench; the same conditions (load 1.50 before, 1.77 after); rows 1304 s, planted faults 385 s, 161 unit tests | 28 min 9 s | 41 s | 57 s | 78 s | 28 min 57 s, every configuration SIGNOFF PASS |
-| Last CI run, on commit 037e9f1: the same benches and circuits, a comment and a refactor of the model bench's range loop; the same conditions (load 1.59 before, 1.63 after); rows 1379 s, planted faults 401 s; every figure as on 1bf2d27 | 29 min 40 s | 44 s | 57 s | 81 s | 30 min 31 s, every configuration SIGNOFF PASS, over the 30 minutes: `ci_time` stands in `signoff/pending` |
+| CI run on commit 00713e0: clean clone, empty HOME, 8 cores, the machine to itself but for a few seconds of single-block runs (load 1.99 before, 2.52 after); rows 844 s, planted faults 437 s, 164 unit tests | 21 min 22 s | 32 s | 47 s | 57 s | 22 min 12 s, every configuration SIGNOFF PASS |
+
+The sum of the whole circuit's run times, as the run folders record them,
+rose from 6928 s on commit e5d9bb6 to 9225 s on commit 00713e0, where the
+aim was a cut of a quarter. The Schmitt trigger on pd and the hysteresis of
+the supply hold defeat ngspice's gmin and source stepping on most operating
+points of the whole circuit (design note on the CI time). `ci_time` stands
+in `signoff/pending`.
 
 ## Sign-off
 
@@ -225,7 +235,7 @@ OPEN means that everything that failed is on the pending list,
 | `model/` | the Verilog-A model |
 | `plots/` | the scripts that draw the datasheet's curves |
 | `layout/` | one Magic Tcl script a drawn block, their shared procedures, the matching checks with their reader of Magic's extraction, the rules script and the picture script |
-| `crossings/` | the configurations of the crossing and brownout records, kept outside CI |
+| `crossings/` | the configurations of the crossing, brownout and hold-threshold records, kept outside CI |
 | `measure/` | box TC, supply change and the ringing of a power-up from raw files |
 | `tests/` | pytest tests, `cases/` self-written inputs, `faults/` planted faults |
 | `signoff/` | the whole circuit's configuration, the drawn blocks' configurations, the copied limits file and the pending list |
