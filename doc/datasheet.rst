@@ -434,7 +434,7 @@ overshoot of the wake-up once the hold lets go. A slow fall of the supply
 from vdd to 1.2 V in 1 ms cuts every output below 10 % at 2.75 V at
 slow_cold and 1.59 V at fast_hot, above the band at each, with no output
 rising again by more than 0.18 % of its value (``make brownout``, drawn
-blocks extracted, before the start-up injectors were shortened to L 3 um).
+blocks extracted, on the circuit of commit 00713e0).
 
 .. figure:: startup.png
 

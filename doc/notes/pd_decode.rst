@@ -122,8 +122,8 @@ ramps of the start-up bench stay monotonic at every corner and temperature
 end (ringing row, 2.66 % at most), and a slow fall of the supply from vdd to
 1.2 V in 1 ms cuts every output below 10 % at 2.75 V at slow_cold and
 1.59 V at fast_hot with no output rising again by more than 0.18 % (``make
-brownout``, before the start-up injectors were shortened to L 3 um, records
-in ``doc/records/``).
+brownout`` on the circuit of commit 00713e0, records in
+``doc/records/``).
 
 Status. Fixed. The pd_slow bench holds the switch count to exactly 2 and the
 supply peak to 80 uA at every locked corner in CI.
