@@ -126,8 +126,8 @@ corner and the supply peaks at 69.3 uA on the rising edge (pd_slow rows
 above). `make brownout` lets the supply fall slowly through the band at
 slow_cold and fast_hot and keeps the record in `doc/records/`: every output
 is below 10 % at 2.75 V at slow_cold and 1.59 V at fast_hot, and none rises
-again by more than 0.18 % (commit 81526fb, whose circuit is that of
-00713e0, drawn blocks extracted).
+again by more than 0.18 % (the circuit of commit 00713e0, drawn blocks
+extracted).
 
 The lp toggle run (`signoff sim signoff/spindle_bias.toml toggle --corner tt`,
 commit 1bf2d27) shows an overshoot of 2.35 % when lp falls and an undershoot of 0.99 % when
