@@ -229,10 +229,15 @@ With the pd trigger added as well, the sign-off run of the CI run of commit
      - 2.00
 
 The worst, 5.26 us at slow_cold and -40 C against 8.17 us before the move,
-misses the aim of 5 us by 0.26 us. With the trigger the copy with lp open
-wakes 0.5 to 0.7 us after the copy driven low, where before it woke with it;
-the decode's slower edge on down is a likely cause, but this was not
-traced. Bypassing the vcn_sw
+misses the aim of 5 us by 0.26 us, on the copy with lp open. That copy
+wakes 0.5 to 0.7 us after the copy driven low, where it woke with it in the
+runs before the trigger. Its lp floats in power-down, because the pull-down
+is biased from the core, and the operating point now comes from a power-up,
+which leaves it where the ramp coupled it: 1.37 V at slow_cold and -40 C
+when pd falls, against vss in the dc operating point of the earlier runs
+(scratch run of the wakeup bench). The pull-down takes lp back to vss
+within 3 us, and vcn_sw lags the driven copy's while it does. A floating
+pin can rest anywhere in power-down, so the later figure is kept. Bypassing the vcn_sw
 filter while the IP wakes would shorten the rest, but it touches the lp
 settling and overshoot of sb_cascode and was not tried.
 
