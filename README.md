@@ -80,9 +80,10 @@ and its bench drives pd low.
 
 The wake-up and start-up rows carry aims of 5 us and 6 us, about half their
 limits. The start-up aim is met. The wake-up aim is missed by 0.26 us, by
-the copy with lp open at slow_cold and -40 C (4.56 us with lp driven low),
-where the start-up hands over within about 0.5 us and the rest is the core
-and the bank lines settling (design note on the dead time in the wake-up). The
+the copy with lp open at slow_cold and -40 C (4.56 us with lp driven low).
+That pin floats in power-down and rests at mid-level when pd falls, and the
+rest of the time is the core and the bank lines settling after the start-up
+has handed over (design note on the dead time in the wake-up). The
 mismatch figure moved from 0.612 to 0.686 % with the same 40 seeds. The
 devices added to sb_power change the netlist that the seeds are drawn on, so
 a seed need not fall on the same device; this was not traced device by
