@@ -45,12 +45,13 @@ other nine have their cascode gates on a line that ``lp`` pulls to vss, so
 the ratio of the two ranges is set by unit count with no switch in the
 current path.
 
-sb_power decodes the power-down pin ``pd`` into the lines down and down_n.
-In power-down the core's mirror gates go to vdd, the start-up is cut, and
-the cascode gate lines of both banks go to vss, so the outputs stop within
-a microsecond and the IP draws a few nA. A supply hold in the same block
-keeps the IP powered down while the supply is too low for the core to run on
-its own. Section 4 gives the power-down and wake-up figures and section 6
+sb_power decodes the power-down pin ``pd``, through a Schmitt trigger, into
+the lines down and down_n. In power-down the core's mirror gates go to vdd,
+the start-up's pull-up is cut at the bottom of its chain, and the cascode
+gate lines of both banks go to vss, so the outputs stop within about a
+microsecond and the IP draws a few nA. A supply hold in the same block, with
+a few tens of millivolts of hysteresis, keeps the IP powered down while the
+supply is too low for the core to run on its own. Section 4 gives the power-down and wake-up figures and section 6
 the power-up. The Verilog-A model of section 11 has no pd pin and no hold.
 
 Unless a figure says otherwise, it comes from the transistors with sb_core,
