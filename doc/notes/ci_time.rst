@@ -149,7 +149,10 @@ this session's machine. The sum of e5d9bb6 is 6928 s (rows
 clone while other simulations shared the machine (load 0.7 before, 7.2
 after, 7 to 10 during the run). The sum of commit 00713e0 is 9225 s (rows 6566 s,
 planted faults 2660 s), from the clean-clone CI run below, which had
-the machine to itself. The ratio is 1.33, so the aim is not met.
+the machine to itself. The ratio is 1.33, so the aim is not met. A second
+clean-clone CI run, of commit 7dfcfe0 with the same circuits and benches
+(load 0.46 before, 2.35 after), summed 8330 s (rows 5927 s, planted faults
+2403 s), a ratio of 1.20, and passed in 20 min 13 s.
 
 Changes to the benches, none to a limit or a copy:
 
@@ -359,3 +362,11 @@ blocks' configurations one core each beside it. The times are wall times.
      - 47 s
      - 57 s
      - 22 min 12 s, every configuration SIGNOFF PASS
+   * - CI run on commit 7dfcfe0: the circuits and benches of 00713e0;
+       clean clone, empty HOME, the machine to itself (load 0.46 before,
+       2.35 after); rows 763 s, planted faults 412 s, 164 unit tests
+     - 19 min 36 s
+     - 22 s
+     - 35 s
+     - 40 s
+     - 20 min 13 s, every configuration SIGNOFF PASS
