@@ -31,7 +31,6 @@ let supply = v(rail)
 let pin = v(xfull.pd)
 let edge = vecmax(time * (pin gt half))
 let after = time gt edge
-let length = time[length(time) - 1] - edge
 
 let event = after * (v(xfull.xip.down) lt half)
 let value = (vecmin(time + 1 - event) - edge) * 1e6

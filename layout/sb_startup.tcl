@@ -47,7 +47,7 @@ set inject  1.56
 set strap   5.64
 set sense_y -5.9
 set kick_y  [list [expr {$sense_y - 2.2}] [expr {$sense_y - 4.4}]]
-set cut_y   -3.6
+set top_y   -3.6
 set hold_y  -6.6
 
 proc row_y {row} { return [expr {$row * $::pitch}] }
@@ -79,12 +79,12 @@ for {set row 0} {$row < 12} {incr row} {
     place sb_startup_pullup 0 [row_y $row]
     place sb_startup_pullup $column [row_y $row]
 }
-place sb_startup_pullup 0 $cut_y
+place sb_startup_pullup 0 $top_y
 
 # device 0 to device 1 on the right, past the end of the tie
-jog 0 $cut_y 1
+jog 0 $top_y 1
 jog 0 0 1
-strap 0 1 $cut_y 0
+strap 0 1 $top_y 0
 
 # column A, device k to k+1: odd k on the left, even k on the right
 for {set k 1} {$k < 12} {incr k} {
@@ -126,15 +126,15 @@ for {set row 1} {$row < 12} {incr row} {
 # The well steps down around device 0 under column A only, and keeps
 # clear of the sense device.
 rect nwell -6.6 -3.4 [expr {$column + 6.6}] [expr {[row_y 11] + 1.3}]
-rect nwell -6.6 [expr {$cut_y - 1.4}] 6.6 -3.4
+rect nwell -6.6 [expr {$top_y - 1.4}] 6.6 -3.4
 
 set tie_y -2.0
 rect hvnsd -5.97 [expr {$tie_y - 0.2}] 4.97 [expr {$tie_y + 0.2}]
 rect hvnsc -5.9 [expr {$tie_y - 0.13}] 4.9 [expr {$tie_y + 0.13}]
 
 # source of device 0 up to the tie
-jog 0 $cut_y -1
-rect m1 [expr {-$strap - 0.26}] [expr {$cut_y - 0.22}] [expr {-$strap}] [expr {$tie_y + 0.13}]
+jog 0 $top_y -1
+rect m1 [expr {-$strap - 0.26}] [expr {$top_y - 0.22}] [expr {-$strap}] [expr {$tie_y + 0.13}]
 port_label vdd m1 -4.9 [expr {$tie_y - 0.13}] -3.9 [expr {$tie_y + 0.13}]
 
 # ----------------------------------------------------------------------------
@@ -213,7 +213,7 @@ rect m1 [expr {$hold_tap_x - 0.13}] [expr {$hold_y - 0.22}] [expr {-$contact}] [
 
 via_at via1 $hold_tap_x [expr {$hold_y - 0.09}] {0.3 0.21} {0.2 0.29}
 rect m2 [expr {$hold_tap_x - 0.18}] [expr {$hold_y - 0.235}] [expr {$hold_tap_x + 0.18}] [expr {[row_y 1] + 0.495}]
-foreach y [list $cut_y 0 [row_y 1]] {
+foreach y [list $top_y 0 [row_y 1]] {
     rect m2 [expr {$hold_tap_x - 0.18}] [expr {$y + 0.205}] -4.89 [expr {$y + 0.495}]
 }
 
