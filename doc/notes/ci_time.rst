@@ -152,7 +152,10 @@ planted faults 2660 s), from the clean-clone CI run below, which had
 the machine to itself. The ratio is 1.33, so the aim is not met. A second
 clean-clone CI run, of commit 7dfcfe0 with the same circuits and benches
 (load 0.46 before, 2.35 after), summed 8330 s (rows 5927 s, planted faults
-2403 s), a ratio of 1.20, and passed in 20 min 13 s.
+2403 s), a ratio of 1.20, and passed in 20 min 13 s. A third, of commit
+a3c86ab (a layout variable renamed, geometry unchanged; load 1.08 before,
+1.89 after), summed 8191 s (rows 5697 s, planted faults 2494 s), a ratio
+of 1.18, and passed in 20 min 18 s.
 
 Changes to the benches, none to a limit or a copy:
 
@@ -370,3 +373,12 @@ blocks' configurations one core each beside it. The times are wall times.
      - 35 s
      - 40 s
      - 20 min 13 s, every configuration SIGNOFF PASS
+   * - CI run on commit a3c86ab: the circuits and benches of 00713e0, a
+       layout variable renamed with the geometry unchanged; clean clone,
+       empty HOME, the machine to itself (load 1.08 before, 1.89 after);
+       rows 735 s, planted faults 446 s, 164 unit tests
+     - 19 min 42 s
+     - 19 s
+     - 28 s
+     - 39 s
+     - 20 min 18 s, every configuration SIGNOFF PASS

@@ -210,11 +210,11 @@ are in the design note on the CI time.
 
 | Run | Whole circuit | sb_core | sb_startup | sb_bank | Whole CI run |
 |---|---|---|---|---|---|
-| CI run on commit 7dfcfe0, the circuits and benches of 00713e0: clean clone, empty HOME, 8 cores, the machine to itself (load 0.46 before, 2.35 after); rows 763 s, planted faults 412 s, 164 unit tests | 19 min 36 s | 22 s | 35 s | 40 s | 20 min 13 s, every configuration SIGNOFF PASS |
+| CI run on commit a3c86ab, the circuits and benches of 00713e0 with a layout variable renamed (geometry unchanged): clean clone, empty HOME, 8 cores, the machine to itself (load 1.08 before, 1.89 after); rows 735 s, planted faults 446 s, 164 unit tests | 19 min 42 s | 19 s | 28 s | 39 s | 20 min 18 s, every configuration SIGNOFF PASS |
 
 The sum of the whole circuit's run times, as the run folders record them,
-rose from 6928 s on commit e5d9bb6 to 9225 s on commit 00713e0 and 8330 s
-on 7dfcfe0, where the aim was a cut of a quarter. The Schmitt trigger on pd and the hysteresis of
+rose from 6928 s on commit e5d9bb6 to 9225 s on commit 00713e0, 8330 s on
+7dfcfe0 and 8191 s on a3c86ab, where the aim was a cut of a quarter. The Schmitt trigger on pd and the hysteresis of
 the supply hold defeat ngspice's gmin and source stepping on most operating
 points of the whole circuit (design note on the CI time). `ci_time` stands
 in `signoff/pending`.
