@@ -239,6 +239,46 @@ to itself but for a few seconds of single-block runs, load 1.99 before and
 2.52 after) passed in 22 min 12 s, every configuration SIGNOFF
 PASS: whole circuit 1282 s (rows 844 s, planted faults 437 s).
 
+Second attempt. The wake-up and decode landing's changes above are the
+first attempt at the cut. The second, on the model with pd issue, tried the
+operating points and the solver of the longest runs, each change at one
+corner, before and after side by side on the same machine:
+
+- KLU in the pd_slow, powerdown and toggle benches, at tt: 82 s in place of
+  109 s, 84 s in place of 107 s and 35 s in place of 37 s of analysis time,
+  with the same time points and every figure to the last printed digit.
+  Adopted.
+- KLU in the model bench's loaded decks, at the three corners, both ranges:
+  gmin stepping failed on 4 of their 12 sweeps in place of 5 of 12 with
+  Sparse, not the same ones. The first points of these sweeps at -40 C
+  converge or fall back depending on the solver's path, as the gmin factors
+  did before. Not adopted.
+- The model bench's temperature sweeps run from 125 C down to -40 C:
+  5 of 6 converged by gmin stepping, and the one left (fast_hot, full rate)
+  fell back. Starting the sweeps at 25 C fell back at tt. Not adopted.
+- Nodesets of pd_n, pd_buf, down, down_n and hold at their running levels
+  in the loaded deck at tt did not keep the temperature sweep's first point
+  from falling back. With either the hold's hysteresis device or the
+  trigger's feedback pairs taken out of a scratch copy, gmin stepping
+  converged there in 7 s, so the fold comes from the two loops together;
+  the circuit was not changed for the simulator's sake.
+- A transient operating point of 20 us in place of 100 us for the model
+  bench's fallback: 58 s in place of 52 s at tt, because the time goes into
+  the first microseconds after the sources step; with source stepping left
+  out it stopped with a time step too small. Not adopted.
+- The wakeup bench with every copy held in power-down at the start and the
+  pulsed copy released at 1 us, so that gmin stepping finds the operating
+  point (it did, in 42 s against 90 s for the power-up): 233 s in place of
+  223 s at tt and -40 C, because the pulsed copy's first wake-up adds 580
+  time points, and the copy with lp open woke 0.57 us sooner from the
+  operating point's lp than from the power-up's. Not adopted.
+- A power-up of 20 us with a 5 us ramp in place of 40 us with a 10 us ramp
+  for the iout bench at slow_cold: 53 s in place of 61 s, with the full-rate
+  current 37 ppm lower (9.12333 against 9.12367 uA). The final Newton step
+  stops within reltol, so the figure depends on how settled the power-up
+  left the circuit. Not adopted, because it moves a signed-off figure for
+  13 % of a short run.
+
 Status. Open. The CI run is inside the 30 minutes on this machine, and the
 summed run time is a third over that of e5d9bb6.
 
