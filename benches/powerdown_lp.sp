@@ -34,7 +34,7 @@ optran 0 0 0 100n 15u 5u
 option klu
 run
 let half = supply_level / 2
-let asleep = (time gt 26u) * (time lt 40u)
+let asleep = (time gt 20u) * (time lt 40u)
 
 * Each copy is held to its own final currents, 12 us after pd falls, and to
 * the currents it ran at before pd rose. A failed meas keeps the value its
@@ -109,7 +109,8 @@ foreach copy to_low to_full
   echo "ratio_least = $&lowest"
   echo "ratio_greatest = $&highest"
 
-* outputs and supply after lp moved, while pd is still high
+* Outputs from 10 us after pd rose, lp edge included, and supply after lp
+* moved, while pd is still high
   let value = leak * 1e9
   echo "ioff_peak_na = $&value"
   let down = 1

@@ -171,6 +171,7 @@ def test_mismatch_histogram_refuses_a_sample_without_its_figure(tmp_path):
     ("mismatch.py", ["absent"]),
     ("toggle.py", ["absent/toggle.raw"]),
     ("startup.py", ["absent/startup.raw", "absent/startup.raw"]),
+    ("wakeup.py", ["absent/wakeup_trace.raw"]),
 ])
 def test_curves_refuse_a_missing_run(tmp_path, script, inputs):
     done = draw(script, *[tmp_path / name for name in inputs], tmp_path / "picture.png")
@@ -239,3 +240,37 @@ def test_wakeup_path_refuses_a_garbled_raw_file(tmp_path):
     done = draw("wakeup_path.py", before, after, tmp_path / "wakeup_path.png")
     assert done.returncode != 0
     assert "no vector v(vcn_sw)" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Wake-up curve
+# ----------------------------------------------------------------------------
+
+def test_wakeup_is_drawn(tmp_path):
+    trace = write_trace_run(tmp_path / "run" / "tt", 3.1)
+    done = draw("wakeup.py", trace, tmp_path / "wakeup.png")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "wakeup.png").stat().st_size > 10000
+
+
+@pytest.mark.parametrize("printed", ["", "tout0_us = nan\n", "tout0_us = failed\n"])
+def test_wakeup_refuses_a_run_without_its_time(tmp_path, printed):
+    trace = write_trace_run(tmp_path / "run" / "tt", 3.1)
+    (trace.parent / "run.log").write_text(printed)
+    done = draw("wakeup.py", trace, tmp_path / "wakeup.png")
+    assert done.returncode != 0
+    assert "no tout0_us" in done.stderr
+    assert not (tmp_path / "wakeup.png").exists()
+
+
+def test_wakeup_refuses_a_pd_that_never_falls(tmp_path):
+    trace = write_trace_run(tmp_path / "run" / "tt", 3.1)
+    lines = trace.read_text().splitlines()
+    start = lines.index("Values:") + 1
+    width = len(TRACE_NAMES) + 1
+    for point in range(start, len(lines), width):
+        lines[point + 1] = "\t3.000000e+00"
+    trace.write_text("\n".join(lines) + "\n")
+    done = draw("wakeup.py", trace, tmp_path / "wakeup.png")
+    assert done.returncode != 0
+    assert "pd does not fall" in done.stderr
