@@ -47,6 +47,12 @@ foreach copy to_low to_full
     quit 1
   end
 
+* pull-up current through the 1 kOhm of the pd drive, pd low
+  let pin_low = 1
+  meas tran pin_low avg v(x{$copy}.pd) from=8u to=10u
+  let value = pin_low / 1e3 * 1e6
+  echo "ipull_ua = $&value"
+
   let pin = v(x{$copy}.pd)
   let edge = vecmax(time * (pin gt half))
   if (edge lt 39u) or (edge gt 41u)
