@@ -122,6 +122,7 @@ curves: model
 	signoff sim $(MAIN_CONFIG) toggle --corner tt -j 1 --out $(CURVES)/toggle
 	signoff sim $(MAIN_CONFIG) startup --corner tt --at ramp=1e-5 --at temp=27 -j 1 --out $(CURVES)/startup_10us
 	signoff sim $(MAIN_CONFIG) startup --corner tt --at ramp=1e-3 --at temp=27 -j 1 --out $(CURVES)/startup_1ms
+	signoff sim $(MAIN_CONFIG) wakeup_trace --corner tt -j 1 --out $(CURVES)/wakeup_trace
 	python3 plots/model.py --temperature doc/model_temperature.png --supply doc/model_supply.png \
 	  --compliance doc/model_compliance.png --records $(CORNERS:%=doc/records/model_%.csv) \
 	  --curves $(CORNERS:%=$(CURVES)/model/spec/model/%/model_curves.csv)
@@ -129,6 +130,7 @@ curves: model
 	python3 plots/toggle.py $(CURVES)/toggle/spec/toggle/tt/toggle.raw doc/toggle.png
 	python3 plots/startup.py $(CURVES)/startup_10us/spec/startup/*/startup.raw \
 	  $(CURVES)/startup_1ms/spec/startup/*/startup.raw doc/startup.png
+	python3 plots/wakeup.py $(CURVES)/wakeup_trace/spec/wakeup_trace/tt/wakeup_trace.raw doc/wakeup.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
