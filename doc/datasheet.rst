@@ -51,21 +51,21 @@ the start-up's pull-up is cut at the bottom of its chain, and the cascode
 gate lines of both banks go to vss, so the outputs stop within about a
 microsecond and the IP draws a few nA. A supply hold in the same block, with
 a few tens of millivolts of hysteresis, keeps the IP powered down while the
-supply is too low for the core to run on its own. Section 4 gives the power-down and wake-up figures and section 6
-the power-up. The Verilog-A model of section 11 has no pd pin and no hold.
+supply is too low for the core to run on its own. Section 6 gives the
+power-up and section 7 the power-down and wake-up. The Verilog-A model of
+section 12 has no pd pin and no hold.
 
 Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
 layouts and sb_cascode, sb_power and the top cell from the schematic, in the
 sign-off run of the whole circuit (``signoff run
-signoff/spindle_bias.toml``) in the CI run of commit 1bf2d27. That circuit
-had the start-up's power-down cut at the top of its pull-up chain, longer
-injectors and a plain pd decode. The table of section 4 gives the figures of
-the present circuit, from the CI run of commit 00713e0, and the levels of
-the pd pin and of the supply hold come from ``make hold-thresholds`` on the
-present circuit.
-Figures marked *schematic* come from every block's SPICE netlist, and
-figures marked *model* from the Verilog-A model of section 11.
+signoff/spindle_bias.toml``) in the CI run of commit a3c86ab. Such figures
+are marked *extracted*. Figures marked *schematic* come from every block's
+SPICE netlist, and figures marked *model* from the Verilog-A model of
+section 12. A figure from any other run names its command and commit. The
+commits from a3c86ab to fc3abec change no circuit and no layout, and runs on
+fc3abec (``signoff sim`` of single benches) simulate the signed-off
+circuit.
 
 2 Pins
 ======
@@ -93,12 +93,12 @@ The IP has twelve pins.
    * - pd
      - input
      - Power-down, a static CMOS level. High or open powers the IP down,
-       low runs it. The pin enters through a Schmitt trigger with 0.29 to
-       0.37 V of hysteresis, so a slow or noisy level switches the IP once
-       each way. A pull-up of about 0.2 uA, which flows only while the pin
-       is driven low, makes an open pin a power-down. The pin must never
-       rise above vdd, because the pull-up ends in a p+ drain in the vdd
-       n-well. Drive it from the IP's own supply.
+       low runs it (section 7). The pin enters through a Schmitt trigger
+       with 0.29 to 0.37 V of hysteresis, so a slow or noisy level switches
+       the IP once each way. A pull-up of about 0.2 uA, which flows only
+       while the pin is driven low, makes an open pin a power-down. The pin
+       must never rise above vdd, because the pull-up ends in a p+ drain in
+       the vdd n-well. Drive it from the IP's own supply.
    * - out0 to out7
      - output
      - Current sinks. Each load draws its current from its own supply into
@@ -159,14 +159,11 @@ The figures of section 4 hold over these conditions.
      - 1 ms
      -
 
-The pd trigger switches the IP down when pd rises through 1.62 to 1.97 V
-and wakes it when pd falls through 1.31 to 1.61 V, with a hysteresis of
-0.288 to 0.367 V, over the locked corners and the crossings at both
-temperature ends (dc sweeps of sb_power with its loads, schematic, ``make
-hold-thresholds``, record in ``doc/records/hold_thresholds.md``). At tt and
-27 C the levels are 1.816 and 1.474 V. The lp levels leave margin to the decode's trip point, taken from the bank
-and cascode blocks in the model bench: 1.46 V at slow_cold, 1.59 V at tt
-and 1.75 V at fast_hot. Process corners are the locked tt, slow_cold (ss,
+The lp and pd levels leave margin to the trip points of their decodes. The
+lp decode trips at 1.45 V at slow_cold, 1.59 V at tt and 1.74 V at fast_hot
+(the bank and cascode blocks in the model bench, extracted sb_bank and
+schematic sb_cascode, CI run of commit a3c86ab). Section 7.1 gives the
+levels of the pd trigger. Process corners are the locked tt, slow_cold (ss,
 resistors and capacitors at their high-value corner, 3.0 V, -40 C) and
 fast_hot (ff, low-value corner, 3.6 V, 125 C).
 
@@ -176,12 +173,10 @@ fast_hot (ff, low-value corner, 3.6 V, 125 C).
 The table gives every row of the specification with its limit, its worst
 value over the corners where it applies, both ranges and all eight outputs,
 and where that value was found, then the rows that the project adds for the
-power-down pin, the power-up and the range changes (own row). The source is
-*extracted*, from the sign-off run of the whole circuit in the CI run of
-commit 00713e0. The 1 ms start-up runs take steps of at most 1 us, which
-read the largest fall high; on commit 1bf2d27 steps of at most 0.1 us gave
-1.64 % at fast_hot and -40 C where the sign-off run read 2.05 % (drawn
-blocks extracted).
+power-down pin, the power-up and the range changes (own row). Every figure
+is *extracted*, from the sign-off run of the whole circuit in the CI run of
+commit a3c86ab. The 1 ms start-up runs take steps of at most 1 us, which
+read the largest fall high (design note on the CI time).
 
 .. list-table::
    :header-rows: 1
@@ -303,12 +298,10 @@ to measure itself are met on the drawn blocks: every part of N+ outside an
 n-well lies within 15.5 um of a contacted substrate tie (LU.b, limit
 20 um), and the wide-metal spaces hold with a margin of 0.050 um or more.
 
-Across the crossings that the locked corners leave out (ss with
+The figures at the crossings that the locked corners leave out (ss with
 low-resistance passives, ff with high-resistance ones, sf, fs and tt with
-each passive corner, at -40 and 125 C and at 3.0 and 3.6 V), the full-rate
-current spans 7.82 to 12.41 uA and the start-up settles within 4.50 us
-(``make crossings``, schematic, commit a8ae7a1). The highest current, at ss
-with low-resistance passives and 125 C, is 0.7 % inside the 12.5 uA limit.
+each passive corner, at -40 and 125 C and at 3.0 and 3.6 V) come from the
+crossing record (design note on the crossings).
 
 5 Ranges and the lp pin
 =======================
@@ -318,48 +311,56 @@ high the nine switched units of each output turn off and the always-on unit
 carries one tenth. The decode is two long-channel inverters, so a slowly
 moving lp draws little crowbar current. The pull-down on lp has its gate on
 the cascode bias line, so it conducts only once the core runs. An open lp
-therefore means full rate once the core runs, and a copy of the start-up
-bench with lp open through 1 TOhm settled at full rate within 8.45 us of the
+therefore means full rate once the core runs, and the copy of the start-up
+bench with lp open through 1 TOhm settled at full rate within 5.52 us of the
 3.0 V crossing at every locked corner and temperature end (slow_cold,
 -40 C, the slowest copy of the start-up row).
 
 When lp changes, the switched cascode gates move through an rhigh filter of
 about 1.6 MOhm, and the full-rate outputs overshoot briefly when lp falls.
-The table gives the lp toggle run at the locked corners (``signoff sim
-signoff/spindle_bias.toml toggle --corner tt,slow_cold,fast_hot``,
-drawn blocks extracted, on commit 0028079). lp rises from 0 V to vdd at
-40 us and falls at 100 us, with 1 ns edges through 1 kOhm.
+In the toggle bench lp rises from 0 V to vdd at 40 us and falls at 100 us,
+with 1 ns edges through 1 kOhm. The settling time of an edge runs from the
+edge to the last moment at which any output was more than 1 % from the
+value it holds at the end of that half of the run. The overshoot, the
+undershoot and the ratio are read on out0. The table gives the toggle runs
+of the sign-off run at the locked corners (extracted).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Ratio after the toggle
-     - Overshoot when lp falls
+     - Settling after lp rises
      - Undershoot when lp rises
-     - Settling to 1 %, worst edge
+     - Settling after lp falls
+     - Overshoot when lp falls
    * - tt
      - 0.10002
+     - 3.11 us
+     - 0.98 %
+     - 5.01 us
      - 2.35 %
-     - 0.99 %
-     - 5.02 us
    * - slow_cold
      - 0.10000
-     - 0.65 %
+     - 3.46 us
      - 1.08 %
-     - 6.09 us
+     - 6.08 us
+     - 0.65 %
    * - fast_hot
      - 0.10015
-     - 7.25 %
+     - 2.60 us
      - 0.24 %
      - 3.57 us
+     - 7.25 %
 
-Every output is within 1 % of its final value no later than 20 us after
-either lp edge at every corner (the project's own row). The overshoot grows
-with temperature and with low-resistance passives. In the crossing record it
-reaches 13.2 % at tt with low-resistance passives, 125 C and 3.6 V, with an
-undershoot of at most 7.9 % (ss with low-resistance passives, -40 C). No row
-limits either. Figure 1 shows the toggle at tt.
+The project's own row holds every output within 1 % of its final value no
+later than 20 us after either lp edge at every corner. The overshoot grows
+with temperature and with low-resistance passives, and no row limits it or
+the undershoot. Their figures and the settling times at the crossings that
+the locked corners leave out come from the crossing record (design note on
+the crossings). Figure 1 shows the toggle at tt and 27 C (``signoff sim
+signoff/spindle_bias.toml toggle --corner tt`` on commit fc3abec,
+extracted, also run by ``make curves``).
 
 .. figure:: toggle.png
 
@@ -372,15 +373,19 @@ The core has a stable zero-current state, which the start-up leaves by
 pulling both mirror gate lines from one sense node. The specification's row
 holds every output within 90 to 110 % of its final value no later than
 20 us after vdd crosses 3.0 V, for 10 us and 1 ms ramps at both temperature
-ends, and the start-up's own current below 0.5 uA afterwards. The bench
-runs full-rate, low-power and open-lp copies on the ramp, and two copies
-started from the zero state at full vdd.
+ends, and the start-up's own current below 0.5 uA afterwards. The start-up
+bench drives pd low through 1 kOhm from the start of the ramp. It runs
+full-rate, low-power and open-lp copies on the ramp, and two copies started
+from the zero state at full vdd.
 
 The table gives the time from the 3.0 V crossing to the last output within
-90 to 110 % of its final value at tt and 27 C for each copy of the bench
-(``make curves``, extracted), and the worst over the locked corners and
-temperature ends from the sign-off run. A time of 0 means that every output
-had settled before the crossing.
+90 to 110 % of its final value, at tt and 27 C for each copy of the bench
+(``signoff sim signoff/spindle_bias.toml startup --corner tt --at
+ramp=1e-5 --at temp=27``, and ``--at ramp=1e-3`` for the 1 ms ramp, on
+commit fc3abec, extracted, also run by ``make curves``), and the worst over
+the locked corners and both temperature ends from the sign-off run
+(extracted). A time of 0 means that every output had settled before the
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -390,95 +395,438 @@ had settled before the crossing.
      - 1 ms ramp, tt
      - Worst, every corner
    * - full rate, ramped
-     - 4.36 us
+     - 2.38 us
      - 0
-     - 7.35 us (slow_cold, -40 C, 10 us ramp)
+     - 4.72 us (slow_cold, -40 C, 10 us ramp)
    * - low power, ramped
-     - 4.46 us
+     - 2.28 us
      - 0
-     - 5.85 us (slow_cold, -40 C, 10 us ramp)
+     - 3.51 us (slow_cold, 125 C, 10 us ramp)
    * - lp open through 1 TOhm, ramped
-     - 5.36 us
+     - 3.18 us
      - not run
-     - 8.45 us (slow_cold, -40 C)
-   * - full rate, from the zero state at 3.3 V
-     - 3.08 us
+     - 5.52 us (slow_cold, -40 C)
+   * - full rate, from the zero state at full vdd
+     - 2.67 us
      - not run
-     - 4.70 us (slow_cold, -40 C)
-   * - low power, from the zero state at 3.3 V
-     - 2.83 us
+     - 4.33 us (slow_cold, -40 C)
+   * - low power, from the zero state at full vdd
+     - 2.10 us
      - not run
-     - 3.40 us (slow_cold, 125 C)
+     - 2.63 us (slow_cold, 125 C)
 
 The copies started from the zero state and the open-lp copy depend on no
-ramp length, so they run with the 10 us ramp only. Once the core runs the
-start-up draws 0.171 uA at tt and 27 C and at most 0.272 uA at any corner
-(fast_hot, -40 C), against the limit of 0.5 uA. On the 1 ms ramps every
-output has settled before the supply crosses 3.0 V, because the supply hold
-releases the IP at about 2.4 V at tt and 27 C.
+ramp length, so they run with the 10 us ramp only. On the 1 ms ramps every
+copy settled before the crossing at every corner. Once the core runs the
+start-up draws 0.171 uA at tt and 27 C and 0.098 to 0.272 uA over the
+corners (the most at fast_hot and -40 C), against the limit of 0.5 uA.
 
 Below the specified range the core has no running state of its own, and a
 start-up that regulated it there would ring. A supply hold in sb_power keeps
 the IP powered down until the supply has cleared that band, and then the IP
-wakes as it does from pd. The hold releases the IP at 1.68 V at ff and
-125 C, 2.37 V at tt and 27 C and 2.80 V at ss and -40 C, and powers it down
-again 29 to 38 mV of supply lower (dc sweeps of sb_power with its loads up
-and down, schematic, ``make hold-thresholds``). The highest release over the
-crossings is 2.82 V (sf, -40 C), and every falling threshold lies above the
-top of the ringing band at its corner, by 35 mV at least (fs, 125 C). The
-hold's bias is cut while pd is high. The power-up
-is monotonic: after an output first reaches half its final value, it never
-falls by more than 5 % of that value on the 1 ms ramps at any corner and
-temperature end. The largest fall is 1.64 % (fast_hot, -40 C, steps of at
-most 0.1 us; the sign-off run's steps of at most 1 us read 2.05 %), the
-overshoot of the wake-up once the hold lets go. A slow fall of the supply
-from vdd to 1.2 V in 1 ms cuts every output below 10 % at 2.75 V at
-slow_cold and 1.59 V at fast_hot, above the band at each, with no output
-rising again by more than 0.18 % of its value (``make brownout``, drawn
-blocks extracted, on the circuit of commit 00713e0).
+wakes as it does from pd (section 7). The hold releases the IP at 2.37 V at
+tt and 27 C, 2.80 V at slow_cold and -40 C and 1.68 V at fast_hot and
+125 C, and powers it down again 30 to 38 mV of supply lower at the locked
+corners and both temperature ends (dc sweeps of sb_power with its loads up
+and down, schematic, ``signoff sim crossings/hold.toml hold_thresholds
+--corner tt`` and ``--corner slow_cold,fast_hot`` on commit fc3abec). Over
+the crossings the highest release is 2.82 V (sf, -40 C), and every falling
+threshold lies above the top of the ringing band at its corner, by 35 mV at
+least (fs, 125 C) (``make hold-thresholds``, schematic, record committed
+with commit 4044f52). The hold's bias is cut while pd is high.
+
+The power-up is monotonic: after an output first reaches half its final
+value, it never falls by more than 5 % of that value on the 1 ms ramps at
+any corner and temperature end (the project's own row). The table gives
+the largest fall of any output of the ramped full-rate and low-power copies
+in the sign-off run (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 ms ramp, full rate
+     - 1 ms ramp, low power
+     - 10 us ramp, full rate
+     - 10 us ramp, low power
+   * - tt, -40 C
+     - 1.62 %
+     - 0.58 %
+     - 1.40 %
+     - 0.01 %
+   * - tt, 125 C
+     - 0.02 %
+     - 0.07 %
+     - 0.02 %
+     - below 0.01 %
+   * - slow_cold, -40 C
+     - 0.86 %
+     - 1.01 %
+     - 0.72 %
+     - 0.01 %
+   * - slow_cold, 125 C
+     - 0.32 %
+     - 0.07 %
+     - 0.04 %
+     - below 0.01 %
+   * - fast_hot, -40 C
+     - 2.66 %
+     - 0.27 %
+     - 1.91 %
+     - 4.14 %
+   * - fast_hot, 125 C
+     - 0.02 %
+     - 0.07 %
+     - 0.02 %
+     - below 0.01 %
+
+No row applies on the 10 us ramps. The 1 ms runs take steps of at most
+1 us, which read the fall high (design note on the CI time). At tt and
+27 C the largest fall is 1.87 % on the 1 ms ramp and 1.15 % on the 10 us
+ramp, both at full rate (the runs of the first table). The largest fall is
+the overshoot of the wake-up once the hold lets go.
+
+A slow fall of the supply from vdd to 1.2 V in 1 ms cuts every output below
+10 % at 2.75 V at slow_cold and 1.59 V at fast_hot, above the band at each,
+with no output rising again by more than 0.18 % of its value (``make
+brownout``, drawn blocks extracted, records rerun with commit 11917d2 on
+the circuit of commit 00713e0, which a3c86ab keeps). Figure 2 shows the
+power-up at tt and 27 C on both ramps, from the runs of the first table.
 
 .. figure:: startup.png
 
-   Figure 2. Supply and out0 during power-up at tt, 10 us and 1 ms ramps.
+   Figure 2. Supply and out0 during power-up at tt and 27 C, 10 us and 1 ms
+   ramps.
 
-7 Temperature, supply and output voltage
+7 Power-down
+============
+
+A high level on pd, or an open pin, powers the IP down. The core, the
+start-up, the lp decode and the cascode lines of both banks are switched
+off, as section 1 describes, and the IP draws a few nA. When pd falls, the
+start-up pulls the core out of its zero-current state as it does after a
+power-up, and every output is back in its band within 5.3 us at every
+locked corner.
+
+7.1 The pd pin
+--------------
+
+pd enters sb_power through a Schmitt trigger. A pull-up of 24 long hv pMOS
+in series makes an open pin a power-down. It carries 0.178 uA at tt and
+27 C and 0.162 uA at slow_cold while pd is driven low (powerdown_lp bench
+of section 7.4), and none while pd is high, when both ends of the chain sit
+at vdd.
+
+The table gives the pd levels at which the decode switches, from dc sweeps
+of sb_power with its loads at the supply of each corner (schematic,
+``signoff sim crossings/hold.toml hold_thresholds --corner tt`` and
+``--corner slow_cold,fast_hot`` on commit fc3abec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - pd rising, IP powers down
+     - pd falling, IP wakes
+     - Hysteresis
+   * - tt
+     - 27 C
+     - 1.816 V
+     - 1.474 V
+     - 0.342 V
+   * - tt
+     - -40 C
+     - 1.835 V
+     - 1.479 V
+     - 0.356 V
+   * - tt
+     - 125 C
+     - 1.795 V
+     - 1.479 V
+     - 0.317 V
+   * - slow_cold
+     - -40 C
+     - 1.698 V
+     - 1.346 V
+     - 0.352 V
+   * - slow_cold
+     - 125 C
+     - 1.650 V
+     - 1.344 V
+     - 0.307 V
+   * - fast_hot
+     - -40 C
+     - 1.968 V
+     - 1.602 V
+     - 0.367 V
+   * - fast_hot
+     - 125 C
+     - 1.936 V
+     - 1.607 V
+     - 0.329 V
+
+Over the crossings at both temperature ends as well, the IP powers down as
+pd rises through 1.62 to 1.97 V and wakes as it falls through 1.31 to
+1.61 V, with 0.288 to 0.367 V of hysteresis (``make hold-thresholds``,
+schematic, record ``doc/records/hold_thresholds.md`` committed with commit
+4044f52, and sb_power has not changed since). Every level lies inside the
+input levels of section 3 at every supply from 3.0 to 3.6 V.
+
+7.2 Power-down current and off time
+-----------------------------------
+
+The powerdown bench runs three copies of the IP at full supply, with lp
+low, high and open, and raises pd at 5 us with a 1 ns edge through
+1 kOhm. The off time runs from pd rising through vdd/2 to the last output
+falling below 1 % of its running value. The supply and output currents
+are averaged from 35 to 40 us after the edge, while the output currents
+still decay slowly. The table gives the sign-off run at the locked corners
+(extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, worst of lp low, high, open
+     - Current of each output
+     - Off time, lp low
+     - Off time, lp high
+     - Off time, lp open
+   * - tt, 27 C
+     - 2.43 nA
+     - 0.078 to 0.180 nA
+     - 0.20 us
+     - 0.76 us
+     - 0.20 us
+   * - slow_cold, -40 C
+     - 2.13 nA
+     - 0.058 to 0.138 nA
+     - 0.19 us
+     - 0.70 us
+     - 0.19 us
+   * - fast_hot, 125 C
+     - 4.95 nA
+     - 0.545 to 0.702 nA
+     - 0.24 us
+     - 1.04 us
+     - 0.24 us
+
+The limits of the project's own rows are 0.1 uA, 10 nA and 5 us. In the
+1 uA range the outputs take longer to fall below 1 % of their smaller
+running value.
+
+7.3 Wake-up
+-----------
+
+The wakeup bench runs five copies of the IP. Three are held powered down at
+full supply, with lp low, high and open, and pd falls at 20 us with a 1 ns
+edge through 1 kOhm. The pulsed copy runs until pd rises for 0.5 us at
+19.5 us, and the ramped copy is held down through a supply ramp (section
+7.4). The wake-up time runs from pd falling through vdd/2 to the last
+moment at which any output was outside 90 to 110 % of its final value. The
+copy with lp open is held to the final currents of the copy with lp low,
+and a copy whose core is not running at the end fails. The table gives the
+wake-up times of the sign-off run at the locked corners and both
+temperature ends (extracted), read on steps of at most 0.1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lp low
+     - lp high
+     - lp open
+     - After a 0.5 us pd pulse
+     - pd held high through a 10 us ramp
+   * - tt, -40 C
+     - 3.44 us
+     - 2.14 us
+     - 4.04 us
+     - 3.74 us
+     - 3.44 us
+   * - tt, 125 C
+     - 2.55 us
+     - 2.85 us
+     - 3.05 us
+     - 2.35 us
+     - 2.55 us
+   * - slow_cold, -40 C
+     - 4.56 us
+     - 2.46 us
+     - 5.26 us
+     - 4.86 us
+     - 4.56 us
+   * - slow_cold, 125 C
+     - 3.05 us
+     - 3.15 us
+     - 3.85 us
+     - 3.15 us
+     - 3.05 us
+   * - fast_hot, -40 C
+     - 2.55 us
+     - 1.85 us
+     - 3.05 us
+     - 2.65 us
+     - 2.55 us
+   * - fast_hot, 125 C
+     - 2.00 us
+     - 2.50 us
+     - 2.50 us
+     - 1.70 us
+     - 2.00 us
+
+The limit is 10 us. The copy with lp open wakes last, 0.5 to 0.8 us after
+the copy with lp low, because its lp floats in power-down and the
+pull-down, which is biased from the core, takes it back to vss only after
+the core starts (design note on the wake-up path). Figure 3 shows a wake-up
+at tt and 27 C, where out0 is within 90 to 110 % of its final value from
+2.91 us after the edge (wakeup_trace bench, ``signoff sim
+signoff/spindle_bias.toml wakeup_trace --corner tt`` on commit fc3abec,
+extracted, also run by ``make curves``). That bench has one full-rate copy
+and times out0 alone.
+
+.. figure:: wakeup.png
+
+   Figure 3. pd and out0 through a wake-up at tt and 27 C.
+
+7.4 Mode changes
+----------------
+
+The table gives the changes of pd and lp that must end in a defined state,
+each with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Sequence
+     - Run
+     - Result
+   * - pd held high through a power-up
+     - wakeup bench, copy with pd following a 10 us supply ramp and
+       falling 10 us after the ramp ends (sign-off run, extracted)
+     - wakes in 2.00 to 4.56 us over the corners and temperature ends, in
+       the same time as the copy with lp low held down at full supply
+   * - pd pulse shorter than the wake-up time
+     - wakeup bench, running copy with pd high for 0.5 us (sign-off run,
+       extracted)
+     - the core runs at the end, and every output is in its band 1.70 to
+       4.86 us after the pulse ends
+   * - lp changed during power-down
+     - powerdown_lp bench (below)
+     - the new range holds from the wake-up on
+   * - pd low during a 10 us supply ramp
+     - start-up bench, pd driven low through 1 kOhm from the start of the
+       ramp, so that the supply hold releases the IP on the ramp
+       (sign-off run, extracted)
+     - every output in its band no later than 5.52 us after vdd crosses
+       3.0 V (section 6)
+   * - pd moving slowly with noise on it
+     - pd_slow bench (sign-off run, extracted)
+     - the IP switches exactly once each way at every corner
+
+The wakeup bench prints no supply current while the ramped copy is held
+down, so the power-down current of that case is taken from section 7.2,
+where a running IP is powered down. The start-up bench holds pd low through
+the whole ramp. A pd edge in the middle of the ramp has no run of its own.
+
+In the pd_slow bench pd rises from vss to vdd over 100 us, stays high for
+20 us and falls over 100 us, with a 1 MHz sine of 100 mV peak to peak on
+it, clipped to the supply. The decode's down line crosses vdd/2 exactly
+twice at every locked corner. While pd rises, the supply current peaks at
+68.5 uA at tt, 61.5 uA at slow_cold and 69.3 uA at fast_hot, against
+52.9, 48.9 and 57.3 uA running and the project's limit of 80 uA.
+
+The powerdown_lp bench runs two copies of the IP at full supply from a
+power-up with pd low. pd rises at 10 us and falls at 40 us, and lp moves at
+25 us, up on the copy that ran at full rate and down on the copy that ran
+at low power. Every edge takes 1 ns and passes 1 kOhm. The wake-up time is
+taken as in the wakeup bench, against each copy's own final currents, and
+the ratio is each output's final current over the current it carried
+before pd rose. The table gives the runs at tt and 27 C and at slow_cold
+and -40 C (``signoff sim signoff/spindle_bias.toml powerdown_lp --corner
+tt`` and ``--corner slow_cold`` on commit fc3abec, extracted). The bench
+has no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, full to low
+     - tt, low to full
+     - slow_cold, full to low
+     - slow_cold, low to full
+   * - Wake-up time
+     - 1.71 us
+     - 3.01 us
+     - 1.80 us
+     - 4.90 us
+   * - Final over running current, every output
+     - 0.10002
+     - 9.998
+     - 0.10001
+     - 9.997
+   * - Supply current with pd high, from 1 us after the lp edge
+     - 2.72 nA
+     - 2.74 nA
+     - 2.37 nA
+     - 2.40 nA
+   * - Largest output current from 10 us after pd rose, lp edge
+       included
+     - 12.7 nA
+     - 15.4 nA
+     - 16.1 nA
+     - 12.3 nA
+
+Each copy wakes in its new range, at the ratio of the toggle runs of
+section 5. The largest output current in power-down is the lp edge
+coupling into the outputs for about 2 ns. From 1 us after the edge out0 is
+below 0.5 nA in both copies (out0 in the run's raw file).
+
+8 Temperature, supply and output voltage
 ========================================
 
-Figure 3 gives the full-rate current of out0 over temperature at the three
+Figure 4 gives the full-rate current of out0 over temperature at the three
 locked corners, for the transistors and for the model fitted at each
 corner. The box-method TC of the transistors at full rate is 23.0 ppm/C at
 tt, 25.3 ppm/C at slow_cold and 29.6 ppm/C at fast_hot (the model bench's
-transistor runs, with the loads of the sign-off benches).
+transistor runs, with the loads of the sign-off benches, extracted). The
+curves were drawn by ``make curves`` and committed with commit 63bafe4, on
+the circuit before the pd trigger and the moved power-down cut, and were
+not drawn again on the present circuit.
 
 .. figure:: model_temperature.png
 
-   Figure 3. Full-rate output against temperature, transistors (points)
+   Figure 4. Full-rate output against temperature, transistors (points)
    and model (lines), model bench at each corner.
 
-Figure 4 gives the full-rate current against supply from 2.7 to 3.6 V. The
+Figure 5 gives the full-rate current against supply from 2.7 to 3.6 V. The
 lines are the model in 10 mV steps and the points are transistor runs
-(``make model-records``). Below 3.0 V the IP is outside its specified
+(``make model-records``, records and curve committed with commit 941556a,
+before the pd pin was added, and not run again since). Below 3.0 V the IP is outside its specified
 range. At 2.7 V the transistors' current was within 0.009 % of its 3.0 V
 value at every corner and in both ranges, and the model within 0.004 % of
 the transistors.
 
 .. figure:: model_supply.png
 
-   Figure 4. Full-rate output against supply, loaded outputs, model
+   Figure 5. Full-rate output against supply, loaded outputs, model
    records.
 
-Figure 5 gives out0 against its own voltage at slow_cold, the corner where
+Figure 6 gives out0 against its own voltage at slow_cold, the corner where
 the compliance row applies. The current is within 1 % of its value at
-vdd/2 from 0.25 V at slow_cold, 0.3 V at tt and 0.35 V at fast_hot (model
-bench, transistors). Above about 2.2 V the cascode's impact ionisation lifts
-the current, by 0.47 % at 3.3 V at tt and by 0.8 % at 3.6 V at fast_hot
-(model bench, transistors).
+vdd/2 from 0.25 V at slow_cold, 0.3 V at tt and 0.35 V at fast_hot. Above
+about 2.2 V the cascode's impact ionisation lifts the current, by 0.47 % at
+3.3 V at tt and by 0.80 % at 3.6 V at fast_hot. These figures come from the
+model bench's transistor sweeps (extracted). The curve was drawn by ``make
+curves`` and committed with commit 63bafe4, before the pd trigger.
 
 .. figure:: model_compliance.png
 
-   Figure 5. out0 against output voltage at slow_cold, both ranges.
+   Figure 6. out0 against output voltage at slow_cold, both ranges.
 
-8 Noise
+9 Noise
 =======
 
 The kit's rppd and rhigh carry their thermal noise in ngspice's .noise:
@@ -490,7 +838,8 @@ through a noiseless current meter, with the other outputs on their loads.
 
 The table gives the output current noise at tt (``signoff sim
 signoff/spindle_bias.toml noise --corner tt``, run by ``make curves``,
-extracted).
+extracted, figures and curve committed with commit 63bafe4, on the circuit
+before the pd trigger and the moved power-down cut).
 
 .. list-table::
    :header-rows: 1
@@ -519,19 +868,19 @@ extracted, on commit 1bf2d27).
 
 .. figure:: noise.png
 
-   Figure 6. Output current noise density of out0 at tt.
+   Figure 7. Output current noise density of out0 at tt.
 
-9 Mismatch
-==========
+10 Mismatch
+===========
 
 The mismatch row takes the sigma of the difference of out0 and out7 in the
 1 uA range, one output from each bank, from 40 fixed-seed samples at tt in
-every sign-off run: 0.598 % on the extracted blocks and 0.675 % on the
-schematic. The design budget was 0.72 % (two unit sinks 0.65 %, the two bank
+every sign-off run: 0.686 % on the extracted blocks. The design budget was 0.72 % (two unit sinks 0.65 %, the two bank
 references 0.2 %, the two pMOS legs 0.23 %).
 
 A run of the same bench with 300 samples at tt (``make mismatch-300``,
-seeds 1 to 300, extracted) gives a sigma of 0.603 % with a mean of
+seeds 1 to 300, extracted, committed with commit 941556a, before the pd pin
+was added, and not run again since) gives a sigma of 0.603 % with a mean of
 -0.033 % and single samples from -1.83 to +1.77 %. An earlier 300-sample
 run on the schematic, before any block was drawn, gave 0.639 % (design note
 on the 300-sample mismatch run). The limit applies to sigma, and 24 of the
@@ -539,9 +888,9 @@ on the 300-sample mismatch run). The limit applies to sigma, and 24 of the
 
 .. figure:: mismatch.png
 
-   Figure 7. Difference of out0 and out7 at 1 uA, 300 samples at tt.
+   Figure 8. Difference of out0 and out7 at 1 uA, 300 samples at tt.
 
-10 Layout
+11 Layout
 =========
 
 sb_core, sb_startup and one sb_bank are drawn by Magic Tcl scripts, each
@@ -573,20 +922,20 @@ not drawn yet, so the IP has no macro layout and no LEF.
 
 .. figure:: layout_sb_core.png
 
-   Figure 8. sb_core.
+   Figure 9. sb_core.
 
 .. figure:: layout_sb_bank.png
 
-   Figure 9. sb_bank.
+   Figure 10. sb_bank.
 
 .. figure:: layout_sb_startup.png
 
-   Figure 10. sb_startup.
+   Figure 11. sb_startup.
 
-11 Verilog-A model
+12 Verilog-A model
 ==================
 
-11.1 Equations
+12.1 Equations
 --------------
 
 ``model/spindle_bias.va`` is one module, ``spindle_bias``, with the pins of
@@ -622,7 +971,7 @@ are kept in ``doc/records``.
    ...
    .endc
 
-11.2 Parameters
+12.2 Parameters
 ---------------
 
 The model bench (``benches/model.py``) takes every parameter at each corner
@@ -786,9 +1135,9 @@ model cards in ``doc/records``).
      - 5.2559
 
 The model also takes tnom = 27 C and vdd_nom = 3.3 V, and vdd_on = 2.0 V
-and vdd_on_width = 0.1 V, which are not fitted (section 11.5).
+and vdd_on_width = 0.1 V, which are not fitted (section 12.5).
 
-11.3 Agreement
+12.3 Agreement
 --------------
 
 At each corner the bench runs the whole circuit and the model over the same
@@ -869,7 +1218,7 @@ through the block runs, to 11.16 uA at tt. Dropping the temperature terms
 of Vgs1 in the Verilog-A moves its box TC by 34 to 105 ppm/C from the
 transistors' over the corners. Both were caught in the last CI run.
 
-11.4 Records
+12.4 Records
 ------------
 
 ``make model-records`` runs the fitted model at each corner over
@@ -897,7 +1246,7 @@ points include 2.7 V, below the range that the supply term was fitted on.
      - 0.037 %
      - 0.0028 %
 
-11.5 Limits of the model
+12.5 Limits of the model
 ------------------------
 
 The model is a dc and continuous-time description. It has no capacitance,
@@ -910,7 +1259,7 @@ temperature dependence is not modelled. Its knee follows the transistors
 within 1 % from 0.2 V and within about 3 % below. The quiescent current and
 the lp pull-down are scaled with the core current from one operating point.
 
-12 Verification
+13 Verification
 ===============
 
 The table gives the commands that produced the figures of this datasheet.
@@ -921,15 +1270,24 @@ The table gives the commands that produced the figures of this datasheet.
    * - Command
      - Figures
    * - ``bash .ci/run``
-     - every row of section 4, the model rows of section 11, the planted
-       faults
+     - every row of section 4, the sign-off figures of sections 5 to 7,
+       the model rows of section 12, the planted faults
    * - ``make crossings``
-     - the crossings of section 4 and the toggle overshoot of section 5
+     - the crossings of sections 4 and 5
+   * - ``make hold-thresholds``
+     - the hold and pd levels over the crossings in sections 6 and 7.1
+   * - ``signoff sim crossings/hold.toml hold_thresholds``
+     - the hold and pd levels at the locked corners in sections 6 and 7.1
+   * - ``signoff sim signoff/spindle_bias.toml powerdown_lp``
+     - lp changed during power-down and the pull-up current, section 7
+   * - ``make brownout``
+     - the slow supply fall of section 6
    * - ``make mismatch-300``
-     - section 9
+     - section 10
    * - ``make model-records``
-     - section 11.2 and 11.4
+     - section 12.2 and 12.4, the records behind figure 5
    * - ``make curves``
-     - the figures of sections 5 to 9 and 11
+     - figures 1 to 7, the start-up times at tt of section 6 and the noise
+       of section 9
    * - ``make pictures``
-     - the layout figures of section 10
+     - the layout figures of section 11
