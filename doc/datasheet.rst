@@ -837,9 +837,8 @@ run under KLU. out0 is held at the voltage of a loaded output and read
 through a noiseless current meter, with the other outputs on their loads.
 
 The table gives the output current noise at tt (``signoff sim
-signoff/spindle_bias.toml noise --corner tt``, run by ``make curves``,
-extracted, figures and curve committed with commit 63bafe4, on the circuit
-before the pd trigger and the moved power-down cut).
+signoff/spindle_bias.toml noise --corner tt`` on commit fc3abec, extracted,
+also run by ``make curves``).
 
 .. list-table::
    :header-rows: 1
@@ -860,11 +859,10 @@ before the pd trigger and the moved power-down cut).
      - 3.60 nA
      - 1.16 nA
 
-At full rate MN1 is about a quarter of the noise power at 10 Hz and 1 kHz,
-followed by the pMOS mirror. In the low-power range the always-on unit of
-out0 dominates. At slow_cold the rms noise is 3.22 and 1.03 nA, and at
-fast_hot 3.99 and 1.30 nA (the same bench at those corners, drawn blocks
-extracted, on commit 1bf2d27).
+At slow_cold the rms noise was 3.22 and 1.03 nA, and at fast_hot 3.99 and
+1.30 nA (the same bench at those corners, drawn blocks extracted, on commit
+1bf2d27, before the pd trigger and the moved power-down cut). At tt those
+changes left every figure of the table unchanged.
 
 .. figure:: noise.png
 
