@@ -705,9 +705,11 @@ each with the run that shows it.
      - Result
    * - pd held high through a power-up
      - wakeup bench, copy with pd following a 10 us supply ramp and
-       falling 10 us after the ramp ends (sign-off run, extracted)
-     - wakes in 2.00 to 4.56 us over the corners and temperature ends, in
-       the same time as the copy with lp low held down at full supply
+       falling 10 us after the ramp ends (sign-off run, extracted);
+       powerup_pd bench (below)
+     - draws 2.5 nA at most once the ramp has ended, and wakes in 2.00 to
+       4.56 us over the corners and temperature ends, in the same time as
+       the copy with lp low held down at full supply
    * - pd pulse shorter than the wake-up time
      - wakeup bench, running copy with pd high for 0.5 us (sign-off run,
        extracted)
@@ -722,14 +724,43 @@ each with the run that shows it.
        (sign-off run, extracted)
      - every output in its band no later than 5.52 us after vdd crosses
        3.0 V (section 6)
+   * - pd released halfway up a 10 us supply ramp
+     - powerup_pd bench (below)
+     - every output in its band 2.21 us (tt) and 4.72 us (slow_cold) after
+       vdd crosses 3.0 V, against the start-up row's 20 us
    * - pd moving slowly with noise on it
      - pd_slow bench (sign-off run, extracted)
      - the IP switches exactly once each way at every corner
 
-The wakeup bench prints no supply current while the ramped copy is held
-down, so the power-down current of that case is taken from section 7.2,
-where a running IP is powered down. The start-up bench holds pd low through
-the whole ramp. A pd edge in the middle of the ramp has no run of its own.
+The powerup_pd bench ramps the supply from 0 to vdd in 10 us under two
+copies of the IP with lp low. On one, pd follows the ramp and stays high. On
+the other, pd follows the ramp and falls at 5 us, halfway up it, and the
+start-up time is taken as in the start-up bench. The table gives the runs at
+tt and 27 C and at slow_cold and -40 C (``signoff sim
+signoff/spindle_bias.toml powerup_pd --corner tt`` and ``--corner
+slow_cold`` on commit 7be2e62, extracted). The bench has no row. While the
+ramp lasts, the held copy's supply current is the charge of its own
+capacitance, about 1.2 uA at 0.33 V/us, and its outputs carry a few tens
+of nA of displacement current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+   * - Held copy, largest supply current during the ramp
+     - 1.22 uA
+     - 1.36 uA
+   * - Held copy, supply current 25 to 30 us after the ramp
+     - 2.45 nA
+     - 2.15 nA
+   * - Held copy, largest output current
+     - 69.2 nA
+     - 63.3 nA
+   * - Released copy, start-up time after the 3.0 V crossing
+     - 2.21 us
+     - 4.72 us
 
 In the pd_slow bench pd rises from vss to vdd over 100 us, stays high for
 20 us and falls over 100 us, with a 1 MHz sine of 100 mV peak to peak on
