@@ -99,7 +99,7 @@ def main(argv=None):
         whole.set_xlabel("Time (us)")
         whole.set_ylabel("out0 (uA)")
         whole.grid(alpha=0.3)
-        whole.set_title(f"lp toggle at {facts['corner']}\n{facts['source']}", fontsize=9)
+        figure.suptitle(f"lp toggle at {facts['corner']}\n{facts['source']}", fontsize=8)
 
         # Zooms on the level that each edge settles to
         zooms = (
