@@ -94,14 +94,15 @@ wakeup-path: layout
 	python3 plots/wakeup_path.py $(BEFORE) build/wakeup_path/spec/wakeup_trace/*/wakeup_trace.raw doc/wakeup_path.png
 
 # the fitted model over temperature in 1 C steps and supply from 2.7 V, with
-# the transistors at a few of its points; each corner's table and model card
-# are kept in doc/records
+# the transistors at a few of its points, and the wake-up of both; each
+# corner's tables and model card are kept in doc/records
 model-records: model
 	@mkdir -p doc/records build/records
 	@set -o pipefail; for corner in $(CORNERS); do \
 	  signoff sim signoff/spindle_bias.toml model_records --corner $$corner --out build/records/$$corner \
 	    | tee build/records/$$corner.log | grep -v '^Not a sign-off' || exit 1; \
 	  cp build/records/$$corner/spec/model_records/$$corner/model_record.csv doc/records/model_$$corner.csv || exit 1; \
+	  cp build/records/$$corner/spec/model_records/$$corner/model_wake.csv doc/records/model_wake_$$corner.csv || exit 1; \
 	  cp build/records/$$corner/spec/model_records/$$corner/model_card.spice doc/records/model_card_$$corner.spice || exit 1; \
 	done
 

@@ -569,11 +569,10 @@ def capture(sweep, name):
 
 
 def device_lines(kind, params):
-    """Device text, instance name, model or cell, and its control pins; the
-    model has no pd pin yet, and the transistors get pd driven low."""
+    """Device text, instance name, model or cell, and its control pins."""
     if kind == "transistors":
         return f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}", "Xdut", "spindle_bias", "lp pd"
-    return model_card(params), "Ndut", "sb_model", "lp"
+    return model_card(params), "Ndut", "sb_model", "lp pd"
 
 
 def range_body(prefix, sweeps, ranges=RANGES):
@@ -587,15 +586,15 @@ def range_body(prefix, sweeps, ranges=RANGES):
     return body
 
 
-def run_pair(folder, kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
+def pair_decks(kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
     """Loaded sweeps of temperature and supply, and with the outputs forced,
-    sweeps of output voltage and supply, for the transistors or the model.
+    sweeps of output voltage and supply, for the transistors or the model,
+    as (name, text) of decks that run side by side.
 
-    The loaded decks of the two ranges and the forced deck are separate
-    ngspice runs, one thread each, run side by side: at ss and -40 C the
-    first operating point of a loaded deck falls back to ngspice's transient
-    operating point, about two minutes, and the runs side by side keep that
-    from adding to the rest (design note on the CI time)."""
+    Each deck is a separate ngspice run, one thread each: at ss and -40 C
+    the first operating point of a loaded deck falls back to ngspice's
+    transient operating point, about two minutes, and the runs side by side
+    keep that from adding to the rest (design note on the CI time)."""
     osdi = kind == "model"
     header = "\n".join(header_lines(osdi))
     device, instance, cell, pins = device_lines(kind, params)
@@ -607,14 +606,23 @@ def run_pair(folder, kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
         cell=cell, pins=pins, control=control(range_body(tag, loaded, (name,)), osdi))) for name in RANGES]
     if not prefix:
         meters = "\n".join(f"Vmeter{k}  force  pin{k}  0" for k in range(OUTPUTS))
-        decks.append((f"{tag}forced", FORCED_DECK.format(
+        decks.insert(0, (f"{tag}forced", FORCED_DECK.format(
             title=f"{kind}, forced outputs", header=header, device=device, instance=instance, cell=cell,
             pins=pins, meters=meters, control=control(range_body(tag, [("out", f"dc vforce 0 {vdd} {OUT_STEP}"),
                                                                         ("held", supply_sweep)]), osdi))))
-    with ThreadPoolExecutor(len(decks)) as pool:
-        runs = [pool.submit(run_deck, folder, name, text) for name, text in decks]
-    for run in runs:
-        run.result()
+    return decks
+
+
+def run_decks(folder, decks, pool):
+    """Submit (name, text) decks to the pool; returns their futures."""
+    return [pool.submit(run_deck, folder, name, text) for name, text in decks]
+
+
+def finish(futures):
+    """Wait for every future, then raise the first failure."""
+    for future in futures:
+        future.exception()
+    return [future.result() for future in futures]
 
 
 def read_outputs(path, scale):
@@ -744,6 +752,196 @@ def print_figures(figures):
 
 
 # ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+# pd falls 1 us into the run from a power-down held since its operating
+# point, which gmin stepping finds quickly for a powered-down IP. The
+# slowest wake-up, about 4.6 us at slow_cold, leaves more than 5 us of
+# settled outputs before the end.
+WAKE_EDGE    = 1.0e-6
+WAKE_STOP    = 11.0e-6
+WAKE_STEP    = 0.1e-6
+WAKE_SETTLED = 2.0e-6
+WAKE_LEAST   = {"full": 5e-6, "low": 0.5e-6}
+WAKE_COPIES  = ("full", "low")
+
+# The sinks conduct only once their gate line has passed threshold, about
+# 200 mV of overdrive below its running level of about 0.8 V, so the onset
+# sits at three quarters of the line.
+WAKE_ONSET   = 0.75
+
+# The wake-up is read to a few per cent, so its transient keeps the
+# sign-off reltol of 1e-4 in place of the 1e-6 of the bench's dc sweeps.
+WAKE_OPTIONS = ".option reltol=1e-4 gminfactor=3"
+
+WAKE_DECK = """* {title}
+{header}
+{device}
+
+.subckt woken rail lp_drive pd_drive
+.include {loads}
+Vip      rail      vdd_ip       0
+Vshift   rail      load_supply  0
+Rlp      lp_drive  lp           1k
+Rpd      pd_drive  pd           1k
+{instance} vdd_ip 0 lp pd pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 {cell}
+.ends woken
+
+* pd follows the rail, so it never rises above vdd
+Vsupply  rail_source  0           {{vdd}}
+Rsupply  rail_source  rail        1
+Vheld    held         0           PWL(0 1 {edge} 1 {edge_end} 0)
+Bheld    held_drive   0           V = v(rail) * v(held)
+
+Xfull    rail  0     held_drive   woken
+Xlow     rail  rail  held_drive   woken
+
+.tran 10n {stop} 0 {step}
+
+{control}"""
+
+WAKE_VECTORS = ["pd"] + [f"{copy}_supply" for copy in WAKE_COPIES] + \
+               [f"{copy}{k}" for copy in WAKE_COPIES for k in range(OUTPUTS)]
+
+
+def wake_deck(kind, params):
+    osdi = kind == "model"
+    header = "\n".join(header_lines(osdi)[:1] + [WAKE_OPTIONS])
+    device, instance, cell, _ = device_lines(kind, params)
+    saved = ["v(xfull.pd)"] + [f"v.x{copy}.vip#branch" for copy in WAKE_COPIES]
+    saved += [f"v.x{copy}.vmeter{k}#branch" for copy in WAKE_COPIES for k in range(OUTPUTS)]
+    body = [f"save {' '.join(saved)}", "option klu", "run", "let pd = v(xfull.pd)"]
+    for copy in WAKE_COPIES:
+        body.append(f"let {copy}_supply = i(v.x{copy}.vip)")
+        body += [f"let {copy}{k} = i(v.x{copy}.vmeter{k})" for k in range(OUTPUTS)]
+    body.append(f"write wake_{kind}.raw {' '.join(WAKE_VECTORS)}")
+    return f"wake_{kind}", WAKE_DECK.format(title=f"{kind}, wake-up from pd, full rate and low power", header=header,
+                                  device=device, loads=LOADS, instance=instance, cell=cell, edge=WAKE_EDGE,
+                                  edge_end=WAKE_EDGE + 1e-9, stop=WAKE_STOP, step=WAKE_STEP,
+                                  control=control(body, osdi))
+
+
+def read_wake(path):
+    """Time, pd, and per copy the supply current and the output currents."""
+    time, pd, *columns = read_sweep(path, "time", WAKE_VECTORS)
+    supplies = dict(zip(WAKE_COPIES, columns[:len(WAKE_COPIES)]))
+    outputs = columns[len(WAKE_COPIES):]
+    currents = {copy: np.array(outputs[index * OUTPUTS:(index + 1) * OUTPUTS])
+                for index, copy in enumerate(WAKE_COPIES)}
+    return time, pd, supplies, currents
+
+
+def crossing(time, values, index, level):
+    """Time at which values passes level between index and index + 1."""
+    step = values[index + 1] - values[index]
+    if step == 0:
+        return float(time[index + 1])
+    share = min(max((level - values[index]) / step, 0.0), 1.0)
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def wake_times(time, pd, currents, vdd, least):
+    """Times from pd falling through vdd/2 to the last moment any output was
+    below 50 % of its final value (half) and outside 90 to 110 % of it
+    (settled, the wake-up time of the datasheet), interpolated between
+    time points. The final value is the last point of the run."""
+    time = np.asarray(time, float)
+    pd = np.asarray(pd, float)
+    currents = np.atleast_2d(np.asarray(currents, float))
+    if time.size < 10 or not np.all(np.diff(time) > 0):
+        raise ModelError("wake-up run has too few or unordered time points")
+    if not (np.all(np.isfinite(pd)) and np.all(np.isfinite(currents))):
+        raise ModelError("wake-up run holds a value that is not finite")
+    high = np.flatnonzero(pd > vdd / 2)
+    if high.size == 0 or high[-1] + 1 >= time.size:
+        raise ModelError("pd never falls through vdd/2 in the wake-up run")
+    edge = crossing(time, pd, high[-1], vdd / 2)
+    if abs(edge - WAKE_EDGE) > 0.2e-6:
+        raise ModelError(f"pd fell through vdd/2 at {edge * 1e6:.3g} us, not at {WAKE_EDGE * 1e6:.3g} us")
+
+    half = settled = 0.0
+    for current in currents:
+        final = current[-1]
+        if final < least:
+            raise ModelError(f"an output ends at {final * 1e6:.3g} uA, not running")
+        after = time > edge
+        below = np.flatnonzero(after & (current < 0.5 * final))
+        if below.size:
+            if below[-1] + 1 >= time.size:
+                raise ModelError("an output is below half its final value at the end")
+            half = max(half, crossing(time, current, below[-1], 0.5 * final) - edge)
+        outside = np.flatnonzero(after & (np.abs(current / final - 1) > 0.1))
+        if outside.size:
+            index = outside[-1]
+            if index + 1 >= time.size:
+                raise ModelError("an output is outside 90 to 110 % at the end")
+            level = 0.9 * final if current[index] < final else 1.1 * final
+            settled = max(settled, crossing(time, current, index, level) - edge)
+    if time[-1] - edge - settled < WAKE_SETTLED:
+        raise ModelError(f"outputs settle {settled * 1e6:.3g} us after the edge, too near the end of the run")
+    return {"half": half, "settled": settled}
+
+
+def onset_time(level, onset=WAKE_ONSET):
+    """Time in time constants for a sink to reach level of its final
+    current, its line rising from zero as a first-order lag."""
+    return -math.log((1 - onset) * (1 - math.sqrt(level)))
+
+
+def fit_wake(settled, onset=WAKE_ONSET):
+    """Lag time constant that gives the wake-up time settled."""
+    if not settled > 0:
+        raise ModelError("wake-up time is not positive")
+    return settled / onset_time(0.9, onset)
+
+
+def fit_power_down(supplies):
+    """Supply current in power-down, from the operating point of each copy."""
+    currents = [float(supply[0]) for supply in supplies.values()]
+    if any(not math.isfinite(current) or current < 0 for current in currents):
+        raise ModelError("supply current in power-down is negative or not finite")
+    return float(np.mean(currents))
+
+
+def wake_figures(folder, vdd):
+    """Wake-up times of each copy and power-down supply current, model and
+    transistors."""
+    figures = {}
+    for kind in ("transistors", "model"):
+        time, pd, supplies, currents = read_wake(folder / f"wake_{kind}.raw")
+        figures[kind] = {copy: wake_times(time, pd, currents[copy], vdd, WAKE_LEAST[copy]) for copy in WAKE_COPIES}
+        figures[kind]["ipd"] = max(float(supply[0]) for supply in supplies.values())
+    return figures
+
+
+def print_wake(figures):
+    model, transistors = figures["model"], figures["transistors"]
+    for copy in WAKE_COPIES:
+        print(f"twake_us = {model[copy]['settled'] * 1e6:.6g}")
+        print(f"twake_us_transistors = {transistors[copy]['settled'] * 1e6:.6g}")
+    for copy in WAKE_COPIES:
+        ours, theirs = model[copy]["half"], transistors[copy]["half"]
+        if not theirs > 0:
+            raise ModelError(f"transistor output of the {copy} copy is above half at the edge")
+        print(f"thalf_us = {ours * 1e6:.6g}")
+        print(f"thalf_us_transistors = {theirs * 1e6:.6g}")
+        print(f"thalf_diff_pct = {100 * (ours / theirs - 1):.6g}")
+    print(f"ipd_ua = {model['ipd'] * 1e6:.6g}")
+    print(f"ipd_ua_transistors = {transistors['ipd'] * 1e6:.6g}")
+
+
+def fit_wake_run(folder, vdd):
+    """Lag time constants and power-down current from the transistor run."""
+    time, pd, supplies, currents = read_wake(folder / "wake_transistors.raw")
+    params = {"down_current": fit_power_down(supplies), "wake_onset": WAKE_ONSET}
+    for copy in WAKE_COPIES:
+        times = wake_times(time, pd, currents[copy], vdd, WAKE_LEAST[copy])
+        params[f"wake_tau_{copy}"] = fit_wake(times["settled"])
+    return params
+
+
+# ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
 
@@ -753,12 +951,12 @@ CHECK_TEMPS   = (-40.0, 125.0, 33.0)
 CHECK_SUPPLY  = (2.7, 3.6, 0.15)
 
 
-def records(folder, params, vdd):
-    """Long model sweeps, with transistors at a few of their points. Returns
-    the record's lines and the largest error at the checked points of each
-    sweep."""
-    run_pair(folder, "model", params, vdd, RECORD_TEMPS, RECORD_SUPPLY, prefix="record_")
-    run_pair(folder, "transistors", params, vdd, CHECK_TEMPS, CHECK_SUPPLY, prefix="record_")
+def records(folder, params, vdd, pool):
+    """Long model sweeps, with transistors at a few of their points, run
+    beside the transistor runs already in the pool. Returns the record's
+    lines and the largest error at the checked points of each sweep."""
+    finish(run_decks(folder, pair_decks("model", params, vdd, RECORD_TEMPS, RECORD_SUPPLY, prefix="record_"),
+                     pool))
     lines = []
     errors = {"temp": 0.0, "supply": 0.0}
     for name in RANGES:
@@ -777,9 +975,26 @@ def records(folder, params, vdd):
     return lines, errors
 
 
+def wake_record(folder, vdd):
+    """out0 of each copy after the pd edge, model and transistors."""
+    lines = []
+    for kind in ("transistors", "model"):
+        time, pd, _, currents = read_wake(folder / f"wake_{kind}.raw")
+        high = np.flatnonzero(pd > vdd / 2)
+        edge = crossing(time, pd, high[-1], vdd / 2)
+        for copy in WAKE_COPIES:
+            for moment, current in zip(time, currents[copy][0]):
+                lines.append(f"{copy},{kind},{(moment - edge) * 1e6:.6g},{current:.9g}")
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+
+# ngspice runs of the bench at once, one thread each
+PARALLEL = 3
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.py")
@@ -788,24 +1003,42 @@ def main(argv=None):
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-
-    blocks = simulate_blocks(folder, vdd)
-    params = fit_model(blocks, vdd)
-    (folder / "model_card.spice").write_text(model_card(params, corner=os.environ["SIGNOFF_CORNER"]))
-
+    corner = os.environ["SIGNOFF_CORNER"]
     if arguments.records:
-        lines, errors = records(folder, params, vdd)
-        corner = os.environ["SIGNOFF_CORNER"]
-        (folder / "model_record.csv").write_text(
-            f"# {corner}: written by make model-records (benches/model.py --records)\n"
-            "sweep,range,x,source,out0_a\n" + "\n".join(lines) + "\n")
-        print(f"record_temp_err_pct = {errors['temp']:.6g}")
-        print(f"record_supply_err_pct = {errors['supply']:.6g}")
-        return 0
+        transistors = pair_decks("transistors", None, vdd, CHECK_TEMPS, CHECK_SUPPLY, prefix="record_")
+    else:
+        transistors = pair_decks("transistors", None, vdd)
 
-    for kind in ("transistors", "model"):
-        run_pair(folder, kind, params, vdd)
+    # The transistor runs need no parameters, so they start with the block
+    # runs, the longest first; the wake-up run follows the block runs.
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        started = run_decks(folder, transistors[:2], pool)
+        blocks = pool.submit(simulate_blocks, folder, vdd)
+        started += run_decks(folder, transistors[2:] + [wake_deck("transistors", None)], pool)
+        finish(started + [blocks])
+        params = fit_model(blocks.result(), vdd)
+        params.update(fit_wake_run(folder, vdd))
+        (folder / "model_card.spice").write_text(model_card(params, corner=corner))
+
+        if arguments.records:
+            started = run_decks(folder, [wake_deck("model", params)], pool)
+            lines, errors = records(folder, params, vdd, pool)
+            finish(started)
+            (folder / "model_record.csv").write_text(
+                f"# {corner}: written by make model-records (benches/model.py --records)\n"
+                "sweep,range,x,source,out0_a\n" + "\n".join(lines) + "\n")
+            (folder / "model_wake.csv").write_text(
+                f"# {corner}: written by make model-records (benches/model.py --records), time from pd "
+                "falling through vdd/2\n"
+                "copy,source,time_us,out0_a\n" + "\n".join(wake_record(folder, vdd)) + "\n")
+            print(f"record_temp_err_pct = {errors['temp']:.6g}")
+            print(f"record_supply_err_pct = {errors['supply']:.6g}")
+            print_wake(wake_figures(folder, vdd))
+            return 0
+
+        finish(run_decks(folder, pair_decks("model", params, vdd) + [wake_deck("model", params)], pool))
     print_figures(compare(folder, vdd))
+    print_wake(wake_figures(folder, vdd))
     return 0
 
 

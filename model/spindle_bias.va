@@ -5,9 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module spindle_bias(vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7);
-    inout vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7;
-    electrical vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7;
+module spindle_bias(vdd, vss, lp, pd, out0, out1, out2, out3, out4, out5, out6, out7);
+    inout vdd, vss, lp, pd, out0, out1, out2, out3, out4, out5, out6, out7;
+    electrical vdd, vss, lp, pd, out0, out1, out2, out3, out4, out5, out6, out7;
+    electrical wake_full, wake_low;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -53,6 +54,16 @@ module spindle_bias(vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7
     parameter real vdd_on        = 2.0;
     parameter real vdd_on_width  = 0.1      from (0:inf);
 
+    // Power-down and wake-up. The pd decode is centred between the
+    // trigger's two levels and is not fitted, so the trigger's hysteresis
+    // is not modelled.
+    parameter real pd_trip       = 0.5      from (0:1);
+    parameter real pd_width      = 0.05     from (0:inf);
+    parameter real down_current  = 2.0e-9   from [0:inf);
+    parameter real wake_tau_full = 0.7e-6   from (0:inf);
+    parameter real wake_tau_low  = 0.6e-6   from (0:inf);
+    parameter real wake_onset    = 0.75     from [0:1);
+
     // ------------------------------------------------------------------------
     // Output characteristic, relative to the current at out_ref
     // ------------------------------------------------------------------------
@@ -78,10 +89,28 @@ module spindle_bias(vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7
     endfunction
 
     // ------------------------------------------------------------------------
+    // Sink conduction against its gate line, 0 to 1
+    // ------------------------------------------------------------------------
+
+    // Square law above the onset, with the corner rounded over 1e-3 so that
+    // the derivative stays continuous. It is exactly 1 at a settled line.
+    analog function real conduction;
+        input line, onset;
+        real line, onset, drive, rounded, top;
+        begin
+            drive = (line - onset) / (1.0 - onset);
+            rounded = 0.5 * (drive + sqrt(drive * drive + 1.0e-6));
+            top = 0.5 * (1.0 + sqrt(1.0 + 1.0e-6));
+            conduction = (rounded / top) * (rounded / top);
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Currents
     // ------------------------------------------------------------------------
 
     real dt, vgs, resistance, supply, powered, core, low, gain, slope, unit;
+    real down, running, awake;
 
     analog begin
         dt = $temperature - `P_CELSIUS0 - tnom;
@@ -97,10 +126,25 @@ module spindle_bias(vdd, vss, lp, out0, out1, out2, out3, out4, out5, out6, out7
         low = 0.5 * (1.0 + tanh((V(lp, vss) - lp_trip * supply) / lp_width));
         gain = gain_full + (gain_low - gain_full) * low;
         slope = out_slope + (out_slope_low - out_slope) * low;
-        unit = core * gain;
 
-        I(vdd, vss) <+ quiescent * core;
-        I(lp, vss)  <+ lp_pull * core * tanh(V(lp, vss) / lp_pull_v);
+        // power-down decode
+        down = 0.5 * (1.0 + tanh((V(pd, vss) - pd_trip * supply) / pd_width));
+        running = 1.0 - down;
+
+        // Wake-up lags, 1 V when settled. Each range has one first-order
+        // line: the switched cascode line behind its rhigh filter at full
+        // rate, the bank gate line at low power. The sinks follow their line
+        // by a square law above the onset, which gives the dead time after
+        // the edge. The lines also fall with the same lag in power-down.
+        I(wake_full) <+ V(wake_full) - running;
+        I(wake_full) <+ ddt(wake_tau_full * V(wake_full));
+        I(wake_low)  <+ V(wake_low) - running;
+        I(wake_low)  <+ ddt(wake_tau_low * V(wake_low));
+        awake = (1.0 - low) * conduction(V(wake_full), wake_onset) + low * conduction(V(wake_low), wake_onset);
+        unit = core * gain * running * awake;
+
+        I(vdd, vss) <+ quiescent * core * running + down_current * down;
+        I(lp, vss)  <+ lp_pull * core * running * tanh(V(lp, vss) / lp_pull_v);
 
         I(out0, vss) <+ unit * compliance(V(out0, vss), knee_v, knee_n, out_ref, slope, ion_onset, ion_gain, ion_field);
         I(out1, vss) <+ unit * compliance(V(out1, vss), knee_v, knee_n, out_ref, slope, ion_onset, ion_gain, ion_field);

@@ -328,3 +328,118 @@ def test_supply_change_keeps_its_sign(sign):
     current = 1e-5 * (1 + sign * 1e-4 * (vdd - 3.3))
     nominal = int(np.argmin(np.abs(vdd - 3.3)))
     assert model.signed_change([current, current], nominal) == pytest.approx(sign * 0.006, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+sys.path.insert(0, str(CASES))
+import make_wake_cases  # noqa: E402
+
+WAKE_TAU = make_wake_cases.TAU
+
+
+@pytest.fixture(scope="module")
+def wake_cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wake_cases")
+    make_wake_cases.main(folder)
+    return folder
+
+
+def lagged_wake(tau, step=0.1e-6, onset=model.WAKE_ONSET):
+    """pd falling at 1 us and one output following a first-order line by
+    the sink's square law."""
+    time = np.round(np.arange(0.0, 11.0001e-6, step), 12)
+    time = np.insert(time, int(round(1e-6 / step)) + 1, 1.001e-6)
+    pd = np.where(time <= 1e-6, 3.3, 0.0)
+    line = np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / tau), 0.0)
+    drive = np.clip((line - onset) / (1 - onset), 0.0, None)
+    return time, pd, 10e-6 * drive ** 2
+
+
+@pytest.mark.parametrize("tau", [0.3e-6, 0.7e-6, 1.1e-6])
+def test_wake_fit_returns_a_known_time_constant(tau):
+    time, pd, current = lagged_wake(tau)
+    times = model.wake_times(time, pd, [current], 3.3, 5e-6)
+    assert model.fit_wake(times["settled"]) == pytest.approx(tau, rel=0.02)
+
+
+def test_wake_half_time_follows_the_shape():
+    time, pd, current = lagged_wake(0.7e-6, step=0.01e-6)
+    times = model.wake_times(time, pd, [current], 3.3, 5e-6)
+    assert times["half"] == pytest.approx(0.7e-6 * model.onset_time(0.5), rel=0.01)
+    assert times["settled"] == pytest.approx(0.7e-6 * model.onset_time(0.9), rel=0.01)
+
+
+def test_wake_takes_the_latest_output():
+    time, pd, early = lagged_wake(0.5e-6)
+    _, _, late = lagged_wake(0.9e-6)
+    times = model.wake_times(time, pd, [early, late, early], 3.3, 5e-6)
+    assert model.fit_wake(times["settled"]) == pytest.approx(0.9e-6, rel=0.02)
+
+
+def test_wake_overshoot_counts_until_back_inside_the_band():
+    time, pd, current = lagged_wake(0.5e-6)
+    bump = (time > 5e-6) & (time < 6e-6)
+    current[bump] *= 1.15
+    times = model.wake_times(time, pd, [current], 3.3, 5e-6)
+    assert times["settled"] == pytest.approx(6e-6 - 1e-6, abs=0.11e-6)
+
+
+def test_wake_run_from_file_gives_both_time_constants(tmp_path, wake_cases):
+    shutil.copy(wake_cases / "wake_synthetic.raw", tmp_path / "wake_transistors.raw")
+    params = model.fit_wake_run(tmp_path, 3.3)
+    for copy, tau in WAKE_TAU.items():
+        assert params[f"wake_tau_{copy}"] == pytest.approx(tau, rel=0.02)
+    assert params["down_current"] == pytest.approx(2.0e-9, rel=1e-6)
+
+
+def test_missing_wake_run_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.fit_wake_run(tmp_path, 3.3)
+
+
+@pytest.mark.parametrize("case", ["wake_truncated.raw", "garbled_header.raw", "tc_linear.raw"])
+def test_garbled_wake_run_fails(tmp_path, wake_cases, case):
+    source = wake_cases / case if case.startswith("wake_") else CASES / case
+    shutil.copy(source, tmp_path / "wake_transistors.raw")
+    with pytest.raises(model.ModelError):
+        model.fit_wake_run(tmp_path, 3.3)
+
+
+def test_wake_run_without_a_pd_edge_fails(tmp_path, wake_cases):
+    shutil.copy(wake_cases / "wake_no_edge.raw", tmp_path / "wake_transistors.raw")
+    with pytest.raises(model.ModelError, match="never falls"):
+        model.fit_wake_run(tmp_path, 3.3)
+
+
+def test_wake_edge_at_the_wrong_time_fails():
+    time, pd, current = lagged_wake(0.5e-6)
+    pd = np.where(time <= 3e-6, 3.3, 0.0)
+    with pytest.raises(model.ModelError, match="not at 1 us"):
+        model.wake_times(time, pd, [current], 3.3, 5e-6)
+
+
+def test_wake_of_a_dead_output_fails():
+    time, pd, current = lagged_wake(0.5e-6)
+    with pytest.raises(model.ModelError, match="not running"):
+        model.wake_times(time, pd, [current * 1e-3], 3.3, 5e-6)
+
+
+def test_wake_too_near_the_end_of_the_run_fails():
+    time, pd, current = lagged_wake(2.2e-6)
+    with pytest.raises(model.ModelError, match="too near the end"):
+        model.wake_times(time, pd, [current], 3.3, 5e-6)
+
+
+def test_wake_with_a_value_that_is_not_finite_fails():
+    time, pd, current = lagged_wake(0.5e-6)
+    current[50] = math.nan
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.wake_times(time, pd, [current], 3.3, 5e-6)
+
+
+def test_negative_power_down_current_fails():
+    with pytest.raises(model.ModelError, match="negative"):
+        model.fit_power_down({"full": np.array([-1e-9, 5e-5]), "low": np.array([2e-9, 5e-5])})
