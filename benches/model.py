@@ -586,6 +586,22 @@ def range_body(prefix, sweeps, ranges=RANGES):
     return body
 
 
+def temperature_sweep(temps):
+    """dc sweep over temps from the end nearer the corner's temperature.
+
+    The first point of a dc sweep is solved from scratch. At ff, -40 C and
+    3.6 V gmin and source stepping stop at the folds of the pd trigger and
+    the supply hold, and on the schematic the transient fallback ended in a
+    time step too small. Started at 125 C, the sweep reaches -40 C by
+    continuation (design note on the model bench on the schematic at
+    fast_hot)."""
+    low, high, step = temps
+    corner = float(os.environ["SIGNOFF_TEMP"])
+    if abs(high - corner) < abs(corner - low):
+        return f"dc temp {high} {low} {-step}"
+    return f"dc temp {low} {high} {step}"
+
+
 def pair_decks(kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
     """Loaded sweeps of temperature and supply, and with the outputs forced,
     sweeps of output voltage and supply, for the transistors or the model,
@@ -600,7 +616,7 @@ def pair_decks(kind, params, vdd, temps=TEMPS, supply=SUPPLY, prefix=""):
     device, instance, cell, pins = device_lines(kind, params)
     tag = f"{prefix}{kind}_"
     supply_sweep = f"dc vsupply {supply[0]} {supply[1]} {supply[2]}"
-    loaded = [("supply", supply_sweep), ("temp", f"dc temp {temps[0]} {temps[1]} {temps[2]}")]
+    loaded = [("supply", supply_sweep), ("temp", temperature_sweep(temps))]
     decks = [(f"{tag}loaded_{name}", LOADED_DECK.format(
         title=f"{kind}, loaded outputs, {name}", header=header, device=device, loads=LOADS, instance=instance,
         cell=cell, pins=pins, control=control(range_body(tag, loaded, (name,)), osdi))) for name in RANGES]
@@ -626,9 +642,12 @@ def finish(futures):
 
 
 def read_outputs(path, scale):
-    """Scale, output currents, pin voltages and supply current of a sweep."""
+    """Scale, output currents, pin voltages and supply current of a sweep,
+    in rising order of the scale."""
     columns = [f"out{k}" for k in range(OUTPUTS)] + [f"pin{k}" for k in range(OUTPUTS)] + ["supply"]
     data = read_sweep(path, scale, columns)
+    order = np.argsort(data[0], kind="stable")
+    data = [column[order] for column in data]
     return data[0], np.array(data[1:OUTPUTS + 1]), np.array(data[OUTPUTS + 1:2 * OUTPUTS + 1]), data[-1]
 
 

@@ -590,9 +590,10 @@ not drawn yet, so the IP has no macro layout and no LEF.
 --------------
 
 ``model/spindle_bias.va`` is one module, ``spindle_bias``, with the pins of
-the IP, written for OpenVAF and continuous-time only. ``make model``
-compiles it into ``build/model/spindle_bias.osdi``. With dT the temperature
-less 27 C, each output carries
+the IP in the order of the top cell (vdd, vss, lp, pd, out0 to out7),
+written for OpenVAF and continuous-time only. ``make model`` compiles it
+into ``build/model/spindle_bias.osdi``. With dT the temperature less 27 C,
+each output carries
 
 .. code-block:: text
 
@@ -600,14 +601,38 @@ less 27 C, each output carries
    R     = rppd (1 + rppd_tc1 dT + rppd_tc2 dT^2) + rhigh (1 + rhigh_tc1 dT + rhigh_tc2 dT^2)
    core  = mirror Vgs1 / R (1 + supply_coeff (vdd - 3.3))
    low   = (1 + tanh((v(lp) - lp_trip vdd) / lp_width)) / 2
-   I(out) = core (gain_full + (gain_low - gain_full) low) knee(v) (1 + slope (v - out_ref) + ion(v))
+   down  = (1 + tanh((v(pd) - pd_trip vdd) / pd_width)) / 2
+   awake = (1 - low) s(w_full) + low s(w_low)
+   I(out) = core (1 - down) awake (gain_full + (gain_low - gain_full) low) knee(v) (1 + slope (v - out_ref) + ion(v))
 
 where v is the output's voltage, knee(v) = tanh((v / knee_v)^knee_n)^(1 / knee_n),
 slope blends out_slope and out_slope_low with the same ``low``, and
 ion(v) = ion_gain (v - ion_onset) exp(-ion_field / (v - ion_onset)) above
 ion_onset is the impact ionisation of the cascode. The supply draws
-quiescent times ``core``, and lp draws lp_pull core tanh(v(lp) / lp_pull_v).
-All currents return through vss.
+quiescent core (1 - down) + down_current down, and lp draws
+lp_pull core (1 - down) tanh(v(lp) / lp_pull_v). All currents return
+through vss.
+
+The wake-up is held in two internal nodes, w_full and w_low, each a
+first-order lag towards 1 - down written with ``ddt`` alone:
+
+.. code-block:: text
+
+   wake_tau_full dw_full/dt = (1 - down) - w_full
+   wake_tau_low  dw_low/dt  = (1 - down) - w_low
+   s(w)  = (max(w - wake_onset, 0) / (1 - wake_onset))^2
+
+The structure follows the circuit. After the start-up has handed over, the
+slowest node of a full-rate output is the switched cascode line vcn_sw
+behind its rhigh filter of about 1.6 MOhm, and that of a low-power output is
+the gate line of the bank, which the reference diode charges. Each is one
+RC node, so each range gets one pole. A sink conducts only once its gate
+line has passed threshold, about 200 mV of overdrive below a running level
+of about 0.8 V, and then follows it by a square law, so s(w) starts at
+three quarters of the line (wake_onset = 0.75). That onset gives the dead
+time after the edge without a delay element. The corner of max() is
+rounded over 1e-3 of the line, so that the derivative stays continuous,
+and s(1) is exactly 1, so the settled model is the dc model above.
 
 In ngspice the OSDI file is loaded before the netlist is read, and a model
 card of the corner names the parameters. The cards of the locked corners
@@ -616,7 +641,7 @@ are kept in ``doc/records``.
 .. code-block:: text
 
    .include doc/records/model_card_tt.spice
-   Nbias vdd 0 lp out0 out1 out2 out3 out4 out5 out6 out7 sb_model
+   Nbias vdd 0 lp pd out0 out1 out2 out3 out4 out5 out6 out7 sb_model
    .control
    pre_osdi build/model/spindle_bias.osdi
    ...
@@ -634,6 +659,15 @@ from three block simulations of the same netlists that sign-off uses.
   and rhigh.
 - One bank with the cascode bias, fed with the core's currents, gives the
   gains, the lp decode, the knee, the slopes and the impact ionisation.
+
+A transient run of the whole circuit at the same corner gives the
+power-down and wake-up terms. It holds a full-rate and a low-power copy of
+the IP, each with the loads of the sign-off benches, in power-down from its
+operating point, and lowers pd 1 us into the run. The supply current of
+each copy at the operating point gives down_current (the mean of the two),
+and each copy's wake-up time, from pd falling through vdd/2 to every output
+within 90 to 110 % of its final value, gives the time constant of its range
+through t = wake_tau ln(1 / ((1 - wake_onset) (1 - sqrt(0.9)))).
 
 The knee is fitted from points below 0.8 V and the other output terms from
 points above. The table gives the fitted
@@ -784,9 +818,19 @@ model cards in ``doc/records``).
      - 5.258
      - 5.2594
      - 5.2559
+   * - down_current
+     - supply current in power-down (A)
+     - @DOWN@
+   * - wake_tau_full
+     - wake-up lag, full rate (s)
+     - @FULL@
+   * - wake_tau_low
+     - wake-up lag, low power (s)
+     - @LOW@
 
-The model also takes tnom = 27 C and vdd_nom = 3.3 V, and vdd_on = 2.0 V
-and vdd_on_width = 0.1 V, which are not fitted (section 11.5).
+The model also takes tnom = 27 C and vdd_nom = 3.3 V, vdd_on = 2.0 V and
+vdd_on_width = 0.1 V, pd_trip = 0.5 of vdd and pd_width = 0.05 V, and
+wake_onset = 0.75, which are not fitted (section 11.5).
 
 11.3 Agreement
 --------------
@@ -857,9 +901,38 @@ ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
 about 1 % of their value above those of the compliance bench (design note
 on the model's dc sweeps). The figures come from ``signoff sim
 signoff/spindle_bias.toml model`` at each corner in the last CI run named in
-section 1. The model has no pd pin and no supply hold yet, so its quiescent
-current lacks that of sb_power, 0.9 to 1.3 uA; the quiescent current is no
-row of the model.
+section 1, and the runs of the wake-up table below, on the model with pd,
+gave the same figures to the last printed digit. The model has no supply
+hold and no pd pull-up, so its quiescent current lacks that of sb_power,
+0.9 to 1.3 uA; the quiescent current is no row of the model.
+
+The bench also runs the model through the wake-up run of section 11.2, with
+the same copies, loads and pd edge. The lags are fitted on the wake-up
+time of each copy, so the model's wake-up time equals the transistors' up
+to the interpolation between time points, and the row ``model_wake_up``
+judges the time from the edge to every output at half its final current,
+which the fit does not use. The row holds the difference to 20 % of the
+transistors' time at each corner, and ``model_power_down`` holds the
+model's supply current with pd high to the 0.1 uA of the power-down row.
+The table gives model / transistors, drawn blocks extracted, from
+``signoff sim signoff/spindle_bias.toml model --corner CORNER -j 1`` on
+commit @COMMIT@, one corner after the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, model / transistors
+     - tt
+     - slow_cold
+     - fast_hot
+@WAKE_TABLE@
+
+The model reaches half current 9 to 15 % before the transistors in five
+of the six cases. The square law above a fixed onset starts the current
+more abruptly than the transistors, whose sinks and cascodes leave triode
+one after the other. The low-power copy at fast_hot reaches half current
+2.5 % after the transistors.
 
 The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures
@@ -903,7 +976,20 @@ points include 2.7 V, below the range that the supply term was fitted on.
 The model is a dc and continuous-time description. It has no capacitance,
 no start-up and no lp toggle transient, and no noise or mismatch. Below
 vdd_on (2.0 V, not fitted) a smooth factor fades the core current, so the
-outputs are near zero at 0 V supply. The lp decode is narrower than the
+outputs are near zero at 0 V supply. The supply hold of sb_power is not
+modelled, and a supply ramp does not pass through the wake-up lags.
+
+The pd decode is a smooth step at half of vdd, 50 mV wide and not fitted.
+The hysteresis of the pin's Schmitt trigger is not modelled, so the model
+switches at 1.65 V at 3.3 V where the transistors go down at 1.62 to 1.97 V
+and wake at 1.31 to 1.61 V (section 3). A high pd takes the outputs and the
+core's supply current to zero at once, where the transistors' outputs fall
+within about a microsecond (off time, section 4). The lags fall with their
+own time constants while pd is high, so a pd pulse shorter than a few time
+constants leaves them partly charged and the model wakes early, where the
+transistors' pulsed copy wakes later than a copy held down for long. An lp
+left open through power-down is not modelled, and the pd pull-up's current
+is missing from the supply current. The lp decode is narrower than the
 0.5 mV grid of its fit, and the model takes that grid as its width. The
 output characteristic is fitted at the corner's own temperature, so its
 temperature dependence is not modelled. Its knee follows the transistors

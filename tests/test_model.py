@@ -443,3 +443,32 @@ def test_wake_with_a_value_that_is_not_finite_fails():
 def test_negative_power_down_current_fails():
     with pytest.raises(model.ModelError, match="negative"):
         model.fit_power_down({"full": np.array([-1e-9, 5e-5]), "low": np.array([2e-9, 5e-5])})
+
+
+# ----------------------------------------------------------------------------
+# Sweep order
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, command", [
+    ("27", "dc temp -40.0 125.0 5.0"),
+    ("-40", "dc temp -40.0 125.0 5.0"),
+    ("125", "dc temp 125.0 -40.0 -5.0"),
+])
+def test_temperature_sweep_starts_nearer_the_corner(monkeypatch, corner, command):
+    monkeypatch.setenv("SIGNOFF_TEMP", corner)
+    assert model.temperature_sweep((-40.0, 125.0, 5.0)) == command
+
+
+def test_falling_sweep_is_read_in_rising_order(tmp_path):
+    names = [f"out{k}" for k in range(model.OUTPUTS)] + [f"pin{k}" for k in range(model.OUTPUTS)] + ["supply"]
+    lines = ["Title: falling temperature sweep", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names) + 1}", "No. Points: 3", "Variables:", "\t0\ttemp-sweep\ttemp-sweep"]
+    lines += [f"\t{index + 1}\t{name}\tcurrent" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, temp in enumerate((125.0, 40.0, -40.0)):
+        lines.append(f" {index}\t{temp:.6e}")
+        lines += [f"\t{1e-5 * (1 + 1e-4 * temp):.9e}" for _ in names]
+    (tmp_path / "falling.raw").write_text("\n".join(lines) + "\n")
+    scale, currents, _, _ = model.read_outputs(tmp_path / "falling.raw", "temp-sweep")
+    assert list(scale) == [-40.0, 40.0, 125.0]
+    assert np.all(np.diff(currents[0]) > 0)
