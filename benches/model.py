@@ -791,7 +791,12 @@ WAKE_COPIES  = ("full", "low")
 WAKE_ONSET   = 0.75
 
 # The wake-up is read to a few per cent, so its transient keeps the
-# sign-off reltol of 1e-4 in place of the 1e-6 of the bench's dc sweeps.
+# sign-off reltol of 1e-4 in place of the 1e-6 of the bench's dc sweeps. It
+# uses Sparse and not KLU: on the schematic at slow_cold KLU took about 40
+# Newton iterations a time point while the IP sat in power-down (17,929
+# iterations up to the edge against 40 with Sparse). On the drawn blocks
+# both take the same steps, and KLU saves about a seventh of a run that is
+# not the bench's longest.
 WAKE_OPTIONS = ".option reltol=1e-4 gminfactor=3"
 
 WAKE_DECK = """* {title}
@@ -830,7 +835,7 @@ def wake_deck(kind, params):
     device, instance, cell, _ = device_lines(kind, params)
     saved = ["v(xfull.pd)"] + [f"v.x{copy}.vip#branch" for copy in WAKE_COPIES]
     saved += [f"v.x{copy}.vmeter{k}#branch" for copy in WAKE_COPIES for k in range(OUTPUTS)]
-    body = [f"save {' '.join(saved)}", "option klu", "run", "let pd = v(xfull.pd)"]
+    body = [f"save {' '.join(saved)}", "run", "let pd = v(xfull.pd)"]
     for copy in WAKE_COPIES:
         body.append(f"let {copy}_supply = i(v.x{copy}.vip)")
         body += [f"let {copy}{k} = i(v.x{copy}.vmeter{k})" for k in range(OUTPUTS)]

@@ -820,13 +820,19 @@ model cards in ``doc/records``).
      - 5.2559
    * - down_current
      - supply current in power-down (A)
-     - @DOWN@
+     - 1.9756e-09
+     - 1.7853e-09
+     - 5.1221e-09
    * - wake_tau_full
      - wake-up lag, full rate (s)
-     - @FULL@
+     - 6.9014e-07
+     - 1.0644e-06
+     - 4.3657e-07
    * - wake_tau_low
      - wake-up lag, low power (s)
-     - @LOW@
+     - 5.8271e-07
+     - 5.9792e-07
+     - 5.2478e-07
 
 The model also takes tnom = 27 C and vdd_nom = 3.3 V, vdd_on = 2.0 V and
 vdd_on_width = 0.1 V, pd_trip = 0.5 of vdd and pd_width = 0.05 V, and
@@ -915,8 +921,14 @@ which the fit does not use. The row holds the difference to 20 % of the
 transistors' time at each corner, and ``model_power_down`` holds the
 model's supply current with pd high to the 0.1 uA of the power-down row.
 The table gives model / transistors, drawn blocks extracted, from
-``signoff sim signoff/spindle_bias.toml model --corner CORNER -j 1`` on
-commit @COMMIT@, one corner after the other.
+``signoff sim signoff/spindle_bias.toml model --corner CORNER -j 1`` at
+each corner on commit d9c8182. The rerun at fast_hot on commit 326362f,
+whose temperature sweep runs downwards, gave the same wake-up figures. The
+bench reads its times between time points by interpolation and at the
+corner's own temperature, so the transistors' wake-up times differ a
+little from those of the wakeup bench (4.64 us here at slow_cold against
+4.56 us for its full-rate copy at slow_cold and -40 C in the CI run of
+commit a3c86ab).
 
 .. list-table::
    :header-rows: 1
@@ -926,7 +938,34 @@ commit @COMMIT@, one corner after the other.
      - tt
      - slow_cold
      - fast_hot
-@WAKE_TABLE@
+   * - Wake-up time, full rate (us)
+     - 2.99 / 3.01
+     - 4.62 / 4.64
+     - 1.88 / 1.90
+   * - Wake-up time, low power (us)
+     - 2.52 / 2.54
+     - 2.59 / 2.60
+     - 2.27 / 2.29
+   * - Time to half current, full rate (us)
+     - 1.79 / 2.12
+     - 2.78 / 3.25
+     - 1.13 / 1.28
+   * - Time to half current, low power (us)
+     - 1.51 / 1.67
+     - 1.55 / 1.76
+     - 1.37 / 1.33
+   * - Difference at half current, full rate (%)
+     - -15.3
+     - -14.6
+     - -11.3
+   * - Difference at half current, low power (%)
+     - -9.3
+     - -12.0
+     - 2.5
+   * - Supply current with pd high (nA)
+     - 1.98 / 1.98
+     - 1.79 / 1.79
+     - 5.13 / 5.14
 
 The model reaches half current 9 to 15 % before the transistors in five
 of the six cases. The square law above a fixed onset starts the current
@@ -948,7 +987,10 @@ transistors' over the corners. Both were caught in the last CI run.
 ``make model-records`` runs the fitted model at each corner over
 temperature in 1 C steps and supply from 2.7 to 3.6 V in 10 mV steps, with
 the transistors at seven temperatures and seven supplies beside it, and
-keeps each corner's table and model card in ``doc/records``.
+keeps each corner's table and model card in ``doc/records``. It also keeps
+the wake-up run of section 11.3 at each corner, out0 of the full-rate and
+the low-power copy of the model and of the transistors against the time
+from the pd edge (``doc/records/model_wake_CORNER.csv``).
 
 The table gives the largest error of any output of the model at the
 transistor points of the records (``make model-records``). The supply

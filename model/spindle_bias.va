@@ -56,7 +56,9 @@ module spindle_bias(vdd, vss, lp, pd, out0, out1, out2, out3, out4, out5, out6, 
 
     // Power-down and wake-up. The pd decode is centred between the
     // trigger's two levels and is not fitted, so the trigger's hysteresis
-    // is not modelled.
+    // is not modelled. wake_onset is not fitted either: a sink conducts from
+    // about three quarters of its gate line's running level, 200 mV of
+    // overdrive on about 0.8 V.
     parameter real pd_trip       = 0.5      from (0:1);
     parameter real pd_width      = 0.05     from (0:inf);
     parameter real down_current  = 2.0e-9   from [0:inf);

@@ -18,10 +18,28 @@ at every corner, and the model rows are met there (CI run of commit
 1bf2d27). The schematic run at tt and slow_cold gave 0.013 % and 0.008 %
 for the model's error at 0.8 V and above.
 
-Cause. Not traced. The extracted netlists differ from the schematic in
-their parasitic capacitances, which a dc sweep does not see, in the bank's
-dummy units and in the order of their devices, which changes the solver's
-path. Which of these matters was not tried.
+Cause. ngspice solves the first point of every dc sweep from scratch, and
+the temperature sweep started at -40 C, the far end of the range from the
+125 C of fast_hot. Every other run of the bench finds its operating point
+at the corner's own temperature. At ff, -40 C and 3.6 V gmin and source
+stepping stop at the folds of the pd trigger and the supply hold (design
+note on the CI time), and on the schematic the transient fallback from the
+zero state ended in the time step too small. The failure was reproduced on
+commit 1bf2d27 in a scratch run of the deck's supply sweep followed by a
+temperature sweep of the single point -40 C, which failed in the same way.
+In the extracted runs the same point also needs the fallback, which there
+happens to converge, and so does the schematic run of the present circuit
+(``signoff sim signoff/spindle_bias.toml model --corner fast_hot
+--schematic`` on commit 7f077c7 gave every figure). Whether the fallback
+converges is a matter of the solver's path, not of the circuit.
 
-Status. Open, outside CI. The README's schematic column says so beside the
-model row.
+Fix. The model bench sweeps temperature from the end nearer the corner's
+temperature, so at fast_hot from 125 C down to -40 C, and reaches -40 C by
+continuation in 5 C steps from converged points. The sweeps are read in
+rising order, so the figures do not depend on the direction. On commit
+1bf2d27 with this change, the loaded decks at fast_hot on the schematic
+gave all 34 points of both temperature sweeps (scratch copy, ``signoff sim
+signoff/spindle_bias.toml model --corner fast_hot --schematic``). tt and
+slow_cold sweep upwards as before.
+
+@RESULT@
