@@ -795,7 +795,7 @@ WAKE_ONSET   = 0.75
 # uses Sparse and not KLU: on the schematic at slow_cold KLU took about 40
 # Newton iterations a time point while the IP sat in power-down (17,929
 # iterations up to the edge against 40 with Sparse). On the drawn blocks
-# both take the same steps, and KLU saves about a seventh of a run that is
+# both take the same steps, and KLU saves about an eighth of a run that is
 # not the bench's longest.
 WAKE_OPTIONS = ".option reltol=1e-4 gminfactor=3"
 
@@ -978,11 +978,18 @@ CHECK_SUPPLY  = (2.7, 3.6, 0.15)
 def records(folder, params, vdd, pool):
     """Long model sweeps, with transistors at a few of their points, run
     beside the transistor runs already in the pool. Returns the record's
-    lines and the largest error at the checked points of each sweep."""
+    lines, the largest error at the checked points of each sweep, and the
+    number of checked points at which the transistors were held in
+    power-down.
+
+    At 2.7 V the supply hold can keep the transistors powered down (it
+    releases at up to 2.82 V over the corners and crossings). The model has
+    no hold, so such a point is counted apart and not taken as an error."""
     finish(run_decks(folder, pair_decks("model", params, vdd, RECORD_TEMPS, RECORD_SUPPLY, prefix="record_"),
                      pool))
     lines = []
     errors = {"temp": 0.0, "supply": 0.0}
+    held = {"temp": 0, "supply": 0}
     for name in RANGES:
         for sweep, scale in (("temp", "temp-sweep"), ("supply", "v-sweep")):
             x_model, model, *_ = read_outputs(folder / f"record_model_{sweep}_{name}.raw", scale)
@@ -994,9 +1001,12 @@ def records(folder, params, vdd, pool):
                 nearest = int(np.argmin(np.abs(x_model - x)))
                 if abs(x_model[nearest] - x) > 1e-6:
                     raise ModelError(f"record: no model point at {sweep} {x:g}")
+                if np.all(check[:, index] < 0.01 * model[:, nearest]):
+                    held[sweep] += 1
+                    continue
                 error = 100 * np.max(np.abs(model[:, nearest] / check[:, index] - 1))
                 errors[sweep] = max(errors[sweep], float(error))
-    return lines, errors
+    return lines, errors, held
 
 
 def wake_record(folder, vdd):
@@ -1046,7 +1056,7 @@ def main(argv=None):
 
         if arguments.records:
             started = run_decks(folder, [wake_deck("model", params)], pool)
-            lines, errors = records(folder, params, vdd, pool)
+            lines, errors, held = records(folder, params, vdd, pool)
             finish(started)
             (folder / "model_record.csv").write_text(
                 f"# {corner}: written by make model-records (benches/model.py --records)\n"
@@ -1057,6 +1067,7 @@ def main(argv=None):
                 "copy,source,time_us,out0_a\n" + "\n".join(wake_record(folder, vdd)) + "\n")
             print(f"record_temp_err_pct = {errors['temp']:.6g}")
             print(f"record_supply_err_pct = {errors['supply']:.6g}")
+            print(f"record_held_points = {held['temp'] + held['supply']}")
             print_wake(wake_figures(folder, vdd))
             return 0
 
