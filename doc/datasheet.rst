@@ -650,8 +650,9 @@ are kept in ``doc/records``.
 11.2 Parameters
 ---------------
 
-The model bench (``benches/model.py``) takes every parameter at each corner
-from three block simulations of the same netlists that sign-off uses.
+The model bench (``benches/model.py``) takes every dc parameter at each
+corner from three block simulations of the same netlists that sign-off
+uses.
 
 - The core with its start-up, over temperature and supply, gives Vgs1, the
   mirror and the supply term.
@@ -690,19 +691,19 @@ model cards in ``doc/records``).
      - 1.0066
    * - vgs1_tc1
      - drift of Vgs1 (1/C)
-     - -9.0411e-05
+     - -9.041e-05
      - -0.00010718
-     - -6.9675e-05
+     - -6.9672e-05
    * - vgs1_tc2
      - curvature of Vgs1 (1/C2)
-     - 3.1747e-07
-     - 2.8852e-07
-     - 3.5225e-07
+     - 3.1745e-07
+     - 2.8851e-07
+     - 3.5222e-07
    * - vgs1_tc3
      - third order of Vgs1 (1/C3)
-     - -3.5811e-09
-     - -3.4256e-09
-     - -3.7656e-09
+     - -3.5817e-09
+     - -3.426e-09
+     - -3.7668e-09
    * - rppd
      - rppd part of R at 27 C (Ohm)
      - 94181
@@ -742,7 +743,7 @@ model cards in ``doc/records``).
      - supply term (1/V)
      - 3.8099e-05
      - 3.6289e-05
-     - 5.8057e-05
+     - 5.8417e-05
    * - gain_full
      - output over reference, full rate
      - 1
@@ -755,9 +756,9 @@ model cards in ``doc/records``).
      - 0.10005
    * - lp_trip
      - lp trip point (share of vdd)
-     - 0.48326
-     - 0.48592
-     - 0.48493
+     - 0.48144
+     - 0.48458
+     - 0.48272
    * - lp_width
      - lp decode width (V)
      - 0.0005
@@ -792,12 +793,12 @@ model cards in ``doc/records``).
      - output slope, full rate (1/V)
      - 5.9053e-05
      - 7.6999e-05
-     - 4.4392e-05
+     - 4.4403e-05
    * - out_slope_low
      - output slope, low power (1/V)
      - 5.9772e-05
      - 7.7736e-05
-     - 6.8008e-05
+     - 6.7959e-05
    * - ion_onset
      - impact ionisation onset (V)
      - 0.68
@@ -807,7 +808,7 @@ model cards in ``doc/records``).
      - impact ionisation gain (1/V)
      - 2.6763
      - 1.5175
-     - 3.4617
+     - 3.4619
    * - ion_field
      - impact ionisation field (V)
      - 19.201
@@ -815,9 +816,9 @@ model cards in ``doc/records``).
      - 20.733
    * - quiescent
      - supply current over core current
-     - 5.258
-     - 5.2594
-     - 5.2559
+     - 5.2573
+     - 5.2587
+     - 5.2552
    * - down_current
      - supply current in power-down (A)
      - 1.9756e-09
@@ -827,7 +828,7 @@ model cards in ``doc/records``).
      - wake-up lag, full rate (s)
      - 6.9014e-07
      - 1.0644e-06
-     - 4.3657e-07
+     - 4.3656e-07
    * - wake_tau_low
      - wake-up lag, low power (s)
      - 5.8271e-07
@@ -907,10 +908,13 @@ ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
 about 1 % of their value above those of the compliance bench (design note
 on the model's dc sweeps). The figures come from ``signoff sim
 signoff/spindle_bias.toml model`` at each corner in the last CI run named in
-section 1, and the runs of the wake-up table below, on the model with pd,
-gave the same figures to the last printed digit. The model has no supply
-hold and no pd pull-up, so its quiescent current lacks that of sb_power,
-0.9 to 1.3 uA; the quiescent current is no row of the model.
+section 1. The runs of the wake-up table below, on the model with pd,
+printed the same dc figures as the CI run of commit a3c86ab to the last
+digit, except the TC difference of the low-power range at fast_hot, 0.33158
+in place of 0.33159 ppm/C, whose temperature sweep now runs downwards
+(design note on the model bench on the schematic at fast_hot). The model
+has no supply hold and no pd pull-up, so its quiescent current lacks that
+of sb_power, 0.9 to 1.3 uA; the quiescent current is no row of the model.
 
 The bench also runs the model through the wake-up run of section 11.2, with
 the same copies, loads and pd edge. The lags are fitted on the wake-up
@@ -922,8 +926,7 @@ transistors' time at each corner, and ``model_power_down`` holds the
 model's supply current with pd high to the 0.1 uA of the power-down row.
 The table gives model / transistors, drawn blocks extracted, from
 ``signoff sim signoff/spindle_bias.toml model --corner CORNER -j 1`` at
-each corner on commit d9c8182. The rerun at fast_hot on commit 326362f,
-whose temperature sweep runs downwards, gave the same wake-up figures. The
+each corner on commit a4e5b53. The
 bench reads its times between time points by interpolation and at the
 corner's own temperature, so the transistors' wake-up times differ a
 little from those of the wakeup bench (4.64 us here at slow_cold against
@@ -973,13 +976,26 @@ more abruptly than the transistors, whose sinks and cascodes leave triode
 one after the other. The low-power copy at fast_hot reaches half current
 2.5 % after the transistors.
 
+On the schematic the full-rate copy wakes with another shape, and the row
+is missed at every corner: the model reaches half current 22.4 % early at
+tt, 22.5 % early at slow_cold and 24.2 % late at fast_hot, while the
+low-power copy stays within 6 % (``signoff sim signoff/spindle_bias.toml
+model --corner CORNER --schematic -j 1`` on commit a4e5b53, design note on
+the model bench on the schematic at fast_hot). The row is judged on the
+drawn blocks, as every row of the whole circuit.
+
 The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures
 follow the design. Drawing the rhigh segments as rppd, in the schematic and
 the layout script alike, moves the model's current out of that window
 through the block runs, to 11.16 uA at tt. Dropping the temperature terms
 of Vgs1 in the Verilog-A moves its box TC by 34 to 105 ppm/C from the
-transistors' over the corners. Both were caught in the last CI run.
+transistors' over the corners. Both were caught in the last CI run, and
+again on the model with pd, each applied to a scratch copy of commit
+a4e5b53 and run with ``signoff sim signoff/spindle_bias.toml model``: the
+first gave 11.16 uA at tt, the second TC differences of 76.6 to 79.8 ppm/C
+at tt, 104.9 to 105.3 ppm/C at slow_cold and 34.4 to 41.1 ppm/C at
+fast_hot.
 
 11.4 Records
 ------------
@@ -993,8 +1009,13 @@ the low-power copy of the model and of the transistors against the time
 from the pd edge (``doc/records/model_wake_CORNER.csv``).
 
 The table gives the largest error of any output of the model at the
-transistor points of the records (``make model-records``). The supply
-points include 2.7 V, below the range that the supply term was fitted on.
+transistor points of the records (``make model-records`` on commit
+6b90fc9, drawn blocks extracted). The supply points include 2.7 V, below
+the range that the supply term was fitted on. At slow_cold the supply hold
+keeps the transistors powered down at 2.7 V, in both ranges, and the model
+has no hold, so the record counts those two points apart and leaves them
+out of the error. The wake-up figures of the records are those of the
+table in section 11.3.
 
 .. list-table::
    :header-rows: 1
@@ -1004,13 +1025,13 @@ points include 2.7 V, below the range that the supply term was fitted on.
      - Supply, 2.7 to 3.6 V
    * - tt
      - 0.012 %
-     - 0.0024 %
+     - 0.0021 %
    * - slow_cold
      - 0.0072 %
-     - 0.0038 %
+     - 0.0030 %, 2.85 V and above
    * - fast_hot
-     - 0.037 %
-     - 0.0028 %
+     - 0.036 %
+     - 0.0025 %
 
 11.5 Limits of the model
 ------------------------

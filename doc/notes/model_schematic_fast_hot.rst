@@ -42,4 +42,62 @@ gave all 34 points of both temperature sweeps (scratch copy, ``signoff sim
 signoff/spindle_bias.toml model --corner fast_hot --schematic``). tt and
 slow_cold sweep upwards as before.
 
-@RESULT@
+A second stop came with the wake-up run that the model bench gained for the
+pd pin. On the schematic at slow_cold its transient did not end within
+the bench's 20 minutes. The IP sat in power-down for the first microsecond
+and KLU took about 40 Newton iterations a time point there (17,929
+iterations for the 0.9 us before the edge, scratch run of the same deck),
+where Sparse took 40 in all. On the drawn blocks both solvers take the
+same steps. The wake-up run uses Sparse.
+
+Result. With both changes, ``signoff sim signoff/spindle_bias.toml model
+--corner CORNER --schematic -j 1`` on commit a4e5b53 gave every model
+figure at tt, slow_cold and fast_hot, run one corner after the other, in
+155 s, 171 s and 72 s. The command with ``--corner tt,slow_cold,fast_hot
+-j 3`` runs the same three benches side by side and was not run, to keep
+to three ngspice runs at once. Every dc row of the model is met on the
+schematic at every corner. The new wake-up row is missed on the schematic
+at every corner, and it is met on the drawn blocks (datasheet, section
+11.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest error at 0.8 V and above
+     - 0.012 %
+     - 0.008 %
+     - 0.036 %
+   * - Largest error from 0.2 to 0.8 V
+     - 0.97 %
+     - 0.61 %
+     - 0.94 %
+   * - TC difference, worst range (ppm/C)
+     - 0.39
+     - 0.42
+     - -1.08
+   * - Wake-up time, full rate, model / transistors (us)
+     - 2.50 / 2.52
+     - 3.74 / 3.75
+     - 2.11 / 2.13
+   * - Wake-up time, low power, model / transistors (us)
+     - 2.29 / 2.31
+     - 2.36 / 2.38
+     - 0.87 / 0.88
+   * - Time to half current, difference, full rate / low power (%)
+     - -22.4 / -1.2
+     - -22.5 / -5.5
+     - 24.2 / -3.7
+   * - Supply current with pd high, model (nA)
+     - 1.46
+     - 1.32
+     - 5.42
+
+Status. Mended in the bench. The wake-up row's miss on the schematic is
+a limit of the model's fixed wake-up shape, not of convergence: the
+schematic's full-rate outputs reach half current at 0.77, 0.77 and 0.48 of
+their wake-up time, where the drawn blocks give 0.70, 0.70 and 0.67 and the
+model 0.60.
