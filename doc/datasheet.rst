@@ -1050,7 +1050,8 @@ core's supply current to zero at once, where the transistors' outputs fall
 within about a microsecond (off time, section 4). The lags fall with their
 own time constants while pd is high, so a pd pulse shorter than a few time
 constants leaves them partly charged and the model wakes early, where the
-transistors' pulsed copy wakes later than a copy held down for long. An lp
+pulsed copy of the wakeup bench wakes within 0.3 us of the copy held down
+(CI run of commit a3c86ab). An lp
 left open through power-down is not modelled, and the pd pull-up's current
 is missing from the supply current. The lp decode is narrower than the
 0.5 mV grid of its fit, and the model takes that grid as its width. The
