@@ -53,7 +53,7 @@ microsecond and the IP draws a few nA. A supply hold in the same block, with
 a few tens of millivolts of hysteresis, keeps the IP powered down while the
 supply is too low for the core to run on its own. Section 6 gives the
 power-up and section 7 the power-down and wake-up. The Verilog-A model of
-section 12 has no pd pin and no hold.
+section 12 has the pd pin and its wake-up lag, but no supply hold.
 
 Unless a figure says otherwise, it comes from the transistors with sb_core,
 sb_startup and sb_bank simulated from the C-only extraction of their drawn
@@ -968,9 +968,10 @@ not drawn yet, so the IP has no macro layout and no LEF.
 --------------
 
 ``model/spindle_bias.va`` is one module, ``spindle_bias``, with the pins of
-the IP, written for OpenVAF and continuous-time only. ``make model``
-compiles it into ``build/model/spindle_bias.osdi``. With dT the temperature
-less 27 C, each output carries
+the IP in the order of the top cell (vdd, vss, lp, pd, out0 to out7),
+written for OpenVAF and continuous-time only. ``make model`` compiles it
+into ``build/model/spindle_bias.osdi``. With dT the temperature less 27 C,
+each output carries
 
 .. code-block:: text
 
@@ -978,14 +979,38 @@ less 27 C, each output carries
    R     = rppd (1 + rppd_tc1 dT + rppd_tc2 dT^2) + rhigh (1 + rhigh_tc1 dT + rhigh_tc2 dT^2)
    core  = mirror Vgs1 / R (1 + supply_coeff (vdd - 3.3))
    low   = (1 + tanh((v(lp) - lp_trip vdd) / lp_width)) / 2
-   I(out) = core (gain_full + (gain_low - gain_full) low) knee(v) (1 + slope (v - out_ref) + ion(v))
+   down  = (1 + tanh((v(pd) - pd_trip vdd) / pd_width)) / 2
+   awake = (1 - low) s(w_full) + low s(w_low)
+   I(out) = core (1 - down) awake (gain_full + (gain_low - gain_full) low) knee(v) (1 + slope (v - out_ref) + ion(v))
 
 where v is the output's voltage, knee(v) = tanh((v / knee_v)^knee_n)^(1 / knee_n),
 slope blends out_slope and out_slope_low with the same ``low``, and
 ion(v) = ion_gain (v - ion_onset) exp(-ion_field / (v - ion_onset)) above
 ion_onset is the impact ionisation of the cascode. The supply draws
-quiescent times ``core``, and lp draws lp_pull core tanh(v(lp) / lp_pull_v).
-All currents return through vss.
+quiescent core (1 - down) + down_current down, and lp draws
+lp_pull core (1 - down) tanh(v(lp) / lp_pull_v). All currents return
+through vss.
+
+The wake-up is held in two internal nodes, w_full and w_low, each a
+first-order lag towards 1 - down written with ``ddt`` alone:
+
+.. code-block:: text
+
+   wake_tau_full dw_full/dt = (1 - down) - w_full
+   wake_tau_low  dw_low/dt  = (1 - down) - w_low
+   s(w)  = (max(w - wake_onset, 0) / (1 - wake_onset))^2
+
+The structure follows the circuit. After the start-up has handed over, the
+slowest node of a full-rate output is the switched cascode line vcn_sw
+behind its rhigh filter of about 1.6 MOhm, and that of a low-power output is
+the gate line of the bank, which the reference diode charges. Each is one
+RC node, so each range gets one pole. A sink conducts only once its gate
+line has passed threshold, about 200 mV of overdrive below a running level
+of about 0.8 V, and then follows it by a square law, so s(w) starts at
+three quarters of the line (wake_onset = 0.75). That onset gives the dead
+time after the edge without a delay element. The corner of max() is
+rounded over 1e-3 of the line, so that the derivative stays continuous,
+and s(1) is exactly 1, so the settled model is the dc model above.
 
 In ngspice the OSDI file is loaded before the netlist is read, and a model
 card of the corner names the parameters. The cards of the locked corners
@@ -994,7 +1019,7 @@ are kept in ``doc/records``.
 .. code-block:: text
 
    .include doc/records/model_card_tt.spice
-   Nbias vdd 0 lp out0 out1 out2 out3 out4 out5 out6 out7 sb_model
+   Nbias vdd 0 lp pd out0 out1 out2 out3 out4 out5 out6 out7 sb_model
    .control
    pre_osdi build/model/spindle_bias.osdi
    ...
@@ -1003,8 +1028,9 @@ are kept in ``doc/records``.
 12.2 Parameters
 ---------------
 
-The model bench (``benches/model.py``) takes every parameter at each corner
-from three block simulations of the same netlists that sign-off uses.
+The model bench (``benches/model.py``) takes every dc parameter at each
+corner from three block simulations of the same netlists that sign-off
+uses.
 
 - The core with its start-up, over temperature and supply, gives Vgs1, the
   mirror and the supply term.
@@ -1012,6 +1038,15 @@ from three block simulations of the same netlists that sign-off uses.
   and rhigh.
 - One bank with the cascode bias, fed with the core's currents, gives the
   gains, the lp decode, the knee, the slopes and the impact ionisation.
+
+A transient run of the whole circuit at the same corner gives the
+power-down and wake-up terms. It holds a full-rate and a low-power copy of
+the IP, each with the loads of the sign-off benches, in power-down from its
+operating point, and lowers pd 1 us into the run. The supply current of
+each copy at the operating point gives down_current (the mean of the two),
+and each copy's wake-up time, from pd falling through vdd/2 to every output
+within 90 to 110 % of its final value, gives the time constant of its range
+through t = wake_tau ln(1 / ((1 - wake_onset) (1 - sqrt(0.9)))).
 
 The knee is fitted from points below 0.8 V and the other output terms from
 points above. The table gives the fitted
@@ -1034,19 +1069,19 @@ model cards in ``doc/records``).
      - 1.0066
    * - vgs1_tc1
      - drift of Vgs1 (1/C)
-     - -9.0411e-05
+     - -9.041e-05
      - -0.00010718
-     - -6.9675e-05
+     - -6.9672e-05
    * - vgs1_tc2
      - curvature of Vgs1 (1/C2)
-     - 3.1747e-07
-     - 2.8852e-07
-     - 3.5225e-07
+     - 3.1745e-07
+     - 2.8851e-07
+     - 3.5222e-07
    * - vgs1_tc3
      - third order of Vgs1 (1/C3)
-     - -3.5811e-09
-     - -3.4256e-09
-     - -3.7656e-09
+     - -3.5817e-09
+     - -3.426e-09
+     - -3.7668e-09
    * - rppd
      - rppd part of R at 27 C (Ohm)
      - 94181
@@ -1086,7 +1121,7 @@ model cards in ``doc/records``).
      - supply term (1/V)
      - 3.8099e-05
      - 3.6289e-05
-     - 5.8057e-05
+     - 5.8417e-05
    * - gain_full
      - output over reference, full rate
      - 1
@@ -1099,9 +1134,9 @@ model cards in ``doc/records``).
      - 0.10005
    * - lp_trip
      - lp trip point (share of vdd)
-     - 0.48326
-     - 0.48592
-     - 0.48493
+     - 0.48144
+     - 0.48458
+     - 0.48272
    * - lp_width
      - lp decode width (V)
      - 0.0005
@@ -1136,12 +1171,12 @@ model cards in ``doc/records``).
      - output slope, full rate (1/V)
      - 5.9053e-05
      - 7.6999e-05
-     - 4.4392e-05
+     - 4.4403e-05
    * - out_slope_low
      - output slope, low power (1/V)
      - 5.9772e-05
      - 7.7736e-05
-     - 6.8008e-05
+     - 6.7959e-05
    * - ion_onset
      - impact ionisation onset (V)
      - 0.68
@@ -1151,7 +1186,7 @@ model cards in ``doc/records``).
      - impact ionisation gain (1/V)
      - 2.6763
      - 1.5175
-     - 3.4617
+     - 3.4619
    * - ion_field
      - impact ionisation field (V)
      - 19.201
@@ -1159,12 +1194,28 @@ model cards in ``doc/records``).
      - 20.733
    * - quiescent
      - supply current over core current
-     - 5.258
-     - 5.2594
-     - 5.2559
+     - 5.2573
+     - 5.2587
+     - 5.2552
+   * - down_current
+     - supply current in power-down (A)
+     - 1.9756e-09
+     - 1.7853e-09
+     - 5.1221e-09
+   * - wake_tau_full
+     - wake-up lag, full rate (s)
+     - 6.9014e-07
+     - 1.0644e-06
+     - 4.3656e-07
+   * - wake_tau_low
+     - wake-up lag, low power (s)
+     - 5.8271e-07
+     - 5.9792e-07
+     - 5.2478e-07
 
-The model also takes tnom = 27 C and vdd_nom = 3.3 V, and vdd_on = 2.0 V
-and vdd_on_width = 0.1 V, which are not fitted (section 12.5).
+The model also takes tnom = 27 C and vdd_nom = 3.3 V, vdd_on = 2.0 V and
+vdd_on_width = 0.1 V, pd_trip = 0.5 of vdd and pd_width = 0.05 V, and
+wake_onset = 0.75, which are not fitted (section 12.5).
 
 12.3 Agreement
 --------------
@@ -1235,9 +1286,81 @@ ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
 about 1 % of their value above those of the compliance bench (design note
 on the model's dc sweeps). The figures come from ``signoff sim
 signoff/spindle_bias.toml model`` at each corner in the last CI run named in
-section 1. The model has no pd pin and no supply hold yet, so its quiescent
-current lacks that of sb_power, 0.9 to 1.3 uA; the quiescent current is no
-row of the model.
+section 1. The runs of the wake-up table below, on the model with pd,
+printed the same dc figures as the CI run of commit a3c86ab to the last
+digit, except the TC difference of the low-power range at fast_hot, 0.33158
+in place of 0.33159 ppm/C, whose temperature sweep now runs downwards
+(design note on the model bench on the schematic at fast_hot). The model
+has no supply hold and no pd pull-up, so its quiescent current lacks that
+of sb_power, 0.9 to 1.3 uA; the quiescent current is no row of the model.
+
+The bench also runs the model through the wake-up run of section 12.2, with
+the same copies, loads and pd edge. The lags are fitted on the wake-up
+time of each copy, so the model's wake-up time equals the transistors' up
+to the interpolation between time points, and the row ``model_wake_up``
+judges the time from the edge to every output at half its final current,
+which the fit does not use. The row holds the difference to 20 % of the
+transistors' time at each corner, and ``model_power_down`` holds the
+model's supply current with pd high to the 0.1 uA of the power-down row.
+The table gives model / transistors, drawn blocks extracted, from
+``signoff sim signoff/spindle_bias.toml model --corner CORNER -j 1`` at
+each corner on commit a4e5b53. The
+bench reads its times between time points by interpolation and at the
+corner's own temperature, so the transistors' wake-up times differ a
+little from those of the wakeup bench (4.64 us here at slow_cold against
+4.56 us for its full-rate copy at slow_cold and -40 C in the CI run of
+commit a3c86ab).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, model / transistors
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Wake-up time, full rate (us)
+     - 2.99 / 3.01
+     - 4.62 / 4.64
+     - 1.88 / 1.90
+   * - Wake-up time, low power (us)
+     - 2.52 / 2.54
+     - 2.59 / 2.60
+     - 2.27 / 2.29
+   * - Time to half current, full rate (us)
+     - 1.79 / 2.12
+     - 2.78 / 3.25
+     - 1.13 / 1.28
+   * - Time to half current, low power (us)
+     - 1.51 / 1.67
+     - 1.55 / 1.76
+     - 1.37 / 1.33
+   * - Difference at half current, full rate (%)
+     - -15.3
+     - -14.6
+     - -11.3
+   * - Difference at half current, low power (%)
+     - -9.3
+     - -12.0
+     - 2.5
+   * - Supply current with pd high (nA)
+     - 1.98 / 1.98
+     - 1.79 / 1.79
+     - 5.13 / 5.14
+
+The model reaches half current 9 to 15 % before the transistors in five
+of the six cases. The square law above a fixed onset starts the current
+more abruptly than the transistors, whose sinks and cascodes leave triode
+one after the other. The low-power copy at fast_hot reaches half current
+2.5 % after the transistors.
+
+On the schematic the full-rate copy wakes with another shape, and the row
+is missed at every corner: the model reaches half current 22.4 % early at
+tt, 22.5 % early at slow_cold and 24.2 % late at fast_hot, while the
+low-power copy stays within 6 % (``signoff sim signoff/spindle_bias.toml
+model --corner CORNER --schematic -j 1`` on commit a4e5b53, design note on
+the model bench on the schematic at fast_hot). The row is judged on the
+drawn blocks, as every row of the whole circuit.
 
 The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures
@@ -1245,7 +1368,12 @@ follow the design. Drawing the rhigh segments as rppd, in the schematic and
 the layout script alike, moves the model's current out of that window
 through the block runs, to 11.16 uA at tt. Dropping the temperature terms
 of Vgs1 in the Verilog-A moves its box TC by 34 to 105 ppm/C from the
-transistors' over the corners. Both were caught in the last CI run.
+transistors' over the corners. Both were caught in the last CI run, and
+again on the model with pd, each applied to a scratch copy of commit
+a4e5b53 and run with ``signoff sim signoff/spindle_bias.toml model``: the
+first gave 11.16 uA at tt, the second TC differences of 76.6 to 79.8 ppm/C
+at tt, 104.9 to 105.3 ppm/C at slow_cold and 34.4 to 41.1 ppm/C at
+fast_hot.
 
 12.4 Records
 ------------
@@ -1253,11 +1381,19 @@ transistors' over the corners. Both were caught in the last CI run.
 ``make model-records`` runs the fitted model at each corner over
 temperature in 1 C steps and supply from 2.7 to 3.6 V in 10 mV steps, with
 the transistors at seven temperatures and seven supplies beside it, and
-keeps each corner's table and model card in ``doc/records``.
+keeps each corner's table and model card in ``doc/records``. It also keeps
+the wake-up run of section 12.3 at each corner, out0 of the full-rate and
+the low-power copy of the model and of the transistors against the time
+from the pd edge (``doc/records/model_wake_CORNER.csv``).
 
 The table gives the largest error of any output of the model at the
-transistor points of the records (``make model-records``). The supply
-points include 2.7 V, below the range that the supply term was fitted on.
+transistor points of the records (``make model-records`` on commit
+6b90fc9, drawn blocks extracted). The supply points include 2.7 V, below
+the range that the supply term was fitted on. At slow_cold the supply hold
+keeps the transistors powered down at 2.7 V, in both ranges, and the model
+has no hold, so the record counts those two points apart and leaves them
+out of the error. The wake-up figures of the records are those of the
+table in section 12.3.
 
 .. list-table::
    :header-rows: 1
@@ -1267,13 +1403,13 @@ points include 2.7 V, below the range that the supply term was fitted on.
      - Supply, 2.7 to 3.6 V
    * - tt
      - 0.012 %
-     - 0.0024 %
+     - 0.0021 %
    * - slow_cold
      - 0.0072 %
-     - 0.0038 %
+     - 0.0030 %, 2.85 V and above
    * - fast_hot
-     - 0.037 %
-     - 0.0028 %
+     - 0.036 %
+     - 0.0025 %
 
 12.5 Limits of the model
 ------------------------
@@ -1281,7 +1417,21 @@ points include 2.7 V, below the range that the supply term was fitted on.
 The model is a dc and continuous-time description. It has no capacitance,
 no start-up and no lp toggle transient, and no noise or mismatch. Below
 vdd_on (2.0 V, not fitted) a smooth factor fades the core current, so the
-outputs are near zero at 0 V supply. The lp decode is narrower than the
+outputs are near zero at 0 V supply. The supply hold of sb_power is not
+modelled, and a supply ramp does not pass through the wake-up lags.
+
+The pd decode is a smooth step at half of vdd, 50 mV wide and not fitted.
+The hysteresis of the pin's Schmitt trigger is not modelled, so the model
+switches at 1.65 V at 3.3 V where the transistors go down at 1.62 to 1.97 V
+and wake at 1.31 to 1.61 V (section 3). A high pd takes the outputs and the
+core's supply current to zero at once, where the transistors' outputs fall
+within about a microsecond (off time, section 4). The lags fall with their
+own time constants while pd is high, so a pd pulse shorter than a few time
+constants leaves them partly charged and the model wakes early, where the
+pulsed copy of the wakeup bench wakes within 0.3 us of the copy held down
+(CI run of commit a3c86ab). An lp
+left open through power-down is not modelled, and the pd pull-up's current
+is missing from the supply current. The lp decode is narrower than the
 0.5 mV grid of its fit, and the model takes that grid as its width. The
 output characteristic is fitted at the corner's own temperature, so its
 temperature dependence is not modelled. Its knee follows the transistors
