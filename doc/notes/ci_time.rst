@@ -240,7 +240,7 @@ to itself but for a few seconds of single-block runs, load 1.99 before and
 PASS: whole circuit 1282 s (rows 844 s, planted faults 437 s).
 
 Second attempt. The wake-up and decode landing's changes above are the
-first attempt at the cut. The second, on the model with pd issue, tried the
+first attempt at the cut. The second, with the model's pd pin, tried the
 operating points and the solver of the longest runs, each change at one
 corner, before and after side by side on the same machine:
 
@@ -278,6 +278,15 @@ corner, before and after side by side on the same machine:
   stops within reltol, so the figure depends on how settled the power-up
   left the circuit. Not adopted, because it moves a signed-off figure for
   13 % of a short run.
+
+The model bench of this landing adds a transistor wake-up run at each
+corner, about 45 s of one core at tt, and starts its transistor decks at
+once beside the block runs, at most three at a time. Back to back at tt
+and under the same load (load average 6.4 to 7.3), the bench took 122 s on
+commit 7f077c7 and 102 s with the wake-up run. Its temperature sweeps now
+start at the end nearer the corner's temperature, which mended the
+schematic run at fast_hot (design note on the model bench on the schematic
+at ff and -40 C).
 
 Status. Open. The CI run is inside the 30 minutes on this machine, and the
 summed run time is a third over that of e5d9bb6.
