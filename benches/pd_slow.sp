@@ -31,10 +31,6 @@ set num_threads=1
 * Operating point as a power-up of 15 us. The run itself settles the IP
 * before its first edge (design note on the CI time).
 optran 0 0 0 100n 15u 5u
-
-* KLU takes about a quarter less time than Sparse here, for the same steps
-* and figures (design note on the CI time)
-option klu
 run
 let half = supply_level / 2
 

@@ -35,10 +35,6 @@ set num_threads=1
 
 * operating point as a power-up of 40 us (design note on the CI time)
 optran 0 0 0 100n 40u 10u
-
-* KLU takes about a fifth less time than Sparse here, for the same steps
-* and figures (design note on the CI time)
-option klu
 run
 let half = supply_level / 2
 

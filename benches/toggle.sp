@@ -27,9 +27,6 @@ set num_threads=1
 
 * operating point as a power-up of 40 us (design note on the CI time)
 optran 0 0 0 100n 40u 10u
-
-* KLU, as in the other transient benches: the same steps and figures
-option klu
 tran 10n 160u 0 0.1u
 
 * settle_us runs from each edge to the last time any output was outside 1 %

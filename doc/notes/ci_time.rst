@@ -246,8 +246,13 @@ corner, before and after side by side on the same machine:
 
 - KLU in the pd_slow, powerdown and toggle benches, at tt: 82 s in place of
   109 s, 84 s in place of 107 s and 35 s in place of 37 s of analysis time,
-  with the same time points and every figure to the last printed digit.
-  Adopted.
+  with the same time points and every figure to the last printed digit, on
+  the drawn blocks. Adopted in commit 7f077c7 and taken back, because on the
+  schematic the powerdown runs at tt and slow_cold and the pd_slow run at
+  tt had not finished after 30 minutes (``signoff sim ... --schematic`` on
+  7f077c7), where the extracted runs take a few minutes. The model bench's
+  wake-up run showed the same on the schematic at slow_cold: KLU took 17,929
+  Newton iterations for the 0.9 us before pd fell, against 40 with Sparse.
 - KLU in the model bench's loaded decks, at the three corners, both ranges:
   gmin stepping failed on 4 of their 12 sweeps in place of 5 of 12 with
   Sparse, not the same ones. The first points of these sweeps at -40 C
@@ -288,8 +293,23 @@ start at the end nearer the corner's temperature, which mended the
 schematic run at fast_hot (design note on the model bench on the schematic
 at ff and -40 C).
 
-Status. Open. The CI run is inside the 30 minutes on this machine, and the
-summed run time is a third over that of e5d9bb6.
+The CI run of commit 32c1756, which holds these changes with KLU still in
+the three benches, passed with every
+configuration SIGNOFF PASS in 46 min 4 s, but it shared the machine with
+five other ngspice runs (the crossing record on four cores and a schematic
+run on one; load average 5.00 before, 6.94 after and 12 to 15 during the
+run). Its run folders sum to 20,421 s (rows 15,001 s, planted faults
+5,695 s, whole circuit 2717 s of wall time), 2.5 times the sum of a3c86ab,
+so the load and not the benches sets that figure, and it says nothing of the
+cut. No run of the whole configuration with the machine to itself was made
+on this landing. With KLU taken back out of the pd_slow, powerdown and
+toggle benches, the second attempt adopts nothing that cuts the sum, while
+the model bench's wake-up run adds about 45 s of one core to each of its
+seven runs (rows and the two model faults). The model bench's decks now
+overlap, so its wall time fell all the same.
+
+Status. Open after two attempts. The last CI run with the machine to
+itself (a3c86ab) summed 8191 s, 1.18 times that of e5d9bb6.
 
 History of the CI runs
 ======================
@@ -431,3 +451,13 @@ blocks' configurations one core each beside it. The times are wall times.
      - 28 s
      - 39 s
      - 20 min 18 s, every configuration SIGNOFF PASS
+   * - CI run on commit 32c1756: the model with pd and its wake-up run,
+       KLU in the pd_slow, powerdown and toggle benches, the powerup_pd and
+       powerdown_lp datasheet benches; clean clone, empty HOME, beside five
+       other ngspice runs (load 5.00 before, 6.94 after, 12 to 15 during);
+       rows 1866 s, planted faults 850 s, 191 unit tests
+     - 45 min 17 s
+     - 47 s
+     - 67 s
+     - 91 s
+     - 46 min 4 s, every configuration SIGNOFF PASS

@@ -39,19 +39,24 @@ Verilog-A model.
 Each figure is the worst value over the corners where the row applies, both
 ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
 (ss, resistors and capacitors wcs, 3.0 V, -40 C) and fast_hot (ff, bcs,
-3.6 V, 125 C). The Extracted column comes from `signoff run
-signoff/spindle_bias.toml` in the CI run of commit 00713e0, with sb_core,
-sb_startup and sb_bank simulated from the C-only extraction of their drawn
-layouts and sb_cascode, sb_power and the top cell from the schematic.
-`signoff` labels these rows "met on the schematic", because two blocks and
-the top cell have no layout yet; the three drawn blocks are extracted all the
-same. The column Before gives the same run on commit 1bf2d27, before the
-power-down cut of the start-up moved, the Schmitt trigger on pd and the
-hysteresis of the supply hold. The whole schematic set was not run again on
-this circuit; its last figures, of commit 1bf2d27, stand in this file as it
-was on commit e5d9bb6. The model rows compare the Verilog-A model with
-the transistors (section 11 of the datasheet); the model has no pd pin yet,
-and its bench drives pd low.
+3.6 V, 125 C). Two runs give the two columns:
+
+- Schematic: `signoff sim signoff/spindle_bias.toml iout line tc compliance
+  mismatch iq startup loop powerdown wakeup pd_slow toggle --schematic -j 1`
+  on commit 7f077c7, and the model bench with `--schematic` at each corner
+  on commit a4e5b53, every block from its SPICE netlist, with the top
+  cell's wire loads between blocks.
+- Extracted: `signoff run signoff/spindle_bias.toml` in the CI run of
+  commit 32c1756, with sb_core, sb_startup and sb_bank simulated from the
+  C-only extraction of their drawn layouts, and sb_cascode, sb_power and the
+  top cell from the schematic. `signoff` labels these rows "met on the
+  schematic", because two blocks and the top cell have no layout yet; the
+  three drawn blocks are extracted all the same.
+
+The commits between these runs change no circuit. The Where column is that
+of the extracted figure. The model rows compare the Verilog-A model, which
+has the pd pin and a wake-up lag for each range, with the transistors
+(section 12 of the datasheet).
 
 | Row | Limit | Extracted | Where | Before |
 |---|---|---|---|---|
@@ -183,7 +188,7 @@ module and `signoff` installed):
 
 | Command | What it does |
 |---|---|
-| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. The benches with many runs get cores of their own (mismatch four, startup four, wakeup two), and the longest start first. On a fresh clone of commit 00713e0 with an empty HOME and the machine to itself it took 6 min 50 s on 8 cores, layouts and model included, and exited 0; the wakeup bench, the last to end, took 408 s of it (12 min 1 s on commit 1bf2d27, when the mismatch bench ran on one core) |
+| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. The benches with many runs get cores of their own (mismatch four, startup four, wakeup two), and the longest start first. On a fresh clone of commit 32c1756 with an empty HOME it took 12 min 45 s on 8 cores, layouts and model included, and exited 0, beside five other ngspice runs (load 5.14 before, 9.74 after, up to 15 during); the wakeup bench, the last to end, took 762 s of it. On commit 00713e0, with the machine to itself, it took 6 min 50 s |
 | `bash .ci/run` | installs pytest and matplotlib, runs the unit tests, builds the layouts and checks their matching, compiles the model, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`, the project's test command. Other targets:
@@ -210,14 +215,17 @@ are in the design note on the CI time.
 
 | Run | Whole circuit | sb_core | sb_startup | sb_bank | Whole CI run |
 |---|---|---|---|---|---|
-| CI run on commit a3c86ab, the circuits and benches of 00713e0 with a layout variable renamed (geometry unchanged): clean clone, empty HOME, 8 cores, the machine to itself (load 1.08 before, 1.89 after); rows 735 s, planted faults 446 s, 164 unit tests | 19 min 42 s | 19 s | 28 s | 39 s | 20 min 18 s, every configuration SIGNOFF PASS |
+| CI run on commit 32c1756, the model with pd and its wake-up run and KLU in three more benches (since taken back): clean clone, empty HOME, 8 cores, beside five other ngspice runs (the crossing record on four cores and a schematic run on one; load 5.00 before, 6.94 after, 12 to 15 during); rows 1866 s, planted faults 850 s, 191 unit tests | 45 min 17 s | 47 s | 67 s | 91 s | 46 min 4 s, every configuration SIGNOFF PASS |
 
-The sum of the whole circuit's run times, as the run folders record them,
-rose from 6928 s on commit e5d9bb6 to 9225 s on commit 00713e0, 8330 s on
-7dfcfe0 and 8191 s on a3c86ab, where the aim was a cut of a quarter. The Schmitt trigger on pd and the hysteresis of
-the supply hold defeat ngspice's gmin and source stepping on most operating
-points of the whole circuit (design note on the CI time). `ci_time` stands
-in `signoff/pending`.
+The last CI run with the machine to itself, on commit a3c86ab with the same
+circuits, took 20 min 18 s. The sum of the whole circuit's run times, as the
+run folders record them, rose from 6928 s on commit e5d9bb6 to 8191 s on
+a3c86ab, where the aim was a cut of a quarter. The Schmitt trigger on pd and
+the hysteresis of the supply hold defeat ngspice's gmin and source stepping
+on most operating points of the whole circuit. A second attempt put KLU
+into three more benches and took it back, because it stalled on the
+schematic, and the loaded CI run of 32c1756 gives no comparable sum (design
+note on the CI time). `ci_time` stands in `signoff/pending`.
 
 ## Sign-off
 
