@@ -58,30 +58,46 @@ of the extracted figure. The model rows compare the Verilog-A model, which
 has the pd pin and a wake-up lag for each range, with the transistors
 (section 12 of the datasheet).
 
-| Row | Limit | Extracted | Where | Before |
+| Row | Limit | Schematic | Extracted | Where |
 |---|---|---|---|---|
-| Full-rate current, typical | 9.7 to 10.3 uA | 9.842 uA | tt | 9.842 uA |
-| Full-rate current, corners | 7.5 to 12.5 uA | 9.124 to 10.663 uA | slow_cold, fast_hot | 9.124 to 10.663 uA |
-| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10015 | fast_hot worst | 0.10000 to 0.10015 |
-| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | fast_hot | 0.142 % |
-| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | fast_hot | 29.6 ppm/C |
-| Compliance, 0.8 V to VDD | 1 % | 0.217 % | slow_cold | 0.217 % |
-| Mismatch of two 1 uA outputs, sigma | 1 % | 0.686 % | tt, 40 samples | 0.612 % |
-| Quiescent current | 80 uA | 52.87 uA | tt, both ranges | 52.86 uA |
-| Start-up, crossing of 3.0 V to 90 % (aim 6 us) | 20 us | 5.52 us | slow_cold, 10 us ramp, -40 C | 8.45 us |
-| Start-up current once running | 0.5 uA | 0.272 uA | fast_hot, 1 ms ramp, -40 C | 0.272 uA |
-| Wake-up, pd falling to 90 % (aim 5 us) | 10 us | 5.26 us | slow_cold, -40 C | 8.17 us |
-| Phase margin of the core loop | 60 deg | 89.1 deg | tt | 89.1 deg |
-| LU.b: N+ to the nearest substrate tie | 20 um | 15.5 um | sb_core | 15.5 um |
-| Wide-metal space margin, Metal1 to TopMetal2 | 0 um | 0.050 um | sb_core, Metal2 | 0.050 um |
-| Model agreement, output current at 0.8 V and above | 2 % | 0.036 % | fast_hot | 0.037 % |
-| Power-down supply current (own row) | 0.1 uA | 0.0049 uA | fast_hot | 0.0054 uA |
-| Output current in power-down (own row) | 10 nA | 0.70 nA | fast_hot | 0.70 nA |
-| Off time, pd rising to every output below 1 % (own row) | 5 us | 1.04 us | fast_hot | 0.95 us |
-| Crossings of down on a slow, noisy pd (own row) | exactly 2 | 2 | every corner | not built |
-| Supply peak while a slow, noisy pd rises (own row) | 80 uA | 69.3 uA | fast_hot | not built |
-| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 2.66 % | fast_hot, 1 ms ramp, -40 C | 2.05 % |
-| lp settling to 1 % (own row) | 20 us | 6.08 us | slow_cold | 6.09 us |
+| Full-rate current, typical | 9.7 to 10.3 uA | 9.842 uA | 9.842 uA | tt |
+| Full-rate current, corners | 7.5 to 12.5 uA | 9.124 to 10.663 uA | 9.124 to 10.663 uA | slow_cold, fast_hot |
+| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10015 | 0.10000 to 0.10015 | fast_hot worst |
+| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | 0.142 % | fast_hot |
+| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | 29.6 ppm/C | fast_hot |
+| Compliance, 0.8 V to VDD | 1 % | 0.217 % | 0.217 % | slow_cold |
+| Mismatch of two 1 uA outputs, sigma | 1 % | 0.546 % | 0.686 % | tt, 40 samples |
+| Quiescent current | 80 uA | 52.88 uA | 52.87 uA | tt, both ranges |
+| Start-up, crossing of 3.0 V to 90 % (aim 6 us) | 20 us | 4.28 us | 5.52 us | slow_cold, 10 us ramp, -40 C |
+| Start-up current once running | 0.5 uA | 0.272 uA | 0.272 uA | fast_hot, 1 ms ramp, -40 C |
+| Wake-up, pd falling to 90 % (aim 5 us) | 10 us | 4.12 us | 5.26 us | slow_cold, -40 C |
+| Phase margin of the core loop | 60 deg | 89.1 deg | 89.1 deg | tt |
+| LU.b: N+ to the nearest substrate tie | 20 um | drawn only | 15.5 um | sb_core |
+| Wide-metal space margin, Metal1 to TopMetal2 | 0 um | drawn only | 0.050 um | sb_core, Metal2 |
+| Model agreement, output current at 0.8 V and above | 2 % | 0.036 % | 0.036 % | fast_hot |
+| Model wake-up, time to half current, model less transistors (own row) | -20 to 20 % | -22.5 to 24.2 %, missed (below) | -15.3 to 2.5 % | tt, full rate |
+| Model supply current with pd high (own row) | 0.1 uA | 0.0054 uA | 0.0051 uA | fast_hot |
+| Power-down supply current (own row) | 0.1 uA | 0.0052 uA | 0.0049 uA | fast_hot |
+| Output current in power-down (own row) | 10 nA | 0.57 nA | 0.70 nA | fast_hot |
+| Off time, pd rising to every output below 1 % (own row) | 5 us | 0.21 us | 1.04 us | fast_hot |
+| Crossings of down on a slow, noisy pd (own row) | exactly 2 | 2 | 2 | every corner |
+| Supply peak while a slow, noisy pd rises (own row) | 80 uA | 74.5 uA | 69.3 uA | fast_hot |
+| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 5.40 %, missed (below) | 2.66 % | fast_hot, 1 ms ramp, -40 C |
+| lp settling to 1 % (own row) | 20 us | 5.08 us | 6.08 us | slow_cold |
+
+Two rows miss on the schematic and are met on the extracted blocks, which
+sign-off judges. Both stand in `signoff/pending`. The monotonic power-up
+falls by 5.40 % at fast_hot, -40 C, on the 1 ms ramp (4.77 % at tt), likely
+from the harder kick of the shortened start-up injectors, which the drawn
+blocks' capacitance damps (design note on the monotonic power-up on the
+schematic). The model's full-rate wake-up reaches half current 22.5 % early
+at tt and slow_cold and 24.2 % late at fast_hot, because the schematic's
+full-rate copy wakes with another shape, which the lag's fixed onset does
+not follow (datasheet section 12.3). The powerdown and pd_slow figures of the
+schematic column come from a second run, `signoff sim signoff/spindle_bias.toml powerdown pd_slow --schematic --corner tt,slow_cold` with the benches of commit d98edb4, which use Sparse, because the first run's
+powerdown at tt and slow_cold and pd_slow at tt, then with KLU, had not
+finished after 30 minutes. Their fast_hot runs had finished with KLU
+and stand.
 
 The wake-up and start-up rows carry aims of 5 us and 6 us, about half their
 limits. The start-up aim is met. The wake-up aim is missed by 0.26 us, by
