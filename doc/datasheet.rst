@@ -484,7 +484,12 @@ No row applies on the 10 us ramps. The 1 ms runs take steps of at most
 1 us, which read the fall high (design note on the CI time). At tt and
 27 C the largest fall is 1.87 % on the 1 ms ramp and 1.15 % on the 10 us
 ramp, both at full rate (the runs of the first table). The largest fall is
-the overshoot of the wake-up once the hold lets go.
+the overshoot of the wake-up once the hold lets go. With every block from
+its schematic, the same runs give 5.40 % at fast_hot and 4.77 % at tt, at
+-40 C on the 1 ms ramp, over the 5 % of the row (*schematic*, ``signoff sim
+signoff/spindle_bias.toml startup --schematic`` on commit 7f077c7). The
+drawn blocks' own capacitance damps the first swing, and the cause was not
+traced further (design note on the monotonic power-up on the schematic).
 
 A slow fall of the supply from vdd to 1.2 V in 1 ms cuts every output below
 10 % at 2.75 V at slow_cold and 1.59 V at fast_hot, above the band at each,
