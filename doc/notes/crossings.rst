@@ -208,8 +208,75 @@ to 13.2 % at tt_lowres, 125 C and 3.6 V, against 2.9 % at tt and 27 C. It
 was not analysed further here. No row of the specification limits it; the datasheet will give it
 at these corners.
 
+Power-down rows
+===============
+
+The record was run again on the circuit with the pd pin (``signoff run
+crossings/crossings.toml -j 4`` from commit 0c15dad, schematic of every
+block, 3 h 41 min on a machine shared with other runs), with the wakeup,
+powerdown and pd_slow benches added and an lp settling row on the toggle
+bench, at every crossing, at -40 and 125 C and at 3.0 and 3.6 V. Three
+powerdown runs and three pd_slow runs at -40 C had not finished after 30
+minutes. The benches then used KLU, which stalls in power-down on the
+schematic, so they went back to Sparse, and these six cases were run again
+(``signoff sim crossings/crossings.toml powerdown --corner
+fs,tt_highres,tt_lowres --at temp=-40 --at vdd=3.6`` and ``pd_slow
+--corner sf,tt_highres --at temp=-40 --at vdd=3.0,3.6``, commit d98edb4).
+The iout, start-up and toggle rows of the first sections were not rerun
+with the Sparse benches; their benches did not change. The supply hold's
+trip at every crossing is in the record of the hold's thresholds (``make
+hold-thresholds``), and sb_power has not changed since it was made.
+
+The table gives the worst figure of each row over the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - iout_crossings
+     - 7.5 to 12.5 uA
+     - 12.41 uA
+     - ss_lowres, 125 C, 3.0 V
+   * - wake_up_crossings
+     - 10 us
+     - 4.07 us
+     - tt_highres, -40 C, 3.0 V
+   * - lp_settling_crossings
+     - 20 us
+     - 5.20 us
+     - ff_highres, -40 C, 3.6 V
+   * - power_down_current_crossings
+     - 0.1 uA
+     - 0.0019 uA in the rerun cases; the first run gave no value for
+       this row because of the six cases above
+     - fs, -40 C, 3.6 V
+   * - off_time_crossings
+     - 5 us
+     - 0.15 us in the rerun cases
+     - tt_highres, -40 C, 3.6 V
+   * - pd_slow_switches_crossings
+     - exactly 2
+     - 2 in every run
+     - every crossing
+   * - pd_slow_peak_crossings
+     - 80 uA
+     - 101.7 uA, missed
+     - tt_lowres, -40 C, 3.6 V
+
 Result
 ======
 
-Every block works at every crossing and every row is met, so no case was
-added to the project's configuration and nothing was listed as pending.
+Every block works at every crossing, and every row but one is met. The
+supply peak while a slow, noisy pd rises exceeds the project's 80 uA in 8
+of the 24 pd_slow runs, all at -40 C: 101.7 uA at tt_lowres, 97.4 uA at
+ss_lowres, 97.1 uA at sf, 95.3 uA at ff_highres, 93.5 uA at fs and 90.9 uA
+at tt_highres, each at 3.6 V, and 80.7 and 80.1 uA at ss_lowres and
+tt_lowres at 3.0 V. The decode still switches exactly twice in each. The
+locked corners give 69.3 uA at most (fast_hot, drawn blocks extracted), so
+the peak grows at low temperature with high supply, a case that no locked
+corner holds. The cause was not traced. The case stays a row of the crossing
+record, which ends SIGNOFF FAIL on it, and the item
+``crossings_pd_slow_peak`` stands in the pending list.

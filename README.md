@@ -158,14 +158,18 @@ schematic.
 
 ### Crossings
 
-`make crossings` runs the iout, start-up and lp toggle benches on the
-schematic at the crossings that the locked corners leave out (ss with
-low-resistance passives, ff with high-resistance ones, sf, fs, and tt with
-each passive corner), at -40 and 125 C, 3.0 and 3.6 V. It is kept outside
-CI. Its last run met every row: the full-rate current spans 7.82 to
-12.41 uA, the worst at ss with low-resistance passives and 125 C, 0.7 %
-inside the limit, and the start-up settles within 4.50 us. The record is the
-design note on the crossings.
+`make crossings` runs the iout, start-up, lp toggle, wakeup, powerdown and
+pd_slow benches on the schematic at the crossings that the locked corners
+leave out (ss with low-resistance passives, ff with high-resistance ones,
+sf, fs, and tt with each passive corner), at -40 and 125 C, 3.0 and 3.6 V.
+It is kept outside CI. Its last run (commit 0c15dad, with six stalled
+cases rerun on d98edb4) met every row but one: the full-rate current spans
+7.82 to 12.41 uA, the wake-up takes 4.07 us at most and the lp settling
+5.20 us at most, the decode switches exactly twice in every pd_slow run,
+and the power-down current stays below 0.002 uA. The supply peak while a
+slow, noisy pd rises reaches 101.7 uA at tt_lowres, -40 C and 3.6 V, over
+the project's 80 uA in 8 of 24 runs, all at -40 C. It stands in
+`signoff/pending` (design note on the crossings).
 
 ## Layout
 
@@ -214,7 +218,7 @@ module and `signoff` installed):
 | `make layout` | builds the GDS of the drawn blocks under `build/layout/` |
 | `make layout-check` | checks the matching of the core and the bank on Magic's extraction |
 | `make pictures` | draws the layout pictures in `doc/` |
-| `make crossings` | the crossing record, outside CI (its last run took 34 min with `-j 3`, before the power-down pin) |
+| `make crossings` | the crossing record, outside CI (its last run took 3 h 41 min with `-j 4` on a machine shared with other runs) |
 | `make brownout` | a slow fall of the supply through the start-up band at slow_cold and fast_hot, outside CI, kept in `doc/records/` |
 | `make hold-thresholds` | the supply hold's rising and falling thresholds and the pd trigger's levels, dc sweeps of sb_power at the locked corners and the crossings, outside CI, kept in `doc/records/hold_thresholds.md` |
 | `make wakeup-path BEFORE=...` | the wakeup_trace bench at slow_cold and 125 C, drawn against a trace of an earlier circuit into `doc/wakeup_path.png` |
