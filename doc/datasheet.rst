@@ -301,7 +301,10 @@ n-well lies within 15.5 um of a contacted substrate tie (LU.b, limit
 The figures at the crossings that the locked corners leave out (ss with
 low-resistance passives, ff with high-resistance ones, sf, fs and tt with
 each passive corner, at -40 and 125 C and at 3.0 and 3.6 V) come from the
-crossing record (design note on the crossings).
+crossing record (design note on the crossings), on the schematic. Every row
+is met there but the project's supply peak while a slow, noisy pd rises,
+which reaches 101.7 uA at tt_lowres, -40 C and 3.6 V against 80 uA, in 8 of
+24 runs, all at -40 C. The decode still switches exactly twice in each.
 
 5 Ranges and the lp pin
 =======================
@@ -356,9 +359,11 @@ of the sign-off run at the locked corners (extracted).
 The project's own row holds every output within 1 % of its final value no
 later than 20 us after either lp edge at every corner. The overshoot grows
 with temperature and with low-resistance passives, and no row limits it or
-the undershoot. Their figures and the settling times at the crossings that
-the locked corners leave out come from the crossing record (design note on
-the crossings). Figure 1 shows the toggle at tt and 27 C (``signoff sim
+the undershoot. At the crossings that the locked corners leave out, the
+settling takes 5.20 us at most (ff_highres, -40 C, 3.6 V) and the overshoot
+reaches 13.3 % (tt_lowres, 125 C, 3.6 V), on the schematic (crossing
+record, ``make crossings`` on commit 0c15dad; design note on the
+crossings). Figure 1 shows the toggle at tt and 27 C (``signoff sim
 signoff/spindle_bias.toml toggle --corner tt`` on commit fc3abec,
 extracted, also run by ``make curves``).
 
