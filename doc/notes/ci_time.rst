@@ -461,3 +461,13 @@ blocks' configurations one core each beside it. The times are wall times.
      - 67 s
      - 91 s
      - 46 min 4 s, every configuration SIGNOFF PASS
+   * - CI run on commit d98edb4: the pd_slow, powerdown and toggle benches
+       back on Sparse; clean clone, empty HOME, beside six crossing reruns
+       and, for its first 18 minutes, three stalled crossing runs (load 5.84
+       before, 6.51 after, up to 13 during); rows 1365 s, planted faults
+       510 s, summed run time 14,172 s, not comparable; 191 unit tests
+     - 31 min 16 s
+     - 37 s
+     - 55 s
+     - 79 s
+     - 32 min 2 s, every configuration SIGNOFF PASS

@@ -235,6 +235,7 @@ are in the design note on the CI time.
 
 | Run | Whole circuit | sb_core | sb_startup | sb_bank | Whole CI run |
 |---|---|---|---|---|---|
+| CI run on commit d98edb4, the same with the pd_slow, powerdown and toggle benches back on Sparse: clean clone, empty HOME, 8 cores, beside the crossing reruns and, until 18 min in, three stalled crossing runs (load 5.84 before, 6.51 after, up to 13 during); rows 1365 s, planted faults 510 s, 191 unit tests | 31 min 16 s | 37 s | 55 s | 79 s | 32 min 2 s, every configuration SIGNOFF PASS |
 | CI run on commit 32c1756, the model with pd and its wake-up run and KLU in three more benches (since taken back): clean clone, empty HOME, 8 cores, beside five other ngspice runs (the crossing record on four cores and a schematic run on one; load 5.00 before, 6.94 after, 12 to 15 during); rows 1866 s, planted faults 850 s, 191 unit tests | 45 min 17 s | 47 s | 67 s | 91 s | 46 min 4 s, every configuration SIGNOFF PASS |
 
 The last CI run with the machine to itself, on commit a3c86ab with the same
@@ -244,7 +245,7 @@ a3c86ab, where the aim was a cut of a quarter. The Schmitt trigger on pd and
 the hysteresis of the supply hold defeat ngspice's gmin and source stepping
 on most operating points of the whole circuit. A second attempt put KLU
 into three more benches and took it back, because it stalled on the
-schematic, and the loaded CI run of 32c1756 gives no comparable sum (design
+schematic, and the loaded CI runs of 32c1756 and d98edb4 give no comparable sum (design
 note on the CI time). `ci_time` stands in `signoff/pending`.
 
 ## Sign-off
