@@ -33,7 +33,7 @@ Ricas_sw  rail  icas_sw  1g
 * ----------------------------------------------------------------------------
 
 Xcascode  rail 0 lp icas icas_sw vcn vcn_sw 0         sb_cascode
-Xbank     0 iref vcn vcn_sw pin0 pin1 pin2 pin3       sb_bank
+Xbank     rail 0 iref vcn vcn_sw pin0 pin1 pin2 pin3  sb_bank
 
 * ----------------------------------------------------------------------------
 * Loads

@@ -218,7 +218,7 @@ Icas_sw   source   icas_sw  {icas_sw}
 Vlp       lp_source  0  0
 Rlp       lp_source  lp  1k
 Xcascode  rail 0 lp icas icas_sw vcn vcn_sw 0  sb_cascode
-Xbank     0 iref vcn vcn_sw out0 out1 out2 out3  sb_bank
+Xbank     rail 0 iref vcn vcn_sw out0 out1 out2 out3  sb_bank
 
 Vforce    force  0  {reference}
 Vsweep    swept  0  {reference}

@@ -21,8 +21,8 @@ Xpower    vdd vss pd down down_n                           sb_power
 Xcore     vdd vss vr pg pc iref_a iref_b icas icas_sw down down_n  sb_core
 Xstartup  vdd startup_ground vr pg pc down                 sb_startup
 Xcascode  vdd vss lp icas icas_sw vcn vcn_sw down          sb_cascode
-Xbank_a   vss iref_a vcn vcn_sw out0 out1 out2 out3        sb_bank
-Xbank_b   vss iref_b vcn vcn_sw out4 out5 out6 out7        sb_bank
+Xbank_a   vdd vss iref_a vcn vcn_sw out0 out1 out2 out3    sb_bank
+Xbank_b   vdd vss iref_b vcn vcn_sw out4 out5 out6 out7    sb_bank
 Vstartup  startup_ground vss 0
 
 Xwires    vdd vss lp pd vr pg pc iref_a iref_b icas icas_sw vcn vcn_sw down down_n

@@ -9,6 +9,7 @@ RULE = "* " + "-" * 76
 
 SINK_W, SINK_L = 8, 8
 CASCODE_W, CASCODE_L = 4, 2
+SHIELD_W, SHIELD_L = 4, 2
 COMMENT_COLUMN = 118
 
 NOTES = {
@@ -48,7 +49,7 @@ def section(title):
 
 def netlist():
     lines = [RULE, "* sb_bank.spice   sink bank, typed out by sb_bank_netlist.py", RULE, ""]
-    lines += [".subckt sb_bank vss iref vcn vcn_sw out0 out1 out2 out3", ""]
+    lines += [".subckt sb_bank vdd vss iref vcn vcn_sw out0 out1 out2 out3", ""]
 
     lines += section("Reference diode, ten units")
     lines += [
@@ -59,10 +60,24 @@ def netlist():
     for u in range(10):
         lines += unit(f"ref{u}", "iref", "vcn", NOTES if u == 0 else {})
 
+    lines += section("Output shields, one an output")
+    lines += [
+        "* Each output reaches its ten cascodes through a shield with its gate on",
+        "* vdd. The shield holds the top of the stack at vdd less about 1.4 V and",
+        "* takes the rest of the output voltage, so no cascode stands more than",
+        "* about 1.8 V drain to source and its impact ionisation stays small.",
+        "* Below that the shield is a switch in triode.",
+        "",
+    ]
+    for k in range(4):
+        note = "the cascode's cell; 20 mV across it at 0.8 V out, slow_cold" if k == 0 else None
+        lines.append(device(f"Xout{k}_shield", f"out{k}", "vdd", f"out{k}_stack", SHIELD_W, SHIELD_L, note))
+    lines.append("")
+
     for k in range(4):
         lines += section(f"Output {k}, one unit on vcn and nine on vcn_sw")
         for u in range(10):
-            lines += unit(f"out{k}_{u}", f"out{k}", "vcn" if u == 0 else "vcn_sw", {})
+            lines += unit(f"out{k}_{u}", f"out{k}_stack", "vcn" if u == 0 else "vcn_sw", {})
 
     lines.append(".ends sb_bank")
     return "\n".join(lines) + "\n"

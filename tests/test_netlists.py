@@ -19,6 +19,7 @@ def test_bank_units_are_separate_instances():
     lines = [line for line in (ROOT / "spice/sb_bank.spice").read_text().splitlines() if line.startswith("X")]
     devices = [line for line in lines if "sg13_hv_nmos" in line]
     names = [line.split()[0] for line in devices]
-    assert len(devices) == 200
-    assert len(set(names)) == 200
+    # 50 units of four devices and one shield an output
+    assert len(devices) == 204
+    assert len(set(names)) == 204
     assert not any(" m=" in line for line in lines)

@@ -118,7 +118,7 @@ def test_a_load_in_the_bare_top_cell_is_seen():
 
 def test_a_block_moved_to_another_net_is_seen():
     top = TOP.read_text()
-    changed = top.replace("Xbank_b   vss iref_b vcn vcn_sw", "Xbank_b   vss iref_a vcn vcn_sw")
+    changed = top.replace("Xbank_b   vdd vss iref_b vcn vcn_sw", "Xbank_b   vdd vss iref_a vcn vcn_sw")
     assert changed != top
     with pytest.raises(AssertionError):
         compare(changed, LOADED.read_text(), STARTUP.read_text())
