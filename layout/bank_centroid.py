@@ -11,6 +11,7 @@ from magic_ext import ExtractionError, read_devices
 
 OUTPUTS   = ("out0", "out1", "out2", "out3")
 REFERENCE = "iref"
+SUPPLY    = "vdd"
 STACK     = 3
 
 
@@ -43,16 +44,39 @@ def is_dummy(device, ground):
     return {device["gate"], device["first"], device["second"]} == {ground}
 
 
+def shielded_lines(shields):
+    """Map the top of each output's cascode stack to the output, through
+    its one shield."""
+    lines = {}
+    for shield in shields:
+        terminals = {shield["first"], shield["second"]}
+        output = terminals & set(OUTPUTS)
+        if len(output) != 1 or len(terminals) != 2:
+            raise CheckError(f"shield at ({shield['x']:.2f}, {shield['y']:.2f}) um "
+                             f"is not between one output and its stack")
+        output = output.pop()
+        if output in lines.values():
+            raise CheckError(f"{output} has more than one shield")
+        (stack,) = terminals - {output}
+        lines[stack] = output
+    missing = set(OUTPUTS) - set(lines.values())
+    if missing:
+        raise CheckError(f"{', '.join(sorted(missing))} without a shield")
+    return lines
+
+
 def units(devices, ground):
     """Group every live device into a cascode and its sink stack."""
     live = [device for device in devices if not is_dummy(device, ground)]
-    ends = {REFERENCE, *OUTPUTS}
     cascodes = [d for d in live if d["gate"] in ("vcn", "vcn_sw")]
     sinks = [d for d in live if d["gate"] == REFERENCE]
-    if len(cascodes) + len(sinks) != len(live):
-        strays = [d for d in live if d not in cascodes and d not in sinks]
+    shields = [d for d in live if d["gate"] == SUPPLY]
+    if len(cascodes) + len(sinks) + len(shields) != len(live):
+        strays = [d for d in live if d not in cascodes and d not in sinks and d not in shields]
         raise CheckError(f"{len(strays)} devices with their gate on no bank line, "
                          f"first at ({strays[0]['x']:.2f}, {strays[0]['y']:.2f}) um")
+    line_of = {REFERENCE: REFERENCE, **shielded_lines(shields)}
+    ends = set(line_of)
 
     by_net = {}
     for sink in sinks:
@@ -89,7 +113,7 @@ def units(devices, ground):
                              f"has {len(stack)} sinks, not {STACK}")
 
         members = [cascode, *stack]
-        found.append({"line": drain,
+        found.append({"line": line_of[drain],
                       "always_on": cascode["gate"] == "vcn",
                       "x": sum(d["x"] for d in members) / len(members),
                       "y": sum(d["y"] for d in members) / len(members)})

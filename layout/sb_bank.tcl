@@ -32,10 +32,21 @@ set site_width   33.0
 set site_height  11.0
 set unit_width   31.72
 
-# spines left of the array, nearest first
+# Spines left of the array, nearest first. The output spines carry the
+# tops of the cascode stacks and are not ports, since each output leaves
+# through its shield.
 set spines       {out3 out2 out1 out0 vcn_sw vcn iref}
+set ports        {vcn_sw vcn iref}
 set spine_pitch  0.8
 set spine_width  0.36
+
+# shield column left of the spines, tie column at the far left
+set shield_x     -2.6
+set shield_y     {22.5 33.5 44.5 55.5}
+set shield_rise  1.0
+set gate_drop    2.5
+set vdd_x        -4.9
+set edge_x       -6.2
 
 set array_x      9.0
 set array_y      0.0
@@ -223,6 +234,11 @@ for {set row 0} {$row <= $rows + 2} {incr row} {
 tie $ring_x $array_y [expr {$ring_x + 1.0}] [expr {$top + $rail_height}]
 tie [expr {$right - 1.0}] $array_y $right [expr {$top + $rail_height}]
 
+# the outer rails run on round the shield column
+tie $edge_x $array_y $ring_x [expr {$array_y + $rail_height}]
+tie $edge_x $top $ring_x [expr {$top + $rail_height}]
+tie $edge_x $array_y [expr {$edge_x + 0.8}] [expr {$top + $rail_height}]
+
 # ----------------------------------------------------------------------------
 # Trunks and spines
 # ----------------------------------------------------------------------------
@@ -239,10 +255,48 @@ foreach net $spines {
         rect metal2 [expr {$sx - 0.2}] [expr {$y - $trunk_width / 2}] $end [expr {$y + $trunk_width / 2}]
         via_at via2 $sx $y
     }
-    box values [expr {$sx - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$sx + $spine_width / 2}]um ${spine_top}um
-    label $net c metal3
+    if {$net in $ports} {
+        box values [expr {$sx - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$sx + $spine_width / 2}]um ${spine_top}um
+        label $net c metal3
+    }
+    set spine_x($net) $sx
     incr index
 }
+
+# ----------------------------------------------------------------------------
+# Output shields
+# ----------------------------------------------------------------------------
+
+# Each shield is a cascode cell. Its source reaches the output's spine on
+# Metal2 in the gap between two site rows, its drain rises to the output
+# port on Metal3, and its gate drops to the vdd line.
+lassign $cascode_strip inner outer low high
+set drain_x  [expr {$shield_x - ($inner + $outer) / 2}]
+set source_x [expr {$shield_x + ($inner + $outer) / 2}]
+foreach k {0 1 2 3} c $shield_y {
+    place sb_bank_cascode $shield_x $c
+    set y [expr {$c + $shield_rise}]
+
+    via_at via1 $source_x $y {} {0.3 0.3}
+    rect metal2 [expr {$source_x - 0.15}] [expr {$y - 0.15}] [expr {$spine_x(out$k) + 0.2}] [expr {$y + 0.15}]
+    via_at via2 $spine_x(out$k) $y
+
+    via_at via1 $drain_x $y {} {0.3 0.5}
+    via_at via2 $drain_x $y {} {0.4 1.2}
+    box values [um [expr {$drain_x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$drain_x + 0.1}]] [um [expr {$y + 0.1}]]
+    label out$k c metal3
+
+    set g [expr {$c - $gate_drop}]
+    rect metal1 [expr {$shield_x - 0.15}] [expr {$g - 0.15}] [expr {$shield_x + 0.15}] [expr {$c + [lindex $cascode_pad 1]}]
+    via_at via1 $shield_x $g
+    rect metal2 [expr {$vdd_x - 0.2}] [expr {$g - 0.15}] [expr {$shield_x + 0.15}] [expr {$g + 0.15}]
+    via_at via2 $vdd_x $g
+}
+
+set vdd_bottom [expr {[lindex $shield_y 0] - $gate_drop - 0.25}]
+rect metal3 [expr {$vdd_x - $spine_width / 2}] $vdd_bottom [expr {$vdd_x + $spine_width / 2}] $spine_top
+box values [expr {$vdd_x - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$vdd_x + $spine_width / 2}]um ${spine_top}um
+label vdd c metal3
 
 box values ${ring_x}um ${array_y}um [expr {$ring_x + 1.0}]um [expr {$array_y + $rail_height}]um
 label vss c metal1

@@ -41,7 +41,7 @@ box values 0 0 0 0
 # cascode bias, sb_power and the start-up sit left of it. Every block in the
 # strip stands 1 um above bank A, where its ground reaches the bank's top
 # rail on Metal1, and keeps its thick oxide 1 um from its neighbours'.
-set width    409.0
+set width    416.5
 set height   236.54
 set ring     1.0
 set pin_long 1.0
@@ -51,10 +51,10 @@ set pin_long 1.0
 set placement {
     Xbank_a   sb_bank     {}  2.0     2.0
     Xbank_b   sb_bank     v   2.0     156.0
-    Xcascode  sb_cascode  {}  6.5     81.54
-    Xpower    sb_power    {}  60.3    81.54
-    Xstartup  sb_startup  {}  105.2   81.54
-    Xcore     sb_core     h   157.69  81.57
+    Xcascode  sb_cascode  {}  14.0    81.54
+    Xpower    sb_power    {}  67.8    81.54
+    Xstartup  sb_startup  {}  112.7   81.54
+    Xcore     sb_core     h   165.19  81.57
 }
 
 # Metal4 runs vertical and Metal5 horizontal, over blocks that use Metal1 to
@@ -69,16 +69,15 @@ set row_pitch 1.2
 set rows      {iref_a vcn vcn_sw icas icas_sw lp down down_n vr pg pc iref_b pd}
 
 # Metal4 columns of the core's ports, left of its port edge
-set column_x0    134.0
+set column_x0    141.5
 set column_pitch 1.5
 set columns      {vr down pc down_n icas icas_sw iref_a iref_b pg}
 
 # width of the supply straps on Metal5
 set strap      2.0
 
-# spine taps in bank coordinates, and the outputs' Metal5 tap heights
+# spine taps in bank coordinates
 set spine_tap  66.6
-set output_tap {24.0 32.0 40.0 48.0}
 
 proc row_y {net} {
     return [expr {$::row_y0 + [lsearch $::rows $net] * $::row_pitch}]
@@ -239,7 +238,7 @@ lassign [at Xstartup 19.2 -10.7] left top
 drop $left [expr {$left + 0.26}] $top
 
 horizontal $vss_y 0 [expr {$width - 0.1}] $strap
-for {set x 12.0} {$x < 400} {set x [expr {$x + 25.0}]} {
+for {set x 19.5} {$x < 407.5} {set x [expr {$x + 25.0}]} {
     stack_at $x $rail_y 1 5 0.8 0.6
 }
 stack_at 0.5 $vss_y 1 5 0.8 0.6
@@ -259,6 +258,13 @@ for {set x 10.0} {$x < 249} {set x [expr {$x + 25.0}]} {
 
 foreach point [list [tap3 [at Xcascode [port_x Xcascode vdd] 38.9]] [tap3 [at Xpower [port_x Xpower vdd] -2.5]]] {
     lassign $point x y
+    vertical $x $y $vdd_y
+    stack_at $x $vdd_y 4 5
+}
+
+# each bank's shield gates, from the top of its vdd line
+foreach instance {Xbank_a Xbank_b} {
+    lassign [tap3 [at $instance [port_x $instance vdd] $spine_tap]] x y
     vertical $x $y $vdd_y
     stack_at $x $vdd_y 4 5
 }
@@ -285,12 +291,11 @@ foreach net {vcn vcn_sw} {
     vertical $x $low [lindex $bank_tap($net,b) 1]
 }
 
-# outputs on Metal5 straight out to the left edge
+# outputs on Metal5 straight out to the left edge, from the shield drains
 set pin_points {}
 foreach instance {Xbank_a Xbank_b} first {0 4} {
-    foreach k {0 1 2 3} y $output_tap {
-        lassign [dict get $block_port sb_bank out$k] spine_x
-        lassign [at $instance $spine_x $y] x py
+    foreach k {0 1 2 3} {
+        lassign [port_at $instance out$k] x py
         stack_at $x $py 3 5
         horizontal $py 0 $x
         dict set pin_points out[expr {$first + $k}] $py

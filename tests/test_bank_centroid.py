@@ -51,6 +51,22 @@ def test_asymmetric_always_on_units_fail():
         bank_centroid.check(devices, 4, centroid_bound=100.0, symmetry_bound=0.1)
 
 
+def test_output_without_its_shield_fails():
+    devices = [device for device in bank_centroid.read_extraction(CASES / "bank_good.ext")
+               if not (device["gate"] == "vdd" and "out2" in (device["first"], device["second"]))]
+    with pytest.raises(bank_centroid.CheckError, match="out2 without a shield"):
+        bank_centroid.check(devices, 4, centroid_bound=0.1, symmetry_bound=0.1)
+
+
+def test_shield_shorted_to_another_output_fails():
+    devices = bank_centroid.read_extraction(CASES / "bank_good.ext")
+    for device in devices:
+        if device["gate"] == "vdd" and device["first"] == "out1":
+            device["second"] = "out0"
+    with pytest.raises(bank_centroid.CheckError, match="not between one output and its stack"):
+        bank_centroid.check(devices, 4, centroid_bound=0.1, symmetry_bound=0.1)
+
+
 @pytest.mark.parametrize("name", ["bank_garbled.ext", "bank_missing.ext"])
 def test_unreadable_extraction_fails(name):
     result = run(name)

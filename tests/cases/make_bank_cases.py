@@ -50,10 +50,16 @@ def extraction(rows):
             x, y = column * SITE_WIDTH, row * SITE_HEIGHT
             base = f"a_{row}_{column}"
             gate = "vcn" if site.isupper() or site == "r" else "vcn_sw"
-            lines.append(device(x, y + 1.81, 4, 2, gate, LINES[site.lower()], f"{base}_drain#"))
+            line = LINES[site.lower()]
+            top = line if line == "iref" else f"{line}_stack#"
+            lines.append(device(x, y + 1.81, 4, 2, gate, top, f"{base}_drain#"))
             nodes = [f"{base}_drain#", f"{base}_upper#", f"{base}_lower#", "vss"]
             for offset, top, bottom in zip(SINK_X, nodes, nodes[1:]):
                 lines.append(device(x + offset, y, 8, 8, "iref", top, bottom))
+    # one shield an output, left of the array
+    for k, line in enumerate(("out0", "out1", "out2", "out3")):
+        lines.append(device(-8.8, 22.5 + 11.0 * k, 4, 2, "vdd", line, f"{line}_stack#"))
+
     # a dummy unit beside the array
     for offset in (0.0, *SINK_X):
         lines.append(device(-SITE_WIDTH + offset, 0.0, 8, 8, "vss", "vss", "vss"))
