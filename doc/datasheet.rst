@@ -43,7 +43,10 @@ gate lines until the core runs, then leaves only a weak pull-up current.
 Each output is ten identical unit sinks. One unit always conducts, and the
 other nine have their cascode gates on a line that ``lp`` pulls to vss, so
 the ratio of the two ranges is set by unit count with no switch in the
-current path.
+current path. Each output reaches its ten cascodes through a shield device
+with its gate on vdd, which holds the top of the cascode stack about 1.4 V
+below vdd, so the cascodes stay clear of impact ionisation at any output
+voltage up to vdd.
 
 sb_power decodes the power-down pin ``pd``, through a Schmitt trigger, into
 the lines down and down_n. In power-down the core's mirror gates go to vdd,
@@ -1027,7 +1030,7 @@ on the 300-sample mismatch run). The limit applies to sigma, and 24 of the
 11 Layout
 =========
 
-The macro is 409.0 um wide and 236.5 um high, 96,745 um2 (0.097 mm2). Bank A
+The macro is 416.5 um wide and 236.5 um high, 98,519 um2 (0.099 mm2). Bank A
 runs along the bottom and bank B, mirrored in y, along the top, so that the
 port spines of both banks face the strip between them. The strip holds, from
 left to right, sb_cascode, sb_power and sb_startup, then sb_core, mirrored in
@@ -1037,7 +1040,8 @@ reaches its track on a straight Metal4 line, so the wiring follows a fixed
 plan with no router. vcn and vcn_sw run on Metal4 from the spines of bank A
 to those of bank B. A contacted p+ ring on Metal1 runs around the macro and
 joins vss, and Metal5 straps of 2 um carry vdd over the core's rail and vss
-over bank A's top rail to their pins. Every block and the macro are drawn by
+over bank A's top rail to their pins. Each bank's vdd line, which feeds the
+gates of its output shields, rises on Metal4 to the vdd strap. Every block and the macro are drawn by
 Magic Tcl scripts, each with zero DRC errors and an LVS match in its own
 configuration. The macro's LVS compares its flat extraction with the bare
 top cell and its blocks.
@@ -1086,13 +1090,13 @@ obstruction. A Verilog view with the pins and their directions
    * - out0, out1, out2, out3
      - left
      - Metal5
-     - 26.27, 34.27, 42.27, 50.27 um
+     - 25.77, 36.77, 47.77, 58.77 um
      - 0.5 um
      - output
    * - out4, out5, out6, out7
      - left
      - Metal5
-     - 210.27, 202.27, 194.27, 186.27 um
+     - 210.77, 199.77, 188.77, 177.77 um
      - 0.5 um
      - output
 
@@ -1107,10 +1111,10 @@ Magic's extraction (``make layout-check``), as the next table gives.
      - Size
      - Matching
    * - sb_bank, two
-     - 405.0 x 78.5 um, 31,808 um2 each
+     - 412.5 x 78.5 um, 32,395 um2 each
      - 50 units in a ring of dummies, with one centroid for the reference
        and every output, and the four always-on units each 19.831 um from
-       it
+       it. The output shields stand in a column left of the spines
    * - sb_core
      - 249.3 x 56.9 um, 14,178 um2
      - pMOS mirror legs in one common-centroid row with end dummies, with
@@ -1142,13 +1146,13 @@ times the extracted figure.
      - Extracted wiring
      - Bench load
    * - vdd
-     - 35.4 fF
+     - 42.4 fF
      - 10 pF
    * - vcn, vcn_sw
-     - 29.1 fF, 21.9 fF
+     - 28.6 fF, 21.5 fF
      - 150 fF each
    * - iref_a, iref_b
-     - 26.5 fF, 19.1 fF
+     - 25.6 fF, 18.6 fF
      - 80 fF each
    * - down, down_n
      - 26.1 fF, 15.4 fF
@@ -1160,10 +1164,10 @@ times the extracted figure.
      - 18.9 fF, 19.4 fF
      - 40 fF each
    * - pd, lp
-     - 10.7 fF, 5.0 fF
+     - 11.2 fF, 5.4 fF
      - 50 fF each
    * - out0 to out7
-     - 0.6 fF at most
+     - 0.4 fF at most
      - 20 fF each
 
 The kit's antenna deck (its KLayout runner with the antenna rules only, on

@@ -378,7 +378,7 @@ simulation. The cases of this step are covered as the table gives.
        layout-check`` walks the top cell's extraction and fails on a net
        whose load is missing or smaller than its extracted wiring.
      - ``layout/net_loads.py`` in ``make layout-check``: 22 nets, the
-       largest extracted wiring 35.4 fF on vdd and 29.1 fF on vcn, each load
+       largest extracted wiring 42.4 fF on vdd and 28.6 fF on vcn, each load
        at least 1.5 times its net's (datasheet section 11); unit tests with a
        smaller load, a missing load, a net with two labels and an unreadable
        extraction.

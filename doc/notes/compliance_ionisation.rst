@@ -1,16 +1,59 @@
-==================================================
-Failure: compliance set by impact ionisation
-==================================================
+======================================================
+Failure: compliance lost at 3.6 V to impact ionisation
+======================================================
 
-Above about 2.2 V on an output, the current rises with the output voltage
-faster than the cascode's output resistance explains. At the slow corner the
-spread from 0.8 V to vdd is 0.2 %, but at fast_hot and 3.6 V it reaches
-0.84 % (scratch sweeps with ideal reference currents).
+At the slow corner, -40 C and vdd = 3.6 V, every output spread by 1.33 %
+from 0.8 V to vdd against the 1 % limit. At 3.0 V the same sweep gave
+0.22 %. out0 at full rate on the flat extraction of the macro was 9.1230 uA
+at 0.8 V, 9.1237 uA at 1.8 V and 9.2446 uA at 3.6 V, with the rise starting
+near 2.2 V and growing exponentially. The compliance bench at slow_cold
+gave 1.3265 % at 3.6 V on the extracted blocks (``signoff sim
+signoff/spindle_bias.toml compliance --corner slow_cold`` on commit
+85d9bc3).
 
-Cause. The kit's model gives the unit cascode an impact-ionisation current at
-high drain voltage. A cascode length of 2 to 10 um changed the slow-corner
-figure only from 0.26 % to 0.23 %.
+Cause. Each output's ten cascodes (sg13_hv_nmos, W/L 4/2) stood about 3.3 V
+drain to source with the output at 3.6 V, and the kit's model gives them an
+impact-ionisation current from drain to bulk that adds to the output. On
+the schematic the bulk current of out0's cascodes was 18.7 nA at 3.0 V of
+output and 120.0 nA at 3.6 V, equal to the rise of out0 from 1.8 to 3.6 V.
+A longer cascode barely helped (1.26 % at W/L 8/4, 1.23 % at 16/8), since
+the current follows the drain-source voltage. The locked row had bound only
+slow_cold at its own 3.0 V supply, so the benches never swept an output to
+3.6 V at -40 C.
 
-Fix. None needed for the compliance row, which the specification sets at the
-slow corner and -40 C. The fast, hot figure is kept here because it has the
-least margin if compliance is ever asked at that corner.
+Fix. Each output now reaches its ten cascodes through one shield, an
+sg13_hv_nmos of the cascode's own size with its gate on vdd. The shield
+holds the top of the stack near vdd less 1.4 V, so no cascode sees more
+than about 1.8 V, and below that it is a switch in triode with 20 mV across
+it at 0.8 V. The sinks, the ratio by unit count, the overdrive and the
+wide-swing bias are unchanged. sb_bank gains a vdd port and a column left
+of its spines with the four shields, and the macro widens by 7.5 um.
+
+Scratch sweeps of out0 on the schematic at slow_cold, with the top cell
+around one shielded bank, gave these spreads for shields of several sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shield W/L
+     - 3.0 V
+     - 3.6 V
+   * - none
+     - 0.217 %
+     - 1.325 %
+   * - 2/1
+     - 0.0075 %
+     - 0.0132 %
+   * - 4/1
+     - 0.0077 %
+     - 0.0145 %
+   * - 4/2
+     - 0.0072 %
+     - 0.0119 %
+   * - 10/1
+     - 0.0080 %
+     - 0.0170 %
+
+W/L 4/2 was kept because it is the cascode's drawn cell. On the extracted
+blocks the compliance bench then gave 0.0086 % at 3.0 V and 0.0187 % at
+3.6 V (the same command on commit f4e9995).

@@ -189,7 +189,7 @@ Every block and the top cell are drawn by short Magic Tcl scripts in
 their drawing procedures in `layout/common.tcl`. `make layout` builds the
 blocks' GDS and then the macro's under `build/layout/`, with the macro's LEF
 abstract and Magic's extraction of its top cell; nothing built is committed.
-The macro is 409.0 x 236.5 um (96,745 um2): bank A along the bottom, bank B
+The macro is 416.5 x 236.5 um (98,519 um2): bank A along the bottom, bank B
 mirrored along the top, and between them sb_cascode, sb_power, sb_startup
 and sb_core. The wires between blocks follow a fixed plan, one Metal5 track
 a net over the strip and straight Metal4 drops to the block ports. A p+ ring
@@ -198,7 +198,7 @@ tied to vss runs around it, and every pin sits on Metal5 on its left edge
 
 | Block | Size | Matching |
 |---|---|---|
-| sb_bank, two | 405.0 x 78.5 um (31,808 um2 each) | 50 units in a ring of dummies; the reference's and each output's ten units share one centroid (offset 0.000 um); the four always-on units sit next to the centre, each 19.831 um from the reference's centroid, their own centroid on the array's centre |
+| sb_bank, two | 412.5 x 78.5 um (32,395 um2 each), the four output shields in a column left of the spines | 50 units in a ring of dummies; the reference's and each output's ten units share one centroid (offset 0.000 um); the four always-on units sit next to the centre, each 19.831 um from the reference's centroid, their own centroid on the array's centre |
 | sb_core | 249.3 x 56.9 um (14,178 um2) | mirror legs in one common-centroid row with an end dummy each side, leg centroids within 0.000 um; resistor segments side by side in one direction with end dummies; MN1 beside MN3 |
 | sb_power | 42.4 x 47.8 um (2,027 um2) | none needed |
 | sb_cascode | 51.3 x 39.3 um (2,016 um2) | none needed |
