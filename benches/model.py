@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,6 +42,9 @@ OUT_STEP   = 0.05
 LP_COARSE  = 0.02
 LP_FINE    = 0.0005
 
+# The output is swept again at the ends of the supply range, for the shield.
+SHIELD_SUPPLY = FIT_SUPPLY[:2]
+
 # Cascode holds on the core's outputs, near where the bank and the cascode
 # bias put them at tt. The legs are cascoded, so 0.2 V moves iref by 2 ppm.
 IREF_HOLD  = 0.9
@@ -55,6 +59,9 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 
 class ModelError(Exception):
     pass
+
+
+Sweep = namedtuple("Sweep", "supply voltage current stack")
 
 
 # ----------------------------------------------------------------------------
@@ -196,6 +203,32 @@ def resistor_string(cells, cell="sb_core"):
     return "\n".join(text) + "\n", kinds
 
 
+def shield_stack(cells, cell="sb_bank", output="out0"):
+    """The net between the shield of an output and its cascodes: the other
+    end of the one transistor of the bank on that output, whose gate must
+    be on vdd."""
+    inside = False
+    ports = None
+    devices = []
+    for line in join_continuations(cells):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+            ports = words[2:]
+        elif inside and words and words[0].startswith(".ends"):
+            inside = False
+        elif inside and len(words) > 5 and words[0][0] in "xm" and output in (words[1], words[3]):
+            devices.append(words)
+    if ports is None:
+        raise ModelError(f"no subcircuit {cell} in the netlist")
+    if len(devices) != 1:
+        raise ModelError(f"{cell} has {len(devices)} devices on {output}, not its shield alone")
+    drain, gate, source = devices[0][1:4]
+    if gate != "vdd":
+        raise ModelError(f"{cell}: the device on {output} has its gate on {gate}, not on vdd")
+    return source if drain == output else drain
+
+
 def resistor_deck(header, parts, vgs1):
     """Each part of the string driven with Vgs1, swept over temperature."""
     lines = ["* core resistor string alone", header, ".include resistors.spice", ""]
@@ -235,19 +268,44 @@ let bank_cascode = -i(vcascode)
 write bank_op_fr.raw bank_out bank_cascode
 dc vsweep 0 {vdd} {step}
 let bank_out = i(vmeter0)
-write bank_out_fr.raw bank_out
+let bank_stack = v({stack})
+write bank_out_fr.raw bank_out bank_stack
 alter vlp dc = {lp_high}
 op
 let bank_out = i(vmeter0)
 write bank_op_lp.raw bank_out
 dc vsweep 0 {vdd} {step}
 let bank_out = i(vmeter0)
-write bank_out_lp.raw bank_out
+let bank_stack = v({stack})
+write bank_out_lp.raw bank_out bank_stack
 alter vlp dc = 0
 dc vlp 0 {vdd} {coarse}
 let bank_out = i(vmeter0)
 let bank_pull = -i(vlp)
 write bank_lp.raw bank_out bank_pull"""
+
+# the output swept again at another supply, bank and cascode bias together
+SHIELD_CONTROL = """alter vlp dc = {lp}
+alter vsource dc = {supply}
+alter vcascode dc = {supply}
+dc vsweep 0 {supply} {step}
+let bank_out = i(vmeter0)
+let bank_stack = v({stack})
+write {name}.raw bank_out bank_stack"""
+
+# both ranges over temperature with iref held, out0 at vdd and so above the
+# pinch as under the loads
+LEAK_CONTROL = """alter vsource dc = {vdd}
+alter vcascode dc = {vdd}
+alter vsweep dc = {vdd}
+alter vlp dc = 0
+dc temp {t0} {t1} {ts}
+let bank_out = i(vmeter0)
+write bank_temp_fr.raw bank_out
+alter vlp dc = {lp_high}
+dc temp {t0} {t1} {ts}
+let bank_out = i(vmeter0)
+write bank_temp_lp.raw bank_out"""
 
 LP_FINE_CONTROL = """dc vlp {low} {high} {fine}
 let bank_out = i(vmeter0)
@@ -284,21 +342,36 @@ def simulate_blocks(folder, corner_vdd):
         blocks[f"r_{part}"] = values[parts.index(part)] if part in parts else np.zeros_like(temp)
 
     op = blocks["op"]
+    stack = "xbank." + shield_stack(Path(netlist).read_text())
 
     def bank_deck(body):
         return BANK_DECK.format(header=header, netlist=netlist, iref=f"{op['iref']:.9g}",
                                 icas=f"{op['icas']:.9g}", icas_sw=f"{op['icas_sw']:.9g}",
                                 reference=corner_vdd / 2, control=control(body.split("\n")))
 
-    run_deck(folder, "bank", bank_deck(BANK_CONTROL.format(step=OUT_STEP, lp_high=LP_HIGH, coarse=LP_COARSE,
-                                                           vdd=corner_vdd)))
+    body = [BANK_CONTROL.format(step=OUT_STEP, lp_high=LP_HIGH, coarse=LP_COARSE, vdd=corner_vdd, stack=stack)]
+    others = [supply for supply in SHIELD_SUPPLY if abs(supply - corner_vdd) > 1e-6]
+    for name, lp in zip(RANGES, (0, LP_HIGH)):
+        body += [SHIELD_CONTROL.format(lp=lp, supply=supply, step=OUT_STEP, stack=stack,
+                                       name=f"bank_out_{name}_{supply:.2f}") for supply in others]
+    body.append(LEAK_CONTROL.format(vdd=corner_vdd, lp_high=LP_HIGH, t0=FIT_TEMPS[0], t1=FIT_TEMPS[1],
+                                    ts=FIT_TEMPS[2]))
+    run_deck(folder, "bank", bank_deck("\n".join(body)))
     _, out, cascode = read_sweep(folder / "bank_op_fr.raw", None, ["bank_out", "bank_cascode"])
     blocks["out_fr"], blocks["cascode_supply"] = out[0], cascode[0]
     _, out = read_sweep(folder / "bank_op_lp.raw", None, ["bank_out"])
     blocks["out_lp"] = out[0]
+
+    # output sweeps of each range, the corner's supply first
     for name in RANGES:
-        blocks[f"vout_{name}"], blocks[f"iout_{name}"] = read_sweep(folder / f"bank_out_{name}.raw", "v-sweep",
-                                                                    ["bank_out"])
+        files = [(corner_vdd, f"bank_out_{name}")] + [(supply, f"bank_out_{name}_{supply:.2f}") for supply in others]
+        blocks[f"sweeps_{name}"] = [Sweep(supply, *read_sweep(folder / f"{file}.raw", "v-sweep",
+                                                              ["bank_out", "bank_stack"]))
+                                    for supply, file in files]
+    blocks["bank_temp"], blocks["temp_fr"] = read_sweep(folder / "bank_temp_fr.raw", "temp-sweep", ["bank_out"])
+    temp, blocks["temp_lp"] = read_sweep(folder / "bank_temp_lp.raw", "temp-sweep", ["bank_out"])
+    if not np.allclose(temp, blocks["bank_temp"]):
+        raise ModelError("bank temperature sweeps of the two ranges have different points")
     blocks["vlp"], blocks["lp_out"], blocks["lp_pull"] = read_sweep(folder / "bank_lp.raw", "v-sweep",
                                                                     ["bank_out", "bank_pull"])
 
@@ -354,78 +427,189 @@ def ionisation(v, onset, gain, field):
     return result
 
 
-def compliance(v, params):
+def pinch(supply, params):
+    """Output voltage above which the shield saturates: vdd less its threshold."""
+    return supply - params["shield_vt"] - params["shield_body"] * (supply - VDD_NOM)
+
+
+def stack(v, pinch, overdrive):
+    """Top of the cascode stack below the shield, by the square law."""
+    triode = np.maximum(pinch - np.asarray(v, float), 0.0)
+    return pinch - np.sqrt(overdrive ** 2 + triode ** 2)
+
+
+# terms with a value of their own in the low-power range
+RANGE_TERMS = ("knee_v", "knee_n", "out_slope", "shield_overdrive")
+
+
+def in_range(params, name):
+    """The parameters as the model blends them in one range."""
+    if name == RANGES[0]:
+        return params
+    return dict(params, **{term: params[f"{term}_low"] for term in RANGE_TERMS})
+
+
+def compliance(v, supply, params):
+    """Output current relative to that at out_ref, with the parameters of one
+    range: the knee follows the output, the slope and the impact ionisation
+    the top of the stack."""
     v = np.asarray(v, float)
+    top = stack(v, pinch(supply, params), params["shield_overdrive"])
     return knee(v, params["knee_v"], params["knee_n"]) * (
-        1 + params["out_slope"] * (v - params["out_ref"])
-        + ionisation(v, params["ion_onset"], params["ion_gain"], params["ion_field"]))
+        1 + params["out_slope"] * (top - params["out_ref"])
+        + ionisation(top, params["ion_onset"], params["ion_gain"], params["ion_field"]))
 
 
-def fit_output(voltage, current, reference):
-    """Output characteristic relative to the current at reference: slope and
-    impact ionisation from points at KNEE_TOP and above, the knee from the
-    points below."""
-    voltage = np.asarray(voltage, float)
-    current = np.asarray(current, float)
-    upper = voltage >= KNEE_TOP - 1e-9
-    lower = (voltage > 0) & ~upper
+def upper_points(sweep):
+    """Points of an output sweep at KNEE_TOP and above, checked."""
+    upper = sweep.voltage >= KNEE_TOP - 1e-9
+    lower = (sweep.voltage > 0) & ~upper
     if upper.sum() < 6 or lower.sum() < 4:
         raise ModelError("output sweep has too few points above or below the knee")
-    if not np.all(np.isfinite(current)) or np.any(current[voltage > 0] <= 0):
+    if not np.all(np.isfinite(sweep.current)) or np.any(sweep.current[sweep.voltage > 0] <= 0):
         raise ModelError("output sweep holds a non-positive or non-finite current")
-    level = np.interp(reference, voltage, current)
-    relative = current / level
+    return upper
 
-    # ionisation onset and field on a grid, the linear terms by least squares
-    v = voltage[upper]
-    y = relative[upper]
+
+SHIELD_VT    = np.arange(0.4, 2.0001, 0.005)
+SHIELD_BODY  = np.arange(0.0, 0.4001, 0.01)
+SHIELD_WORST = 0.05
+
+
+def fit_shield(sweeps):
+    """Threshold of the shield with its body effect, and its overdrive in
+    each range, from the top of the stack at KNEE_TOP and above. sweeps maps
+    each range to its output sweeps, at two supplies or more. The largest
+    error in the stack voltage is made least."""
+    points = {}
+    for name, runs in sweeps.items():
+        if len({round(run.supply, 6) for run in runs}) < 2:
+            raise ModelError(f"shield fit: the {name} range needs output sweeps at two supplies or more")
+        masks = [upper_points(run) for run in runs]
+        points[name] = [np.concatenate(columns) for columns in (
+            [np.full(mask.sum(), run.supply) for run, mask in zip(runs, masks)],
+            [run.voltage[mask] for run, mask in zip(runs, masks)],
+            [run.stack[mask] for run, mask in zip(runs, masks)])]
+
+    # every threshold and body term at once, one row each
+    vt, body = (grid.reshape(-1, 1) for grid in np.meshgrid(SHIELD_VT, SHIELD_BODY, indexing="ij"))
+    worst = np.zeros(vt.shape)
+    overdrive = {}
+    for name, (supply, v, measured) in points.items():
+        pinches = supply - vt - body * (supply - VDD_NOM)
+        triode = np.maximum(pinches - v, 0.0)
+
+        # Each point's error falls as the overdrive rises, so the largest
+        # error is least where the worst errors of either sign are equal.
+        low, high = np.full(vt.shape, 1e-3), np.full(vt.shape, 1.0)
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            error = pinches - np.sqrt(middle ** 2 + triode ** 2) - measured
+            rising = error.max(axis=1, keepdims=True) > -error.min(axis=1, keepdims=True)
+            low, high = np.where(rising, middle, low), np.where(rising, high, middle)
+        error = pinches - np.sqrt(low ** 2 + triode ** 2) - measured
+        worst = np.maximum(worst, np.abs(error).max(axis=1, keepdims=True))
+        overdrive[name] = low
+
+    best = int(np.argmin(worst))
+    if not worst[best, 0] < SHIELD_WORST:
+        raise ModelError(f"shield fit: the top of the stack is {worst[best, 0] * 1e3:.3g} mV off the square law")
+    return {"shield_vt": float(vt[best, 0]), "shield_body": float(body[best, 0]),
+            "shield_overdrive": float(overdrive[RANGES[0]][best, 0]),
+            "shield_overdrive_low": float(overdrive[RANGES[1]][best, 0])}
+
+
+def fit_output(sweeps, reference, shield):
+    """Output characteristic relative to the current at reference. The
+    slope of each range and the impact ionisation, which both ranges share,
+    come from the points at KNEE_TOP and above of every sweep against the
+    top of the stack of the shield fit; then the knee of each range from the
+    points below in its first sweep, taken at the corner's supply."""
+    params = dict(shield, out_ref=reference)
+    sweep_of, tops, relative, range_of = [], [], [], []
+    for index, name in enumerate(RANGES):
+        overdrive = shield["shield_overdrive_low" if index else "shield_overdrive"]
+        for run in sweeps[name]:
+            upper = upper_points(run)
+            top = stack(run.voltage[upper], pinch(run.supply, params), overdrive)
+            sweep_of.append(np.full(top.size, len(tops)))
+            tops.append(top)
+            relative.append(run.current[upper] / np.interp(reference, run.voltage, run.current))
+            range_of.append(np.full(top.size, index))
+    sweep_of, top, y, range_of = (np.concatenate(values) for values in (sweep_of, tops, relative, range_of))
+
+    # ionisation onset and field on a grid, a level for each sweep and the
+    # other terms by least squares
+    fixed = np.column_stack([sweep_of == sweep for sweep in range(len(tops))]
+                            + [(range_of == index) * (top - reference) for index in range(len(RANGES))])
     best = None
     for onset in np.arange(0.2, 1.6001, 0.02):
-        over = v - onset
+        over = top - onset
         for field in np.geomspace(1.0, 100.0, 121):
             shape = np.where(over > 1e-3, over * np.exp(-field / np.maximum(over, 1e-3)), 0.0)
-            matrix = np.column_stack([np.ones_like(v), v - reference, shape])
+            matrix = np.column_stack([fixed, shape])
             coeffs, *_ = np.linalg.lstsq(matrix, y, rcond=None)
-            if coeffs[2] < 0:
+            if coeffs[-1] < 0:
                 continue
             worst = np.max(np.abs(matrix @ coeffs - y))
             if best is None or worst < best[0]:
                 best = (worst, onset, field, coeffs)
     if best is None:
         raise ModelError("output fit: no ionisation shape fits")
-    _, onset, field, (scale, slope, gain) = best
-    params = {"out_ref": reference, "out_slope": slope / scale, "ion_onset": onset,
-              "ion_gain": gain / scale, "ion_field": field, "knee_v": 1.0, "knee_n": 1.0}
+    _, onset, field, coeffs = best
 
-    # knee, with the upper terms fixed
-    v = voltage[lower]
-    y = relative[lower] / scale
-    best = None
-    for knee_n in np.arange(0.6, 3.001, 0.05):
-        for knee_v in np.geomspace(0.02, 0.5, 161):
-            trial = dict(params, knee_v=knee_v, knee_n=knee_n)
-            worst = np.max(np.abs(compliance(v, trial) - y))
-            if best is None or worst < best[0]:
-                best = (worst, knee_v, knee_n)
-    params["knee_v"], params["knee_n"] = float(best[1]), float(best[2])
+    # the first sweep of each range is at the corner's supply
+    firsts = [sum(len(sweeps[name]) for name in RANGES[:index]) for index in range(len(RANGES))]
+    scale = coeffs[firsts[0]]
+    slopes = coeffs[len(tops):len(tops) + len(RANGES)]
+    params.update({"out_slope": slopes[0] / scale, "out_slope_low": slopes[1] / coeffs[firsts[1]],
+                   "ion_onset": onset, "ion_gain": coeffs[-1] / scale, "ion_field": field})
+
+    # knee of each range, with the upper terms fixed
+    params.update(knee_v=1.0, knee_n=1.0, knee_v_low=1.0, knee_n_low=1.0)
+    for index, name in enumerate(RANGES):
+        run = sweeps[name][0]
+        lower = (run.voltage > 0) & ~upper_points(run)
+        v = run.voltage[lower]
+        y = run.current[lower] / np.interp(reference, run.voltage, run.current) / coeffs[firsts[index]]
+        ranged = in_range(params, name)
+        suffix = "_low" if index else ""
+        best = None
+        for knee_n in np.arange(0.6, 3.001, 0.05):
+            for knee_v in np.geomspace(0.02, 0.5, 161):
+                trial = dict(ranged, knee_v=knee_v, knee_n=knee_n)
+                worst = np.max(np.abs(compliance(v, run.supply, trial) - y))
+                if best is None or worst < best[0]:
+                    best = (worst, knee_v, knee_n)
+        params[f"knee_v{suffix}"], params[f"knee_n{suffix}"] = float(best[1]), float(best[2])
     return params
 
 
-def fit_range_slope(voltage, current, params):
-    """Output slope of the other range, with the knee and ionisation of the
-    fitted range kept."""
-    voltage = np.asarray(voltage, float)
-    current = np.asarray(current, float)
-    upper = voltage >= KNEE_TOP - 1e-9
-    if upper.sum() < 6:
-        raise ModelError("output sweep has too few points above the knee")
-    reference = params["out_ref"]
-    relative = current[upper] / np.interp(reference, voltage, current)
-    v = voltage[upper]
-    shape = ionisation(v, params["ion_onset"], params["ion_gain"], params["ion_field"])
-    matrix = np.column_stack([np.ones_like(v), v - reference])
-    (scale, slope), *_ = np.linalg.lstsq(matrix, relative - shape, rcond=None)
-    return float(slope / scale)
+def fit_off_current(temperature, full, low, tnom=TNOM):
+    """Leakage of the switched cascodes, off in the low-power range, from
+    both ranges over temperature with iref held: low / full =
+    ratio + off_current exp(off_tc dT) / full, dT from tnom. The ratio of
+    the ranges takes out the drift that the ranges share. Returns
+    off_current and off_tc, both 0 where no leakage shows."""
+    temperature = np.asarray(temperature, float)
+    full = np.asarray(full, float)
+    low = np.asarray(low, float)
+    if temperature.size < 6 or not (temperature.size == full.size == low.size):
+        raise ModelError("an off-current fit needs six or more temperature points of both ranges")
+    if not (np.all(np.isfinite(full)) and np.all(np.isfinite(low))) or np.any(full <= 0) or np.any(low <= 0):
+        raise ModelError("an off-current fit needs positive finite currents")
+    delta = temperature - tnom
+    share = low / full
+    best = (np.ptp(share) / 2, 0.0, 0.0)
+    for tc in np.geomspace(0.01, 0.3, 241):
+        matrix = np.column_stack([np.ones_like(delta), np.exp(tc * delta) / full])
+        coeffs, *_ = np.linalg.lstsq(matrix, share, rcond=None)
+        if coeffs[1] <= 0:
+            continue
+        worst = np.max(np.abs(matrix @ coeffs - share))
+        if worst < best[0]:
+            best = (worst, float(coeffs[1]), float(tc))
+    return best[1], best[2]
 
 
 def lp_window(vlp, out):
@@ -469,7 +653,7 @@ def fit_pull(vlp, pull, core):
     return float(top / core), float(pull_v)
 
 
-def fit_model(blocks, corner_vdd):
+def fit_model(blocks, corner_vdd, corner_temp):
     op = blocks["op"]
     params = {"tnom": TNOM, "vdd_nom": VDD_NOM}
 
@@ -496,11 +680,14 @@ def fit_model(blocks, corner_vdd):
 
     # output characteristic and ranges
     reference = corner_vdd / 2
-    params.update(fit_output(blocks["vout_fr"], blocks["iout_fr"], reference))
-    params["out_slope_low"] = fit_range_slope(blocks["vout_lp"], blocks["iout_lp"], params)
-    at_reference = float(compliance([reference], params)[0])
-    params["gain_full"] = blocks["out_fr"] / op["iref"] / at_reference
-    params["gain_low"] = blocks["out_lp"] / op["iref"] / at_reference
+    sweeps = {name: blocks[f"sweeps_{name}"] for name in RANGES}
+    params.update(fit_output(sweeps, reference, fit_shield(sweeps)))
+    params["off_current"], params["off_tc"] = fit_off_current(blocks["bank_temp"], blocks["temp_fr"],
+                                                              blocks["temp_lp"])
+    leakage = {"fr": 0.0, "lp": params["off_current"] * math.exp(params["off_tc"] * (corner_temp - TNOM))}
+    for name, gain in zip(RANGES, ("gain_full", "gain_low")):
+        at_reference = float(compliance([reference], corner_vdd, in_range(params, name))[0])
+        params[gain] = (blocks[f"out_{name}"] / at_reference - leakage[name]) / op["iref"]
     params["lp_trip"], params["lp_width"] = fit_lp(blocks["vlp_fine"], blocks["lp_out_fine"], corner_vdd,
                                                    blocks["out_fr"], blocks["out_lp"])
     params["lp_pull"], params["lp_pull_v"] = fit_pull(blocks["vlp"], blocks["lp_pull"], op["iref"])
@@ -514,7 +701,7 @@ def model_card(params, name="sb_model", corner=None):
     lines = [f"* fitted at {corner} by benches/model.py"] if corner else []
     lines.append(f".model {name} spindle_bias")
     for key in sorted(params):
-        lines.append(f"+ {key:<13} = {params[key]:.10g}")
+        lines.append(f"+ {key:<20} = {params[key]:.10g}")
     return "\n".join(lines) + "\n"
 
 
@@ -1050,7 +1237,7 @@ def main(argv=None):
         blocks = pool.submit(simulate_blocks, folder, vdd)
         started += run_decks(folder, transistors[2:] + [wake_deck("transistors", None)], pool)
         finish(started + [blocks])
-        params = fit_model(blocks.result(), vdd)
+        params = fit_model(blocks.result(), vdd, float(os.environ["SIGNOFF_TEMP"]))
         params.update(fit_wake_run(folder, vdd))
         (folder / "model_card.spice").write_text(model_card(params, corner=corner))
 

@@ -1217,12 +1217,23 @@ each output carries
    low   = (1 + tanh((v(lp) - lp_trip vdd) / lp_width)) / 2
    down  = (1 + tanh((v(pd) - pd_trip vdd) / pd_width)) / 2
    awake = (1 - low) s(w_full) + low s(w_low)
-   I(out) = core (1 - down) awake (gain_full + (gain_low - gain_full) low) knee(v) (1 + slope (v - out_ref) + ion(v))
+   pinch = vdd - shield_vt - shield_body (vdd - 3.3)
+   vc    = pinch - sqrt(overdrive^2 + max(pinch - v, 0)^2)
+   leak  = off_current exp(off_tc dT) low (1 - down)
+   I(out) = (core (1 - down) awake (gain_full + (gain_low - gain_full) low) + leak) knee(v) (1 + slope (vc - out_ref) + ion(vc))
 
-where v is the output's voltage, knee(v) = tanh((v / knee_v)^knee_n)^(1 / knee_n),
-slope blends out_slope and out_slope_low with the same ``low``, and
-ion(v) = ion_gain (v - ion_onset) exp(-ion_field / (v - ion_onset)) above
-ion_onset is the impact ionisation of the cascode. The supply draws
+where v is the output's voltage and vc the top of the cascode stack below
+the output's shield, whose gate is on vdd. vc is the square law of the
+shield at a fixed current: it follows the output less the shield's triode
+drop, and holds at pinch - overdrive once the output is above pinch. The
+knee, knee(v) = tanh((v / knee_v)^knee_n)^(1 / knee_n), follows the output;
+the slope and ion(vc) = ion_gain (vc - ion_onset) exp(-ion_field / (vc -
+ion_onset)) above ion_onset, the impact ionisation of the cascodes, follow
+vc. The slope, the knee and the overdrive blend their full-rate values
+(out_slope, knee_v, knee_n, shield_overdrive) and their low-power values
+(the same names with _low) with the same ``low``. leak is the off current
+of the nine switched cascodes, which only the low-power range leaves off;
+it does not scale with the core. The supply draws
 quiescent core (1 - down) + down_current down, and lp draws
 lp_pull core (1 - down) tanh(v(lp) / lp_pull_v). All currents return
 through vss.
@@ -1273,7 +1284,12 @@ uses.
 - The core's resistor devices alone, copied from its netlist, give rppd
   and rhigh.
 - One bank with the cascode bias, fed with the core's currents, gives the
-  gains, the lp decode, the knee, the slopes and the impact ionisation.
+  gains, the lp decode, the knee, the slopes and the impact ionisation. Its
+  output is swept at the corner's supply and again at 3.0 and 3.6 V, and
+  the top of the stack in these sweeps gives the shield terms, with the
+  largest error in vc made least. Both ranges over temperature with iref
+  held and the output at vdd give the off current: the ratio of the two
+  ranges takes out the drift they share.
 
 A transient run of the whole circuit at the same corner gives the
 power-down and wake-up terms. It holds a full-rate and a low-power copy of
@@ -1284,10 +1300,13 @@ and each copy's wake-up time, from pd falling through vdd/2 to every output
 within 90 to 110 % of its final value, gives the time constant of its range
 through t = wake_tau ln(1 / ((1 - wake_onset) (1 - sqrt(0.9)))).
 
-The knee is fitted from points below 0.8 V and the other output terms from
-points above. The table gives the fitted
+The knee of each range is fitted from points below 0.8 V at the corner's
+supply, and the slopes and the impact ionisation from points above at every
+supply of the bank's sweeps, against vc. The table gives the fitted
 parameters at the three corners (``make model-records``, which keeps the
-model cards in ``doc/records``).
+model cards in ``doc/records``). The table and the cards were written
+before the bank had its shields, so they hold no shield terms, no knee of
+the low-power range and no off current.
 
 .. list-table::
    :header-rows: 1

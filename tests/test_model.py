@@ -78,55 +78,213 @@ def test_supply_fit_refuses_a_single_supply():
 # Output characteristic
 # ----------------------------------------------------------------------------
 
-KNOWN = {"out_ref": 1.65, "out_slope": 6.0e-5, "ion_onset": 0.8, "ion_gain": 2.0,
-         "ion_field": float(np.geomspace(1.0, 100.0, 121)[75]), "knee_v": 0.12, "knee_n": 1.1}
-VOUT = np.round(np.arange(0.0, 3.3001, 0.05), 10)
+KNOWN = {"out_ref": 1.65, "out_slope": 6.0e-5, "out_slope_low": 7.5e-5, "ion_onset": 1.2, "ion_gain": 2.0e4,
+         "ion_field": float(np.geomspace(1.0, 100.0, 121)[75]), "knee_v": 0.12, "knee_n": 1.1,
+         "knee_v_low": 0.1, "knee_n_low": 1.3, "shield_vt": float(model.SHIELD_VT[154]),
+         "shield_body": float(model.SHIELD_BODY[16]), "shield_overdrive": 0.24, "shield_overdrive_low": 0.064}
+SHIELD = {key: value for key, value in KNOWN.items() if key.startswith("shield_")}
+SUPPLIES = (3.3, 3.0, 3.6)
+LEVELS = {"fr": 9.84e-6, "lp": 0.984e-6}
+
+
+def sweeps_of(params, supplies=SUPPLIES):
+    """Output sweeps of both ranges made from the model's own equations."""
+    sweeps = {}
+    for name in model.RANGES:
+        ranged = model.in_range(params, name)
+        sweeps[name] = []
+        for supply in supplies:
+            voltage = np.round(np.arange(0.0, supply + 1e-4, 0.05), 10)
+            current = LEVELS[name] * model.compliance(voltage, supply, ranged)
+            top = model.stack(voltage, model.pinch(supply, params), ranged["shield_overdrive"])
+            sweeps[name].append(model.Sweep(supply, voltage, current, top))
+    return sweeps
+
+
+def relative_curve(sweep, params, name):
+    ranged = model.in_range(params, name)
+    curve = model.compliance(sweep.voltage, sweep.supply, ranged)
+    return curve / model.compliance([1.65], sweep.supply, ranged)[0]
+
+
+def test_stack_follows_the_output_in_triode_and_holds_once_saturated():
+    pinch, overdrive = 2.0, 0.24
+    assert model.stack([1.0], pinch, overdrive)[0] == pytest.approx(1.0 - 0.24 ** 2 / 2, abs=2e-3)
+    assert model.stack([2.0, 2.5, 3.3], pinch, overdrive) == pytest.approx([1.76, 1.76, 1.76], abs=1e-12)
+    below = model.stack([2.0 - 1e-6], pinch, overdrive)[0]
+    assert below == pytest.approx(1.76, abs=1e-9)
+
+
+def test_pinch_falls_below_vdd_with_the_body_effect():
+    params = {"shield_vt": 1.1, "shield_body": 0.15}
+    assert model.pinch(3.3, params) == pytest.approx(2.2)
+    assert model.pinch(3.6, params) == pytest.approx(2.2 + 0.3 * 0.85)
+
+
+def test_slope_follows_the_top_of_the_stack():
+    ranged = model.in_range(KNOWN, "fr")
+    clamped = model.compliance([2.5, 3.0], 3.0, ranged)
+    assert clamped[1] == pytest.approx(clamped[0], rel=1e-12)
+    top = model.stack([1.0, 1.5], model.pinch(3.0, KNOWN), 0.24)
+    below = model.compliance([1.0, 1.5], 3.0, ranged)
+    assert below == pytest.approx(1 + 6.0e-5 * (top - 1.65), rel=1e-8)
+
+
+def test_low_power_range_takes_its_own_terms():
+    ranged = model.in_range(KNOWN, "lp")
+    assert (ranged["knee_v"], ranged["out_slope"], ranged["shield_overdrive"]) == (0.1, 7.5e-5, 0.064)
+    assert model.in_range(KNOWN, "fr") is KNOWN
+
+
+def test_shield_fit_returns_the_shield_it_was_made_from():
+    fitted = model.fit_shield(sweeps_of(KNOWN))
+    assert fitted["shield_vt"] == pytest.approx(KNOWN["shield_vt"], abs=1e-9)
+    assert fitted["shield_body"] == pytest.approx(KNOWN["shield_body"], abs=1e-9)
+    assert fitted["shield_overdrive"] == pytest.approx(0.24, abs=1e-6)
+    assert fitted["shield_overdrive_low"] == pytest.approx(0.064, abs=1e-6)
+
+
+def test_shield_fit_refuses_a_single_supply():
+    with pytest.raises(model.ModelError, match="two supplies"):
+        model.fit_shield(sweeps_of(KNOWN, supplies=(3.3,)))
+
+
+def test_shield_fit_refuses_a_stack_off_the_square_law():
+    sweeps = sweeps_of(KNOWN)
+    sweeps["lp"] = [sweep._replace(stack=np.full(sweep.voltage.shape, 0.5)) for sweep in sweeps["lp"]]
+    with pytest.raises(model.ModelError, match="off the square law"):
+        model.fit_shield(sweeps)
 
 
 def test_output_fit_returns_the_curve_it_was_made_from():
-    current = 9.84e-6 * model.compliance(VOUT, KNOWN)
-    fitted = model.fit_output(VOUT, current, 1.65)
-    upper = VOUT >= 0.8
-    expected = model.compliance(VOUT, KNOWN) / model.compliance([1.65], KNOWN)[0]
-    curve = model.compliance(VOUT, fitted) / model.compliance([1.65], fitted)[0]
-    assert np.max(np.abs(curve[upper] - expected[upper])) < 1e-7
-    assert fitted["out_slope"] == pytest.approx(KNOWN["out_slope"], rel=0.02)
-    assert fitted["ion_onset"] == pytest.approx(0.8, abs=0.011)
+    sweeps = sweeps_of(KNOWN)
+    fitted = model.fit_output(sweeps, 1.65, SHIELD)
+    for name in model.RANGES:
+        for sweep in sweeps[name]:
+            upper = sweep.voltage >= 0.8
+            expected = relative_curve(sweep, KNOWN, name)
+            curve = relative_curve(sweep, fitted, name)
+            assert np.max(np.abs(curve[upper] - expected[upper])) < 1e-7
+    assert fitted["out_slope"] == pytest.approx(6.0e-5, rel=0.02)
+    assert fitted["out_slope_low"] == pytest.approx(7.5e-5, rel=0.02)
+    assert fitted["ion_onset"] == pytest.approx(1.2, abs=0.011)
     assert fitted["knee_v"] == pytest.approx(0.12, rel=0.03)
     assert fitted["knee_n"] == pytest.approx(1.1, abs=0.051)
+    assert fitted["knee_v_low"] == pytest.approx(0.1, rel=0.03)
+    assert fitted["knee_n_low"] == pytest.approx(1.3, abs=0.051)
 
 
 def test_output_fit_keeps_a_falling_slope_negative():
     known = dict(KNOWN, out_slope=-6.0e-5)
-    fitted = model.fit_output(VOUT, model.compliance(VOUT, known), 1.65)
+    fitted = model.fit_output(sweeps_of(known), 1.65, SHIELD)
     assert fitted["out_slope"] == pytest.approx(-6.0e-5, rel=0.02)
+    assert fitted["out_slope_low"] == pytest.approx(7.5e-5, rel=0.02)
 
 
 def test_output_fit_takes_the_knee_from_points_below_0v8_only():
-    current = model.compliance(VOUT, KNOWN)
-    bent = current.copy()
-    bent[(VOUT > 0) & (VOUT < 0.8)] *= 0.9
-    fitted = model.fit_output(VOUT, bent, 1.65)
+    sweeps = sweeps_of(KNOWN)
+    first = sweeps["fr"][0]
+    bent = first.current.copy()
+    bent[(first.voltage > 0) & (first.voltage < 0.8)] *= 0.9
+    sweeps["fr"][0] = first._replace(current=bent)
+    fitted = model.fit_output(sweeps, 1.65, SHIELD)
     assert fitted["out_slope"] == pytest.approx(KNOWN["out_slope"], rel=0.02)
     assert fitted["knee_v"] != pytest.approx(0.12, rel=0.03)
+    assert fitted["knee_v_low"] == pytest.approx(0.1, rel=0.03)
 
 
 def test_output_fit_refuses_a_short_sweep():
+    sweeps = sweeps_of(KNOWN)
+    first = sweeps["lp"][0]
+    sweeps["lp"][0] = model.Sweep(first.supply, *(values[:10] for values in first[1:]))
     with pytest.raises(model.ModelError, match="too few"):
-        model.fit_output(VOUT[:10], model.compliance(VOUT[:10], KNOWN), 1.65)
+        model.fit_output(sweeps, 1.65, SHIELD)
 
 
 def test_output_fit_refuses_a_dead_output():
-    current = model.compliance(VOUT, KNOWN)
+    sweeps = sweeps_of(KNOWN)
+    current = sweeps["fr"][1].current.copy()
     current[30] = 0.0
+    sweeps["fr"][1] = sweeps["fr"][1]._replace(current=current)
     with pytest.raises(model.ModelError, match="non-positive"):
-        model.fit_output(VOUT, current, 1.65)
+        model.fit_output(sweeps, 1.65, SHIELD)
 
 
-def test_other_range_slope_is_its_own():
-    known = dict(KNOWN, out_slope=8.5e-5)
-    slope = model.fit_range_slope(VOUT, 0.984e-6 * model.compliance(VOUT, known), KNOWN)
-    assert slope == pytest.approx(8.5e-5, rel=1e-3)
+# ----------------------------------------------------------------------------
+# Off current of the low-power range
+# ----------------------------------------------------------------------------
+
+BANK_TEMPS = np.arange(-40.0, 125.1, 15.0)
+
+
+def ranges_over_temperature(off_current, off_tc):
+    drift = 1 - 3e-7 * (BANK_TEMPS - 27) ** 2
+    full = 10.66e-6 * drift
+    low = 0.1 * full + off_current * np.exp(off_tc * (BANK_TEMPS - 27))
+    return full, low
+
+
+def test_off_current_fit_returns_a_known_leakage():
+    tc = float(np.geomspace(0.01, 0.3, 241)[160])
+    full, low = ranges_over_temperature(1.4e-12, tc)
+    off_current, off_tc = model.fit_off_current(BANK_TEMPS, full, low)
+    assert off_tc == pytest.approx(tc, rel=1e-9)
+    assert off_current == pytest.approx(1.4e-12, rel=1e-6)
+
+
+def test_off_current_fit_takes_out_the_drift_both_ranges_share():
+    full, low = ranges_over_temperature(0.0, 0.0)
+    assert model.fit_off_current(BANK_TEMPS, full, low) == (0.0, 0.0)
+
+
+def test_off_current_fit_refuses_a_dead_range():
+    full, low = ranges_over_temperature(1.4e-12, 0.06)
+    low[3] = 0.0
+    with pytest.raises(model.ModelError, match="positive finite"):
+        model.fit_off_current(BANK_TEMPS, full, low)
+
+
+def test_off_current_fit_refuses_too_few_points():
+    full, low = ranges_over_temperature(1.4e-12, 0.06)
+    with pytest.raises(model.ModelError, match="six or more"):
+        model.fit_off_current(BANK_TEMPS[:5], full[:5], low[:5])
+
+
+# ----------------------------------------------------------------------------
+# Shield of the bank
+# ----------------------------------------------------------------------------
+
+BANK = """* cells
+.subckt sb_bank vdd vss iref vcn vcn_sw out0 out1 out2 out3
+Xref0_cascode iref vcn ref0_drain vss sg13_hv_nmos w=4u l=2u
+Xout0_shield out0 vdd out0_stack vss sg13_hv_nmos w=4u l=2u
++ as=1.36p ad=1.36p
+Xout0_0_cascode out0_stack vcn out0_0_drain vss sg13_hv_nmos w=4u l=2u
+Xout0_1_cascode out0_stack vcn_sw out0_1_drain vss sg13_hv_nmos w=4u l=2u
+C1 out0 vss 1f
+.ends sb_bank
+"""
+
+
+def test_shield_stack_is_the_far_end_of_the_shield():
+    assert model.shield_stack(BANK) == "out0_stack"
+    assert model.shield_stack(BANK.replace("out0 vdd out0_stack", "a_12_n4# vdd out0")) == "a_12_n4#"
+
+
+def test_shield_stack_refuses_a_bank_without_a_shield():
+    unshielded = BANK.replace("Xout0_shield out0 vdd out0_stack", "Xout0_shield out1 vdd out1_stack")
+    with pytest.raises(model.ModelError, match="not its shield alone"):
+        model.shield_stack(unshielded.replace("out0_stack", "out0"))
+
+
+def test_shield_stack_refuses_a_shield_gate_off_vdd():
+    with pytest.raises(model.ModelError, match="not on vdd"):
+        model.shield_stack(BANK.replace("out0 vdd out0_stack", "out0 vcn out0_stack"))
+
+
+def test_shield_stack_refuses_a_netlist_without_the_bank():
+    with pytest.raises(model.ModelError, match="no subcircuit"):
+        model.shield_stack(BANK.replace("sb_bank", "sb_other"))
 
 
 # ----------------------------------------------------------------------------
