@@ -12,7 +12,8 @@ series and so sets a core current of about 10 uA. Two banks of cascoded
 nMOS sinks copy it to the outputs, at 10 uA each at full rate or 1 uA each
 in low-power mode, chosen by the static pin ``lp``. The resistor mix makes
 the drift of the resistor follow that of Vgs1, so the current stays within
-30 ppm/C (box method) over -40 to 125 C without trimming. Every MOS device
+30 ppm/C (box method) over -40 to 125 C without trimming, with each output
+on a diode-connected pMOS load or held at vdd (section 4). Every MOS device
 is a thick-oxide sg13_hv device, and the IP needs no clock or logic supply.
 
 .. code-block:: text
@@ -44,7 +45,7 @@ Each output is ten identical unit sinks. One unit always conducts, and the
 other nine have their cascode gates on a line that ``lp`` pulls to vss, so
 the ratio of the two ranges is set by unit count with no switch in the
 current path. Each output reaches its ten cascodes through a shield device
-with its gate on vdd, which holds the top of the cascode stack about 1.4 V
+with its gate on vdd, which holds the top of the cascode stack 1.1 to 1.5 V
 below vdd, so the cascodes stay clear of impact ionisation at any output
 voltage up to vdd.
 
@@ -63,13 +64,14 @@ simulated from the C-only extraction of its drawn layout and the top cell's
 schematic between them, with a wire load on every top-level net that covers
 the macro's extracted wiring (section 11), in the sign-off run of the whole
 circuit (``signoff run signoff/spindle_bias.toml``) in the CI run of commit
-bcba410. Such figures are marked *extracted*. Figures marked *macro* come
+1a9171e. Such figures are marked *extracted*. Figures marked *macro* come
 from the flat extraction of the drawn macro in the same CI run (``signoff
 run signoff/spindle_bias_macro.toml``). Unless a figure says otherwise, the
-other sections keep the figures of the CI run of commit a3c86ab, in which
-sb_core, sb_startup and sb_bank were extracted and sb_cascode, sb_power and
-the top cell's wire loads came from the schematic. They were not all rerun
-on the drawn macro, and section 4 gives the rows as they stand now. Figures
+other sections keep the figures of the CI run of commit a3c86ab, before
+the output shields, in which sb_core, sb_startup and sb_bank were extracted
+and sb_cascode, sb_power and the top cell's wire loads came from the
+schematic. They were not all rerun on the present circuit, and section 4
+gives the rows as they stand now. Figures
 marked *schematic* come from every block's SPICE netlist, and figures marked
 *model* from the Verilog-A model of section 12. A figure from any other run
 names its command and commit.
@@ -187,7 +189,7 @@ flat extraction of the drawn macro, and *macro GDS* a measure of its layout.
 The start-up, loop and model rows run on the extracted blocks with these
 loads, because the flat macro joins the start-up's ground to vss and its
 own current could not be read there. Every figure comes from the CI run of
-commit bcba410. The 1 ms start-up runs take steps of at most 1 us, which read
+commit 1a9171e. The 1 ms start-up runs take steps of at most 1 us, which read
 the largest fall high (design note on the CI time).
 
 .. list-table::
@@ -201,37 +203,38 @@ the largest fall high (design note on the CI time).
      - Source
    * - Full-rate current, typical
      - 9.7 to 10.3 uA
-     - 9.843 uA
+     - 9.842 uA
      - tt
      - extracted
    * - Full-rate current, every corner, untrimmed
      - 7.5 to 12.5 uA
-     - 9.124 to 10.663 uA
+     - 9.124 to 10.659 uA
      - slow_cold, fast_hot
      - extracted
    * - Ratio of the 1 uA range to the 10 uA range
      - 0.098 to 0.102
-     - 0.10000 to 0.10015
+     - 0.10000 to 0.10005
      - fast_hot worst
      - extracted
-   * - Output current change, 3.0 to 3.6 V
+   * - Output current change, 3.0 to 3.6 V, each output on a
+       diode-connected pMOS load
      - 2 % (stretch 0.7 %)
-     - 0.142 %
+     - 0.0131 %
      - fast_hot
      - extracted
-   * - Box TC, -40 to 125 C
+   * - Box TC, -40 to 125 C, each output on a diode-connected pMOS load
      - 300 ppm/C (stretch 100)
-     - 29.6 ppm/C
+     - 29.3 ppm/C
      - fast_hot
      - extracted
-   * - Compliance, each output from 0.8 V to vdd
+   * - Compliance, each output from 0.8 V to vdd, vdd 3.0 and 3.6 V
      - 1 %
-     - 0.217 %
-     - slow_cold, -40 C
+     - 0.0187 %
+     - slow_cold, -40 C, 3.6 V
      - extracted
    * - Mismatch of two 1 uA outputs, sigma
      - 1 %
-     - 0.641 %
+     - 0.619 %
      - tt, 40 samples
      - extracted
    * - Quiescent current, outputs excluded
@@ -241,7 +244,7 @@ the largest fall high (design note on the CI time).
      - extracted
    * - Start-up, vdd crossing 3.0 V to 90 %
      - 20 us
-     - 5.60 us
+     - 5.55 us
      - slow_cold, 10 us ramp, -40 C
      - extracted
    * - Start-up current once the core runs
@@ -262,7 +265,7 @@ the largest fall high (design note on the CI time).
      - extracted
    * - Model against transistors
      - 2 %
-     - 0.037 %
+     - 0.0079 %
      - fast_hot
      - model and extracted
    * - Farthest N+ outside an n-well from a substrate tie (LU.b)
@@ -282,24 +285,24 @@ the largest fall high (design note on the CI time).
      - extracted
    * - Current of each output with pd high (own row)
      - 10 nA
-     - 0.72 nA
+     - 0.63 nA
      - fast_hot
      - extracted
    * - Off time, pd rising through vdd/2 to every output below 1 % (own
        row)
      - 5 us
-     - 1.07 us
+     - 0.87 us
      - fast_hot
      - extracted
    * - Largest fall of an output after it first reached half its final
        value, 1 ms ramp (own row)
      - 5 %
-     - 2.59 %
-     - fast_hot, -40 C
+     - 3.48 %
+     - slow_cold, -40 C
      - extracted
    * - lp settling, each lp edge to every output within 1 % (own row)
      - 20 us
-     - 6.28 us
+     - 6.38 us
      - slow_cold
      - extracted
    * - Crossings of down through vdd/2 while pd moves slowly with noise on
@@ -310,7 +313,7 @@ the largest fall high (design note on the CI time).
      - extracted
    * - Supply current while that pd rises (own row)
      - 80 uA
-     - 69.1 uA
+     - 68.5 uA
      - fast_hot
      - extracted
    * - Antenna violations in the drawn macro (own row)
@@ -320,17 +323,17 @@ the largest fall high (design note on the CI time).
      - macro GDS
    * - Full-rate current of the drawn macro, typical (own row)
      - 9.7 to 10.3 uA
-     - 9.843 uA
+     - 9.842 uA
      - tt
      - macro
    * - Full-rate current of the drawn macro, every corner (own row)
      - 7.5 to 12.5 uA
-     - 9.124 to 10.663 uA
+     - 9.124 to 10.659 uA
      - slow_cold, fast_hot
      - macro
    * - Ratio of the drawn macro's ranges (own row)
      - 0.098 to 0.102
-     - 0.10000 to 0.10015
+     - 0.10000 to 0.10005
      - fast_hot worst
      - macro
    * - Wake-up of the drawn macro, each range (own row)
@@ -340,9 +343,14 @@ the largest fall high (design note on the CI time).
      - macro
 
 The stretch rows (supply change within 0.7 % and TC within 100 ppm/C) are
-met as well. The drawn macro's output currents equal those of the extracted
-blocks to the fifth digit, because its wiring adds capacitance and no dc
-path.
+met with each output on a diode-connected pMOS load, as the line and tc
+benches have it. With every output held at vdd in place of its load, the
+supply change is 0.0132 % at most and the box TC 29.3 ppm/C at most over
+3.0 to 3.6 V, at every locked corner, so both stretch rows hold there too
+(copies of the line and tc benches with each output's meter tied to the
+supply, run on the extracted blocks of commit 832be19). The drawn macro's
+output currents equal those of the extracted blocks to the fifth digit,
+because its wiring adds capacitance and no dc path.
 
 The figures at the crossings that the locked corners leave out (ss with
 low-resistance passives, ff with high-resistance ones, sf, fs and tt with
@@ -536,9 +544,10 @@ No row applies on the 10 us ramps. The 1 ms runs take steps of at most
 27 C the largest fall is 1.87 % on the 1 ms ramp and 1.15 % on the 10 us
 ramp, both at full rate (the runs of the first table). The largest fall is
 the overshoot of the wake-up once the hold lets go. With every block from
-its schematic, the same runs give 5.40 % at fast_hot and 4.77 % at tt, at
+its schematic, the same runs give 5.34 % at fast_hot and 4.35 % at tt, at
 -40 C on the 1 ms ramp, over the 5 % of the row (*schematic*, ``signoff sim
-signoff/spindle_bias.toml startup --schematic`` on commit 7f077c7). The
+signoff/spindle_bias.toml startup --schematic --at ramp=1e-3 --at
+temp=-40`` on commit 1a9171e). The
 drawn blocks' own capacitance damps the first swing, and the cause was not
 traced further (design note on the monotonic power-up on the schematic).
 
@@ -929,8 +938,9 @@ below 0.5 nA in both copies (out0 in the run's raw file).
 Figure 4 gives the full-rate current of out0 over temperature at the three
 locked corners, for the transistors and for the model fitted at each
 corner. The box-method TC of the transistors at full rate is 23.0 ppm/C at
-tt, 25.3 ppm/C at slow_cold and 29.6 ppm/C at fast_hot (the model bench's
-transistor runs, with the loads of the sign-off benches, extracted). The
+tt, 25.3 ppm/C at slow_cold and 29.3 ppm/C at fast_hot (the model bench's
+transistor runs, with the loads of the sign-off benches, extracted, CI run
+of commit 1a9171e). The
 curves were drawn by ``make curves`` and committed with commit 63bafe4, on
 the circuit before the pd trigger and the moved power-down cut, and were
 not drawn again on the present circuit.
@@ -953,13 +963,20 @@ the transistors.
    Figure 5. Full-rate output against supply, loaded outputs, model
    records.
 
-Figure 6 gives out0 against its own voltage at slow_cold, the corner where
-the compliance row applies. The current is within 1 % of its value at
-vdd/2 from 0.25 V at slow_cold, 0.3 V at tt and 0.35 V at fast_hot. Above
-about 2.2 V the cascode's impact ionisation lifts the current, by 0.47 % at
-3.3 V at tt and by 0.80 % at 3.6 V at fast_hot. These figures come from the
-model bench's transistor sweeps (extracted). The curve was drawn by ``make
-curves`` and committed with commit 63bafe4, before the pd trigger.
+Figure 6 gives out0 against its own voltage at slow_cold and 3.0 V, the
+corner where the compliance row applies. The current is within 1 % of its
+value at vdd/2 from 0.25 V at slow_cold, 0.3 V at tt and 0.35 V at
+fast_hot. Above the knee it stays flat up to vdd, because the output's
+shield holds each cascode at about 2.2 V or less drain to source, where its
+impact ionisation is small. From 0.8 V to the corner's own supply the
+current moves by 0.0092 % or less at tt and slow_cold and by 0.0174 % at
+fast_hot, where the off current of the switched cascodes adds to the
+low-power range at 125 C. These figures come from the model bench's
+transistor sweeps in the CI run of commit 1a9171e (extracted). The
+compliance bench gives 0.0086 % at slow_cold and 3.0 V and 0.0187 % at
+3.6 V (section 4). The curve was drawn by ``plots/model.py`` from
+``signoff sim signoff/spindle_bias.toml model --corner
+tt,slow_cold,fast_hot`` on commit 1a9171e.
 
 .. figure:: model_compliance.png
 
@@ -1306,11 +1323,12 @@ through t = wake_tau ln(1 / ((1 - wake_onset) (1 - sqrt(0.9)))).
 
 The knee of each range is fitted from points below 0.8 V at the corner's
 supply, and the slopes and the impact ionisation from points above at every
-supply of the bank's sweeps, against vc. The table gives the fitted
-parameters at the three corners (``make model-records``, which keeps the
-model cards in ``doc/records``). The table and the cards were written
-before the bank had its shields, so they hold no shield terms, no knee of
-the low-power range and no off current.
+supply of the bank's sweeps, against vc. The table gives the parameters
+that the model bench fitted at the three corners in the CI run of commit
+1a9171e. ``make model-records`` keeps the model cards in ``doc/records``.
+Those cards were written before the bank had its shields and were not
+written again, so they hold no shield terms, no knee of the low-power range
+and no off current.
 
 .. list-table::
    :header-rows: 1
@@ -1325,22 +1343,22 @@ the low-power range and no off current.
      - Vgs1 at 27 C (V)
      - 1.0463
      - 1.0859
-     - 1.0066
+     - 1.0067
    * - vgs1_tc1
      - drift of Vgs1 (1/C)
-     - -9.041e-05
-     - -0.00010718
-     - -6.9672e-05
+     - -9.0396e-05
+     - -0.00010717
+     - -6.9656e-05
    * - vgs1_tc2
      - curvature of Vgs1 (1/C2)
-     - 3.1745e-07
-     - 2.8851e-07
-     - 3.5222e-07
+     - 3.1748e-07
+     - 2.8854e-07
+     - 3.5225e-07
    * - vgs1_tc3
      - third order of Vgs1 (1/C3)
-     - -3.5817e-09
-     - -3.426e-09
-     - -3.7668e-09
+     - -3.5816e-09
+     - -3.4259e-09
+     - -3.7667e-09
    * - rppd
      - rppd part of R at 27 C (Ohm)
      - 94181
@@ -1378,9 +1396,9 @@ the low-power range and no off current.
      - 1
    * - supply_coeff
      - supply term (1/V)
-     - 3.8099e-05
-     - 3.6289e-05
-     - 5.8417e-05
+     - 3.8208e-05
+     - 3.6369e-05
+     - 5.8565e-05
    * - gain_full
      - output over reference, full rate
      - 1
@@ -1390,7 +1408,7 @@ the low-power range and no off current.
      - output over reference, low power
      - 0.1
      - 0.1
-     - 0.10005
+     - 0.10001
    * - lp_trip
      - lp trip point (share of vdd)
      - 0.48144
@@ -1410,16 +1428,26 @@ the low-power range and no off current.
      - lp pull-down voltage scale (V)
      - 0.23888
      - 0.20546
-     - 0.29807
+     - 0.29808
    * - knee_v
-     - knee voltage (V)
-     - 0.12228
-     - 0.11283
-     - 0.14656
+     - knee voltage, full rate (V)
+     - 0.13797
+     - 0.12477
+     - 0.16872
    * - knee_n
-     - knee shape
+     - knee shape, full rate
+     - 1.15
+     - 1.25
+     - 1.15
+   * - knee_v_low
+     - knee voltage, low power (V)
+     - 0.12477
+     - 0.11283
+     - 0.14953
+   * - knee_n_low
+     - knee shape, low power
      - 1.1
-     - 1.2
+     - 1.15
      - 1.1
    * - out_ref
      - reference output voltage, vdd/2 (V)
@@ -1428,29 +1456,59 @@ the low-power range and no off current.
      - 1.8
    * - out_slope
      - output slope, full rate (1/V)
-     - 5.9053e-05
-     - 7.6999e-05
-     - 4.4403e-05
+     - 6.0147e-05
+     - 7.9597e-05
+     - 4.2977e-05
    * - out_slope_low
      - output slope, low power (1/V)
-     - 5.9772e-05
-     - 7.7736e-05
-     - 6.7959e-05
+     - 6.2209e-05
+     - 7.8808e-05
+     - 6.2364e-05
    * - ion_onset
      - impact ionisation onset (V)
-     - 0.68
-     - 0.78
-     - 0.7
+     - 0.48
+     - 0.22
+     - 0.58
    * - ion_gain
      - impact ionisation gain (1/V)
-     - 2.6763
-     - 1.5175
-     - 3.4619
+     - 2.8797e+06
+     - 9.8682e+07
+     - 4.5992e+05
    * - ion_field
      - impact ionisation field (V)
-     - 19.201
-     - 16.469
-     - 20.733
+     - 48.232
+     - 60.72
+     - 44.668
+   * - shield_vt
+     - shield threshold at 3.3 V (V)
+     - 1.08
+     - 1.165
+     - 0.965
+   * - shield_body
+     - shield threshold change with vdd (V/V)
+     - 0.15
+     - 0.16
+     - 0.15
+   * - shield_overdrive
+     - shield overdrive, full rate (V)
+     - 0.28168
+     - 0.24699
+     - 0.34177
+   * - shield_overdrive_low
+     - shield overdrive, low power (V)
+     - 0.079194
+     - 0.067742
+     - 0.1
+   * - off_current
+     - off current of the switched cascodes at 27 C (A)
+     - 5.9819e-13
+     - 1.9492e-13
+     - 1.3692e-12
+   * - off_tc
+     - temperature law of the off current (1/C)
+     - 0.059633
+     - 0.063111
+     - 0.059633
    * - quiescent
      - supply current over core current
      - 5.2573
@@ -1458,19 +1516,19 @@ the low-power range and no off current.
      - 5.2552
    * - down_current
      - supply current in power-down (A)
-     - 1.9756e-09
-     - 1.7853e-09
-     - 5.1221e-09
+     - 2.0015e-09
+     - 1.8093e-09
+     - 5.1629e-09
    * - wake_tau_full
      - wake-up lag, full rate (s)
-     - 6.9014e-07
-     - 1.0644e-06
-     - 4.3656e-07
+     - 7.0471e-07
+     - 1.1002e-06
+     - 4.4027e-07
    * - wake_tau_low
      - wake-up lag, low power (s)
-     - 5.8271e-07
-     - 5.9792e-07
-     - 5.2478e-07
+     - 5.8138e-07
+     - 5.9827e-07
+     - 5.2308e-07
 
 The model also takes tnom = 27 C and vdd_nom = 3.3 V, vdd_on = 2.0 V and
 vdd_on_width = 0.1 V, pd_trip = 0.5 of vdd and pd_width = 0.05 V, and
@@ -1497,45 +1555,49 @@ reversing the term behind it makes (design note on the model terms).
      - slow_cold
      - fast_hot
    * - Largest error at 0.8 V and above
-     - 0.012 %
-     - 0.007 %
-     - 0.037 %
+     - 0.0044 %
+     - 0.0039 %
+     - 0.0079 %
    * - Largest error from 0.2 to 0.8 V
-     - 0.97 %
-     - 0.61 %
-     - 0.95 %
+     - 1.28 %
+     - 1.02 %
+     - 1.41 %
    * - Box TC, full rate (ppm/C)
-     - 22.85 / 23.05
-     - 25.53 / 25.26
-     - 28.52 / 29.62
+     - 23.07 / 22.98
+     - 25.49 / 25.31
+     - 29.26 / 29.31
    * - Box TC, low power (ppm/C)
-     - 21.91 / 21.52
-     - 25.73 / 25.31
-     - 26.15 / 25.81
-   * - Supply change, outputs held (%)
-     - 0.00229 / 0.00246
-     - 0.00218 / 0.00223
-     - 0.00348 / 0.00379
+     - 21.82 / 21.72
+     - 25.50 / 25.31
+     - 26.60 / 26.62
+   * - Supply change, outputs held, full rate (%)
+     - 0.00266 / 0.00294
+     - 0.00249 / 0.00266
+     - 0.00391 / 0.00431
+   * - Supply change, outputs held, low power (%)
+     - 0.00233 / 0.00250
+     - 0.00221 / 0.00243
+     - 0.00358 / 0.00367
    * - Supply change with loads, full rate (%)
-     - 0.0445 / 0.0454
-     - 0.0403 / 0.0411
-     - 0.0461 / 0.0473
+     - 0.0056 / 0.0065
+     - 0.0065 / 0.0069
+     - 0.0059 / 0.0064
    * - Supply change with loads, low power (%)
-     - 0.1118 / 0.1124
-     - 0.0894 / 0.0897
-     - 0.1407 / 0.1419
+     - 0.0119 / 0.0123
+     - 0.0119 / 0.0122
+     - 0.0129 / 0.0131
    * - Compliance spread, full rate (%)
-     - 0.4750 / 0.4759
-     - 0.2191 / 0.2196
-     - 0.8013 / 0.8011
+     - 0.0070 / 0.0072
+     - 0.0069 / 0.0072
+     - 0.0077 / 0.0073
    * - Compliance spread, low power (%)
-     - 0.4754 / 0.4758
-     - 0.2195 / 0.2197
-     - 0.8082 / 0.8081
+     - 0.0087 / 0.0092
+     - 0.0083 / 0.0086
+     - 0.0175 / 0.0174
    * - Quiescent current (uA)
-     - 51.74 / 52.86
-     - 47.97 / 48.85
-     - 56.01 / 57.27
+     - 51.74 / 52.88
+     - 47.97 / 48.86
+     - 56.01 / 57.29
 
 The limits of the project's own rows are 2 ppm/C on the TC difference,
 0.001 % on the difference of the supply change with outputs held, 0.005 %
@@ -1544,12 +1606,8 @@ on those of the supply change with loads and of the compliance spread, and
 ngspice's reltol at 1e-6, so its compliance figures of the transistors lie
 about 1 % of their value above those of the compliance bench (design note
 on the model's dc sweeps). The figures come from ``signoff sim
-signoff/spindle_bias.toml model`` at each corner in the last CI run named in
-section 1. The runs of the wake-up table below, on the model with pd,
-printed the same dc figures as the CI run of commit a3c86ab to the last
-digit, except the TC difference of the low-power range at fast_hot, 0.33158
-in place of 0.33159 ppm/C, whose temperature sweep now runs downwards
-(design note on the model bench on the schematic at fast_hot). The model
+signoff/spindle_bias.toml model`` at each corner in the CI run of commit
+1a9171e, which is also the run of the wake-up table below. The model
 has no supply hold and no pd pull-up, so its quiescent current lacks that
 of sb_power, 0.9 to 1.3 uA; the quiescent current is no row of the model.
 
@@ -1561,14 +1619,11 @@ judges the time from the edge to every output at half its final current,
 which the fit does not use. The row holds the difference to 20 % of the
 transistors' time at each corner, and ``model_power_down`` holds the
 model's supply current with pd high to the 0.1 uA of the power-down row.
-The table gives model / transistors, drawn blocks extracted, from
-``signoff sim signoff/spindle_bias.toml model --corner CORNER -j 1`` at
-each corner on commit a4e5b53. The
-bench reads its times between time points by interpolation and at the
-corner's own temperature, so the transistors' wake-up times differ a
-little from those of the wakeup bench (4.64 us here at slow_cold against
-4.56 us for its full-rate copy at slow_cold and -40 C in the CI run of
-commit a3c86ab).
+The table gives model / transistors, drawn blocks extracted, from the
+model bench in the CI run of commit 1a9171e. The bench reads its times
+between time points by interpolation and at the corner's own temperature,
+so the transistors' wake-up times differ a little from those of the wakeup
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -1579,47 +1634,47 @@ commit a3c86ab).
      - slow_cold
      - fast_hot
    * - Wake-up time, full rate (us)
-     - 2.99 / 3.01
-     - 4.62 / 4.64
-     - 1.88 / 1.90
+     - 3.05 / 3.07
+     - 4.77 / 4.79
+     - 1.90 / 1.92
    * - Wake-up time, low power (us)
-     - 2.52 / 2.54
-     - 2.59 / 2.60
-     - 2.27 / 2.29
+     - 2.51 / 2.53
+     - 2.59 / 2.61
+     - 2.26 / 2.28
    * - Time to half current, full rate (us)
-     - 1.79 / 2.12
-     - 2.78 / 3.25
-     - 1.13 / 1.28
+     - 1.83 / 2.15
+     - 2.87 / 3.35
+     - 1.14 / 1.28
    * - Time to half current, low power (us)
-     - 1.51 / 1.67
-     - 1.55 / 1.76
-     - 1.37 / 1.33
+     - 1.51 / 1.61
+     - 1.55 / 1.72
+     - 1.36 / 1.27
    * - Difference at half current, full rate (%)
-     - -15.3
-     - -14.6
-     - -11.3
+     - -14.8
+     - -14.4
+     - -10.9
    * - Difference at half current, low power (%)
-     - -9.3
-     - -12.0
-     - 2.5
+     - -5.9
+     - -9.7
+     - 7.1
    * - Supply current with pd high (nA)
-     - 1.98 / 1.98
-     - 1.79 / 1.79
-     - 5.13 / 5.14
+     - 2.00 / 2.00
+     - 1.81 / 1.81
+     - 5.17 / 5.19
 
-The model reaches half current 9 to 15 % before the transistors in five
+The model reaches half current 6 to 15 % before the transistors in five
 of the six cases. The square law above a fixed onset starts the current
 more abruptly than the transistors, whose sinks and cascodes leave triode
 one after the other. The low-power copy at fast_hot reaches half current
-2.5 % after the transistors.
+7.1 % after the transistors.
 
 On the schematic the full-rate copy wakes with another shape, and the row
-is missed at every corner: the model reaches half current 22.4 % early at
-tt, 22.5 % early at slow_cold and 24.2 % late at fast_hot, while the
-low-power copy stays within 6 % (``signoff sim signoff/spindle_bias.toml
-model --corner CORNER --schematic -j 1`` on commit a4e5b53, design note on
-the model bench on the schematic at fast_hot). The row is judged on the
-drawn blocks, as every row of the whole circuit.
+is missed at every corner: the model reaches half current 22.3 % early at
+tt and at slow_cold and 22.3 % late at fast_hot, while the low-power copy
+stays within 6.3 % (``signoff sim signoff/spindle_bias.toml model --corner
+CORNER --schematic -j 3`` on commit e408880, design note on the model bench
+on the schematic at fast_hot). The row is judged on the drawn blocks, as
+every row of the whole circuit.
 
 The model's full-rate current at tt, 9.842 uA, is held to the limits of the
 typical current row. Two planted faults show that the model's figures

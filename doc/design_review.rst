@@ -404,3 +404,26 @@ simulation. The cases of this step are covered as the table gives.
      - pd_slow bench at every corner: down switches exactly twice and the
        supply stays under 80 uA on the rising edge; planted fault
        schmitt_feedback_left_out, which switches six times.
+
+5 Output compliance at 3.6 V
+============================
+
+The compliance row was later bound at 3.6 V as well as 3.0 V. The table
+gives the case that it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - C1
+     - At slow_cold, -40 C and 3.6 V, cascode impact ionisation lifts each
+       output by 1.33 %.
+     - S
+     - One shield an output, gate on vdd, holds the stack 1.1 to 1.5 V
+       below vdd.
+     - compliance row at 3.0 and 3.6 V.

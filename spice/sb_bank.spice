@@ -66,9 +66,9 @@ Xref9_bottom      ref9_lower    iref   vss           vss sg13_hv_nmos w=8u l=8u 
 * ----------------------------------------------------------------------------
 
 * Each output reaches its ten cascodes through a shield with its gate on
-* vdd. The shield holds the top of the stack at vdd less about 1.4 V and
+* vdd. The shield holds the top of the stack 1.1 to 1.5 V below vdd and
 * takes the rest of the output voltage, so no cascode stands more than
-* about 1.8 V drain to source and its impact ionisation stays small.
+* about 2.2 V drain to source and its impact ionisation stays small.
 * Below that the shield is a switch in triode.
 
 Xout0_shield      out0          vdd    out0_stack    vss sg13_hv_nmos w=4u l=2u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; the cascode's cell; 20 mV across it at 0.8 V out, slow_cold

@@ -63,9 +63,9 @@ def netlist():
     lines += section("Output shields, one an output")
     lines += [
         "* Each output reaches its ten cascodes through a shield with its gate on",
-        "* vdd. The shield holds the top of the stack at vdd less about 1.4 V and",
+        "* vdd. The shield holds the top of the stack 1.1 to 1.5 V below vdd and",
         "* takes the rest of the output voltage, so no cascode stands more than",
-        "* about 1.8 V drain to source and its impact ionisation stays small.",
+        "* about 2.2 V drain to source and its impact ionisation stays small.",
         "* Below that the shield is a switch in triode.",
         "",
     ]

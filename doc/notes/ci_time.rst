@@ -563,3 +563,14 @@ blocks' configurations one core each beside it. The times are wall times.
      - 113 s
      - 130 s
      - 56 min 6 s, every configuration SIGNOFF PASS
+   * - CI run on commit 1a9171e: a shield on each output of both banks,
+       the model bench with two more output sweeps and a temperature sweep
+       of the bank; clean clone, empty HOME, the machine to itself (load
+       0.44 before, 0.07 after); summed run time 14,527 s (rows 9862 s,
+       planted faults 4665 s), 226 unit tests; sb_cascode 29 s, sb_power
+       74 s, macro 6 min 39 s
+     - 40 min 31 s
+     - 42 s
+     - 104 s
+     - 112 s
+     - 43 min 1 s, every configuration SIGNOFF PASS

@@ -23,8 +23,8 @@ slow_cold at its own 3.0 V supply, so the benches never swept an output to
 
 Fix. Each output now reaches its ten cascodes through one shield, an
 sg13_hv_nmos of the cascode's own size with its gate on vdd. The shield
-holds the top of the stack near vdd less 1.4 V, so no cascode sees more
-than about 1.8 V, and below that it is a switch in triode with 20 mV across
+holds the top of the stack 1.1 to 1.5 V below vdd, so no cascode sees more
+than about 2.2 V, and below that it is a switch in triode with 20 mV across
 it at 0.8 V. The sinks, the ratio by unit count, the overdrive and the
 wide-swing bias are unchanged. sb_bank gains a vdd port and a column left
 of its spines with the four shields, and the macro widens by 7.5 um.
@@ -57,3 +57,11 @@ around one shielded bank, gave these spreads for shields of several sizes.
 W/L 4/2 was kept because it is the cascode's drawn cell. On the extracted
 blocks the compliance bench then gave 0.0086 % at 3.0 V and 0.0187 % at
 3.6 V (the same command on commit f4e9995).
+
+The shield moved the largest fall of the monotonic power-up row from 2.59 %
+at fast_hot to 3.48 % at slow_cold, -40 C, on the 1 ms ramp, against the
+project's 5 %. The fall is a dip of about 0.1 us on the rising edge of out1,
+out2, out5 and out6 in the low-power copy, right after each crosses half
+its final value when the supply hold releases the IP (ring_ramp_low.raw of
+that run in the CI run of commit 1a9171e). The other outputs dip by 0.15 %.
+Its cause inside the stack was not traced further.

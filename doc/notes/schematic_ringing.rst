@@ -20,6 +20,11 @@ further: no run separated the injectors from the other changes on the
 schematic, and the 1 ms runs take steps of at most 1 us, which read the
 fall high (design note on the CI time).
 
+With the output shields the same runs at -40 C on the 1 ms ramp (``signoff
+sim signoff/spindle_bias.toml startup --schematic --corner
+tt,slow_cold,fast_hot --at ramp=1e-3 --at temp=-40`` on commit 1a9171e)
+gave 5.34 % at fast_hot, 4.35 % at tt and 2.97 % at slow_cold.
+
 Status. Open, outside sign-off, which judges the extracted blocks. The
 item ``schematic_ringing`` stands in the pending list. A fix would weaken the
 injectors' kick only as far as the wake-up row and its 5 us aim allow, or

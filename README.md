@@ -42,12 +42,18 @@ ranges and all outputs, over the locked corners tt (3.3 V, 27 C), slow_cold
 3.6 V, 125 C). Three netlists give the three columns:
 
 - Schematic: `signoff sim signoff/spindle_bias.toml iout line tc compliance
-  mismatch iq startup loop powerdown wakeup pd_slow toggle --schematic -j 1`
-  on commit 7f077c7, and the model bench with `--schematic` at each corner
-  on commit a4e5b53, every block from its SPICE netlist, with the estimated
-  wire loads that the top cell then carried.
+  --schematic -j 4` on commit 1a9171e for the current, ratio, supply change,
+  TC and compliance rows, and the model bench with `--schematic` at each
+  corner on commit e408880 for the model rows, and `signoff sim
+  signoff/spindle_bias.toml startup --schematic --at ramp=1e-3 --at
+  temp=-40` at the three corners on commit 1a9171e for the monotonic
+  power-up row, all with the output shields.
+  The other rows come from `signoff sim signoff/spindle_bias.toml mismatch
+  iq startup loop powerdown wakeup pd_slow toggle --schematic -j 1` on
+  commit 7f077c7, before the shields, with the estimated wire loads that
+  the top cell then carried. Every block runs from its SPICE netlist.
 - Extracted blocks: `signoff run signoff/spindle_bias.toml` in the CI run of
-  commit bcba410, every block simulated from the C-only extraction of its
+  commit 1a9171e, every block simulated from the C-only extraction of its
   drawn layout, and the top cell's schematic between them with a wire load
   on every top-level net (`benches/wires.inc`), each at least the
   capacitance of that net's wiring in the macro's extraction. The start-up,
@@ -64,39 +70,48 @@ the transistors (section 12 of the datasheet).
 
 | Row | Limit | Schematic | Extracted blocks | Macro | Where |
 |---|---|---|---|---|---|
-| Full-rate current, typical | 9.7 to 10.3 uA | 9.842 uA | 9.843 uA | 9.843 uA | tt |
-| Full-rate current, corners | 7.5 to 12.5 uA | 9.124 to 10.663 uA | 9.124 to 10.663 uA | 9.124 to 10.663 uA | slow_cold, fast_hot |
-| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10015 | 0.10000 to 0.10015 | 0.10000 to 0.10015 | fast_hot worst |
-| Supply change, 3.0 to 3.6 V | 2 % (stretch 0.7 %) | 0.142 % | 0.142 % | not run | fast_hot |
-| Box TC, -40 to 125 C | 300 ppm/C (stretch 100) | 29.6 ppm/C | 29.6 ppm/C | not run | fast_hot |
-| Compliance, 0.8 V to VDD | 1 % | 0.217 % | 0.217 % | not run | slow_cold |
-| Mismatch of two 1 uA outputs, sigma | 1 % | 0.546 % | 0.641 % | not run | tt, 40 samples |
+| Full-rate current, typical | 9.7 to 10.3 uA | 9.841 uA | 9.842 uA | 9.842 uA | tt |
+| Full-rate current, corners | 7.5 to 12.5 uA | 9.123 to 10.658 uA | 9.124 to 10.659 uA | 9.124 to 10.659 uA | slow_cold, fast_hot |
+| Low-power to full-rate ratio | 0.098 to 0.102 | 0.10000 to 0.10005 | 0.10000 to 0.10005 | 0.10000 to 0.10005 | fast_hot worst |
+| Supply change, 3.0 to 3.6 V, each output on a diode-connected pMOS load | 2 % (stretch 0.7 %) | 0.0131 % | 0.0131 % | not run | fast_hot |
+| Box TC, -40 to 125 C, each output on a diode-connected pMOS load | 300 ppm/C (stretch 100) | 29.3 ppm/C | 29.3 ppm/C | not run | fast_hot |
+| Compliance, 0.8 V to VDD, VDD 3.0 and 3.6 V | 1 % | 0.0185 % | 0.0187 % | not run | slow_cold, 3.6 V |
+| Mismatch of two 1 uA outputs, sigma | 1 % | 0.546 % | 0.619 % | not run | tt, 40 samples |
 | Quiescent current | 80 uA | 52.88 uA | 52.88 uA | not run | tt, both ranges |
-| Start-up, crossing of 3.0 V to 90 % (aim 6 us) | 20 us | 4.28 us | 5.60 us | not run | slow_cold, 10 us ramp, -40 C |
+| Start-up, crossing of 3.0 V to 90 % (aim 6 us) | 20 us | 4.28 us | 5.55 us | not run | slow_cold, 10 us ramp, -40 C |
 | Start-up current once running | 0.5 uA | 0.272 uA | 0.272 uA | not run | fast_hot, 10 us ramp, -40 C |
 | Wake-up, pd falling to 90 % (aim 5 us) | 10 us | 4.12 us | 5.18 us | 2.74 us, tt and 27 C only | slow_cold, -40 C |
 | Phase margin of the core loop | 60 deg | 89.1 deg | 89.2 deg | not run | tt |
 | LU.b: N+ to the nearest substrate tie | 20 um | drawn only | on the GDS | 11.47 um | sb_power |
 | Wide-metal space margin, Metal1 to TopMetal2 | 0 um | drawn only | on the GDS | 0.36 um | sb_core |
 | Antenna violations, the kit's deck (own row) | 0 | drawn only | on the GDS | 0 | macro |
-| Model agreement, output current at 0.8 V and above | 2 % | 0.036 % | 0.037 % | not run | fast_hot |
-| Model wake-up, time to half current, model less transistors (own row) | -20 to 20 % | -22.5 to 24.2 %, missed (below) | -15.0 to 2.7 % | not run | tt, full rate |
-| Model supply current with pd high (own row) | 0.1 uA | 0.0054 uA | 0.0051 uA | not run | fast_hot |
+| Model agreement, output current at 0.8 V and above | 2 % | 0.0075 % | 0.0079 % | not run | fast_hot |
+| Model wake-up, time to half current, model less transistors (own row) | -20 to 20 % | -22.3 to 22.3 %, missed (below) | -14.8 to 7.1 % | not run | tt, full rate |
+| Model supply current with pd high (own row) | 0.1 uA | 0.0055 uA | 0.0052 uA | not run | fast_hot |
 | Power-down supply current (own row) | 0.1 uA | 0.0052 uA | 0.0050 uA | not run | fast_hot |
-| Output current in power-down (own row) | 10 nA | 0.57 nA | 0.72 nA | not run | fast_hot |
-| Off time, pd rising to every output below 1 % (own row) | 5 us | 0.21 us | 1.07 us | not run | fast_hot |
+| Output current in power-down (own row) | 10 nA | 0.57 nA | 0.63 nA | not run | fast_hot |
+| Off time, pd rising to every output below 1 % (own row) | 5 us | 0.21 us | 0.87 us | not run | fast_hot |
 | Crossings of down on a slow, noisy pd (own row) | exactly 2 | 2 | 2 | not run | every corner |
-| Supply peak while a slow, noisy pd rises (own row) | 80 uA | 74.5 uA | 69.1 uA | not run | fast_hot |
-| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 5.40 %, missed (below) | 2.59 % | not run | fast_hot, 1 ms ramp, -40 C |
-| lp settling to 1 % (own row) | 20 us | 5.08 us | 6.28 us | not run | slow_cold |
+| Supply peak while a slow, noisy pd rises (own row) | 80 uA | 74.5 uA | 68.5 uA | not run | fast_hot |
+| Monotonic power-up, largest fall after half the final value (own row) | 5 % | 5.34 %, missed (below) | 3.48 % | not run | slow_cold, 1 ms ramp, -40 C |
+| lp settling to 1 % (own row) | 20 us | 5.08 us | 6.38 us | not run | slow_cold |
+
+The line and tc benches put each output on a diode-connected pMOS load.
+With every output held at vdd instead, the supply change is 0.0132 % at most
+and the box TC 29.3 ppm/C at most over 3.0 to 3.6 V at every locked corner,
+so the stretch rows hold there too (copies of both benches with each
+output's meter tied to the supply, on the extracted blocks of commit
+832be19). Each output's shield keeps its cascodes out of impact ionisation
+up to vdd, which also holds the compliance row at 3.6 V (datasheet section
+8).
 
 Two rows miss on the schematic and are met on the extracted blocks, which
 sign-off judges. Both stand in `signoff/pending`. The monotonic power-up
-falls by 5.40 % at fast_hot, -40 C, on the 1 ms ramp (4.77 % at tt), likely
+falls by 5.34 % at fast_hot, -40 C, on the 1 ms ramp (4.35 % at tt), likely
 from the harder kick of the shortened start-up injectors, which the drawn
 blocks' capacitance damps (design note on the monotonic power-up on the
-schematic). The model's full-rate wake-up reaches half current 22.5 % early
-at tt and slow_cold and 24.2 % late at fast_hot, because the schematic's
+schematic). The model's full-rate wake-up reaches half current 22.3 % early
+at tt and slow_cold and 22.3 % late at fast_hot, because the schematic's
 full-rate copy wakes with another shape, which the lag's fixed onset does
 not follow (datasheet section 12.3). The powerdown and pd_slow figures of the
 schematic column come from a second run, `signoff sim signoff/spindle_bias.toml powerdown pd_slow --schematic --corner tt,slow_cold` with the benches of commit d98edb4, which use Sparse, because the first run's
@@ -109,17 +124,10 @@ limits. The start-up aim is met. The wake-up aim is missed by 0.18 us, by
 the copy with lp open at slow_cold and -40 C (4.68 us with lp driven low).
 That pin floats in power-down and rests at mid-level when pd falls, and the
 rest of the time is the core and the bank lines settling after the start-up
-has handed over (design note on the dead time in the wake-up). With
-sb_cascode and sb_power drawn and the wire loads raised to cover the drawn
-macro, the wake-up fell from 5.26 to 5.18 us, the start-up rose from 5.52 to
-5.60 us and the lp settling from 6.08 to 6.28 us. The mismatch figure moved
-from 0.686 to 0.641 % with the same 40 seeds, because the extracted blocks
-change the netlist that the seeds are drawn on, so a seed need not fall on
-the same device; this was not traced device by device.
+has handed over (design note on the dead time in the wake-up).
 
-The two mismatch figures of commit 1bf2d27, schematic and extracted, came
-from the same 40 seeds drawn on different
-netlists: the extracted ones hold the dummy units too and list their devices
+The two mismatch figures, schematic and extracted, come from the same 40
+seeds drawn on different netlists: the extracted ones hold the dummy units too and list their devices
 in another order, so a seed need not fall on the same device. This was not
 traced device by device. A 300-sample run at tt on
 the schematic, before any block was drawn, gave a sigma of 0.639 %, beside
@@ -265,21 +273,13 @@ note on the CI time.
 
 | Run | Whole circuit | sb_core | sb_startup | sb_bank | sb_cascode | sb_power | Macro | Whole CI run |
 |---|---|---|---|---|---|---|---|---|
-| CI run on commit fb65de7, the same circuits, benches and figures as bcba410 (one bench drive shared, the top-cell script's taps read from the port labels, with the GDS and the expanded decks unchanged): clean clone, empty HOME, 8 cores, the machine to itself (load 1.10 before, 1.84 after); rows 13,626 s and planted faults 6,686 s summed over the run folders, 210 unit tests | 53 min 32 s | 43 s | 113 s | 130 s | 44 s | 89 s | 8 min 35 s | 56 min 6 s, every configuration SIGNOFF PASS |
-| CI run on commit bcba410, every block and the macro drawn: clean clone, empty HOME, 8 cores, the machine to itself (load 1.60 before, 2.37 after, up to 12.7 during); rows 10,955 s and planted faults 4,739 s summed over the run folders, 210 unit tests | 41 min 16 s | 47 s | 113 s | 141 s | 37 s | 98 s | 7 min 49 s | 43 min 40 s, every configuration SIGNOFF PASS |
+| CI run on commit 1a9171e, the output shields in both banks and the model refitted to them: clean clone, empty HOME, 8 cores, the machine to itself (load 0.44 before, 0.07 after); rows 9862 s and planted faults 4665 s summed over the run folders, 226 unit tests | 40 min 31 s | 42 s | 104 s | 112 s | 29 s | 74 s | 6 min 39 s | 43 min 1 s, every configuration SIGNOFF PASS |
 
-The same circuits and benches took 43 min 40 s on bcba410 and 56 min 6 s on
-fb65de7 on this machine, both times with no other work running, so the
-machine's own speed moved by about a quarter between the two runs. The
-whole circuit's run folders sum to 15,695 s on bcba410, against
-12,927 s for commit 5fa7415, the last landing, on the same machine with
-`signoff run -j 8` alone (ratio 1.21). The CI run shared its cores with the
-six other configurations for its first minutes, and every block is now
-extracted, so the two sums do not compare a change of the benches alone.
-The CI-time cut of a quarter against commit e5d9bb6 (6928 s) is still
-missed after three recorded attempts, the best figure being 8191 s on
-a3c86ab (ratio 1.18, design note on the CI time). The CI run is over 30
-minutes as well, so `ci_time` stands in `signoff/pending`.
+The whole circuit's run folders sum to 14,527 s on commit 1a9171e. The
+CI-time cut of a quarter against commit e5d9bb6 (6928 s) is still missed
+after three recorded attempts, the best figure being 8191 s on a3c86ab
+(ratio 1.18, design note on the CI time). The CI run is over 30 minutes as
+well, so `ci_time` stands in `signoff/pending`.
 
 ## Sign-off
 
