@@ -163,14 +163,12 @@ write core_supply.raw core_iref"""
 RESISTORS = ("rppd", "rhigh")
 
 
-def resistor_string(cells, cell="sb_core"):
-    """The core's resistor devices as two-port subcircuits between vr and
-    vss: the whole string, and each kind that the core holds alone (the
-    other kind shorted). Dummies with both ends on one net are left out.
-    Returns the text and the kinds found."""
+def subcircuit(cells, cell):
+    """Ports in lower case and the lines of the body, split into words, of
+    one subcircuit of a netlist."""
     inside = False
     ports = None
-    devices = []
+    body = []
     for line in join_continuations(cells):
         words = line.split()
         lowered = [word.lower() for word in words]
@@ -179,10 +177,21 @@ def resistor_string(cells, cell="sb_core"):
             ports = lowered[2:]
         elif inside and lowered and lowered[0].startswith(".ends"):
             inside = False
-        elif inside and len(words) > 4 and lowered[0].startswith("x") and lowered[4] in RESISTORS:
-            devices.append((lowered[4], words))
+        elif inside and words:
+            body.append(words)
     if ports is None:
         raise ModelError(f"no subcircuit {cell} in the netlist")
+    return ports, body
+
+
+def resistor_string(cells, cell="sb_core"):
+    """The core's resistor devices as two-port subcircuits between vr and
+    vss: the whole string, and each kind that the core holds alone (the
+    other kind shorted). Dummies with both ends on one net are left out.
+    Returns the text and the kinds found."""
+    ports, body = subcircuit(cells, cell)
+    devices = [(words[4].lower(), words) for words in body
+               if len(words) > 4 and words[0].lower().startswith("x") and words[4].lower() in RESISTORS]
     if "vr" not in ports or "vss" not in ports:
         raise ModelError(f"{cell} has no port vr or vss")
     kinds = [kind for kind in RESISTORS if any(found == kind for found, _ in devices)]
@@ -207,20 +216,10 @@ def shield_stack(cells, cell="sb_bank", output="out0"):
     """The net between the shield of an output and its cascodes: the other
     end of the one transistor of the bank on that output, whose gate must
     be on vdd."""
-    inside = False
-    ports = None
-    devices = []
-    for line in join_continuations(cells):
-        words = line.lower().split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-            ports = words[2:]
-        elif inside and words and words[0].startswith(".ends"):
-            inside = False
-        elif inside and len(words) > 5 and words[0][0] in "xm" and output in (words[1], words[3]):
-            devices.append(words)
-    if ports is None:
-        raise ModelError(f"no subcircuit {cell} in the netlist")
+    _, body = subcircuit(cells, cell)
+    lowered = ([word.lower() for word in words] for words in body)
+    devices = [words for words in lowered
+               if len(words) > 5 and words[0][0] in "xm" and output in (words[1], words[3])]
     if len(devices) != 1:
         raise ModelError(f"{cell} has {len(devices)} devices on {output}, not its shield alone")
     drain, gate, source = devices[0][1:4]

@@ -243,6 +243,13 @@ tie $edge_x $array_y [expr {$edge_x + 0.8}] [expr {$top + $rail_height}]
 # Trunks and spines
 # ----------------------------------------------------------------------------
 
+# port label at the top end of a Metal3 line
+proc top_label {net x} {
+    global spine_width spine_top
+    box values [expr {$x - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$x + $spine_width / 2}]um ${spine_top}um
+    label $net c metal3
+}
+
 set end [expr {[site_x $columns] + $unit_width}]
 set bottom [trunk_y 0 vcn_sw]
 set spine_top [expr {[trunk_y [expr {$rows - 1}] iref] + 2.0}]
@@ -256,8 +263,7 @@ foreach net $spines {
         via_at via2 $sx $y
     }
     if {$net in $ports} {
-        box values [expr {$sx - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$sx + $spine_width / 2}]um ${spine_top}um
-        label $net c metal3
+        top_label $net $sx
     }
     set spine_x($net) $sx
     incr index
@@ -295,8 +301,7 @@ foreach k {0 1 2 3} c $shield_y {
 
 set vdd_bottom [expr {[lindex $shield_y 0] - $gate_drop - 0.25}]
 rect metal3 [expr {$vdd_x - $spine_width / 2}] $vdd_bottom [expr {$vdd_x + $spine_width / 2}] $spine_top
-box values [expr {$vdd_x - $spine_width / 2}]um [expr {$spine_top - 0.4}]um [expr {$vdd_x + $spine_width / 2}]um ${spine_top}um
-label vdd c metal3
+top_label vdd $vdd_x
 
 box values ${ring_x}um ${array_y}um [expr {$ring_x + 1.0}]um [expr {$array_y + $rail_height}]um
 label vss c metal1

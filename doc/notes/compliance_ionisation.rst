@@ -27,7 +27,10 @@ holds the top of the stack 1.1 to 1.5 V below vdd, so no cascode sees more
 than about 2.2 V, and below that it is a switch in triode with 20 mV across
 it at 0.8 V. The sinks, the ratio by unit count, the overdrive and the
 wide-swing bias are unchanged. sb_bank gains a vdd port and a column left
-of its spines with the four shields, and the macro widens by 7.5 um.
+of its spines with the four shields, and the macro widens by 7.5 um. The
+first draw of each shield's drain pad left 0.09 um2 of Metal2 under its
+vias, below the kit's minimum area of 0.144 um2, and the pad is now 0.3 by
+0.5 um.
 
 Scratch sweeps of out0 on the schematic at slow_cold, with the top cell
 around one shielded bank, gave these spreads for shields of several sizes.
