@@ -245,7 +245,7 @@ module and `signoff` installed):
 
 | Command | What it does |
 |---|---|
-| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. The benches with many runs get cores of their own (mismatch four, startup four, wakeup two), and the longest start first. On a fresh clone of commit 32c1756 with an empty HOME it took 12 min 45 s on 8 cores, layouts and model included, and exited 0, beside five other ngspice runs (load 5.14 before, 9.74 after, up to 15 during); the wakeup bench, the last to end, took 762 s of it. On commit 00713e0, with the machine to itself, it took 6 min 50 s |
+| `make characterise` | builds the layouts and the model, runs every bench once at the typical corner, side by side on the machine's cores with one ngspice thread each, prints each bench's start, end and time and then its rows, and exits non-zero when a row misses or is not measured. The benches with many runs get cores of their own (mismatch four, startup four, wakeup two), and the longest start first. On a fresh clone of commit ee1afea with an empty HOME it took 14 min 53 s on 8 cores, layouts and model included, and exited 0, with no other run beside it; the compliance bench, the last to end, took 446 s and started after the first benches ended |
 | `bash .ci/run` | installs pytest and matplotlib, runs the unit tests, builds the layouts and checks their matching, compiles the model, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` calls `make test`, the project's test command. Other targets:
